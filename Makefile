@@ -1,0 +1,30 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: setup chain test pytest signoff tables stimulus crossings
+
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+# main job: the whole slice at tt
+chain: setup
+	signoff sim signoff/khurail.toml chain --corner tt
+
+test: setup pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+stimulus:
+	$(PYTHON) -m khurail.stimulus bench/prbs7_50ua.inc
+
+tables:
+	$(PYTHON) sizing/gmid.py
+	$(PYTHON) sizing/tia_inverter.py
+	$(PYTHON) sizing/delay.py

@@ -1,0 +1,1 @@
+"""Khurail receiver slice: stimulus and measurements for the ngspice benches."""

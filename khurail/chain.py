@@ -1,0 +1,108 @@
+"""Chain measurements: bit errors at the fixed read alignment, eye opening and supply power."""
+
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+from khurail import stimulus, waves
+
+READ_AHEAD = 0.1e-9  # data is read this long before the next rising clock edge
+LOGIC_LOW = 0.3  # of vdd
+LOGIC_HIGH = 0.7
+
+
+class MeasureError(ValueError):
+    """A measurement that cannot be decided from its input."""
+
+
+def rising_edges(time, signal, level):
+    """Instants where `signal` crosses `level` going up, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    below = signal < level
+    index = np.nonzero(below[:-1] & ~below[1:])[0]
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def logic_levels(values, vdd):
+    """1 above 70% of vdd, 0 below 30%, -1 (undecided) between."""
+    values = np.asarray(values, dtype=float)
+    levels = np.full(values.shape, -1, dtype=int)
+    levels[values > LOGIC_HIGH * vdd] = 1
+    levels[values < LOGIC_LOW * vdd] = 0
+    return levels
+
+
+def bit_errors(received, expected):
+    """Bits that differ from the pattern; an undecided bit counts as an error."""
+    received = np.asarray(received)
+    expected = np.asarray(expected)
+    if received.shape != expected.shape or received.size == 0:
+        raise MeasureError("received and expected bits differ in number, or are none")
+    return int(np.count_nonzero(received != expected))
+
+
+def eye_opening(samples, bits):
+    """Lowest lit sample less the highest dark sample (negative when closed)."""
+    samples = np.asarray(samples, dtype=float)
+    bits = np.asarray(bits)
+    ones = samples[bits == 1]
+    zeros = samples[bits == 0]
+    if ones.size == 0 or zeros.size == 0:
+        raise MeasureError("the eye needs both lit and dark bits")
+    return float(ones.min() - zeros.max())
+
+
+def average_power(time, current, vdd, start, stop):
+    """Mean of vdd times the supply current over [start, stop]."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError("the power window lies outside the simulated time")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(grid, time, current)
+    return float(vdd * np.trapezoid(values, grid) / (stop - start))
+
+
+def measure(table, vdd, bits, settling):
+    """Errors, bits, eye (V) and power (W) of one chain run.
+
+    Bit k is sampled at rising clock edge k and read at `data` just before edge k + 1,
+    so the latency is fixed at one clock and no alignment is searched."""
+    edges = rising_edges(table.time, table["v(clk)"], vdd / 2)
+    if edges.size < len(bits) + 1:
+        raise MeasureError(f"{edges.size} rising clock edges for {len(bits)} bits")
+    counted = np.arange(settling, len(bits))
+    expected = np.asarray(bits)[counted]
+    received = logic_levels(table.at("v(data)", edges[counted + 1] - READ_AHEAD), vdd)
+    eye = eye_opening(table.at("diff", edges[counted]), expected)
+    power = average_power(table.time, table["supply"], vdd, edges[settling], edges[len(bits)])
+    return {
+        "errors": bit_errors(received, expected),
+        "bits": int(counted.size),
+        "eye": eye,
+        "power": power,
+    }
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    path = pathlib.Path(argv[0]) if argv else folder / "chain.txt"
+    if "SIGNOFF_VDD" not in os.environ:
+        raise SystemExit("SIGNOFF_VDD is not set")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    result = measure(waves.read(path), vdd, stimulus.chain_bits(), stimulus.SETTLING_BITS)
+    print(f"errors = {result['errors']}")
+    print(f"bits = {result['bits']}")
+    print(f"eye_mv = {result['eye'] * 1e3:.3f}")
+    print(f"power_mw = {result['power'] * 1e3:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

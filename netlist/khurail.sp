@@ -1,0 +1,26 @@
+* Khurail receiver slice: main and dummy TIA, threshold DAC, bias, thyristor comparator and SR latch.
+.subckt khurail pd_in clk iref d3 d2 d1 d0 data data_n vdd vss
+
+* MAIN TIA
+xmain pd_in pd_in tia_out vdd vss tia
+
+* DUMMY TIA
+xdummy ref_in ref_in ref_out vdd vss tia
+xcdum ref_in vss sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6 $ photodiode 200 fF less the DAC output, at cap low
+
+* THRESHOLD
+xdac ref_in d3 d2 d1 d0 nbias ncas vdd vss dac
+xbias iref nbias ncas vdd vss bias
+
+* DECISION
+xcomp tia_out ref_out clk s_n r_n vdd vss comparator
+xlatch s_n r_n data data_n vdd vss sr_latch
+
+* WIRE LOADS
+cw_pd_in pd_in vss 5f
+cw_ref_in ref_in vss 5f
+cw_tia_out tia_out vss 10f
+cw_ref_out ref_out vss 10f
+cw_s_n s_n vss 3f
+cw_r_n r_n vss 3f
+.ends khurail
