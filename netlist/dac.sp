@@ -1,0 +1,69 @@
+* Four-bit binary-weighted NMOS current-steering sink, 2.5 uA a unit.
+
+.subckt dac_unit out dump on off nbias ncas vss
+
+* SINK AND CASCODE
+xsink tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=4 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ gm/ID 8 from sizing/gmid.py at tt, 5.6 um2 for 1.1 % sigma
+xcascode node ncas tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L=0.15 for a high Vt, 0.17 V above the switch VGS at tt
+
+* STEERING PAIR
+xon out on node vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ lvt and wide so it saturates with out at 0.7 V
+xoff dump off node vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ matches xon so node does not move with the code
+
+* WIRE LOADS
+cwtail tail vss 0.5f
+cwnode node vss 1f
+.ends dac_unit
+
+.subckt dac out d3 d2 d1 d0 nbias ncas vdd vss
+
+* SWITCH DRIVERS
+* The drivers run from ncas, not vdd, so a steering switch turned on has its gate at the cascode level and stays saturated.
+xinvn3 off3 d3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static input
+xinvp3 off3 d3 ncas ncas sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L=1 for 1.5 nA off leakage from ncas at ff_hot
+xbufn3 on3 off3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static input
+xbufp3 on3 off3 ncas ncas sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L=1 for 1.5 nA off leakage from ncas at ff_hot
+
+xinvn2 off2 d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static input
+xinvp2 off2 d2 ncas ncas sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L=1 for 1.5 nA off leakage from ncas at ff_hot
+xbufn2 on2 off2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static input
+xbufp2 on2 off2 ncas ncas sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L=1 for 1.5 nA off leakage from ncas at ff_hot
+
+xinvn1 off1 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static input
+xinvp1 off1 d1 ncas ncas sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L=1 for 1.5 nA off leakage from ncas at ff_hot
+xbufn1 on1 off1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static input
+xbufp1 on1 off1 ncas ncas sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L=1 for 1.5 nA off leakage from ncas at ff_hot
+
+xinvn0 off0 d0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static input
+xinvp0 off0 d0 ncas ncas sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L=1 for 1.5 nA off leakage from ncas at ff_hot
+xbufn0 on0 off0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static input
+xbufp0 on0 off0 ncas ncas sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L=1 for 1.5 nA off leakage from ncas at ff_hot
+
+* UNITS
+xbit3_1 out vdd on3 off3 nbias ncas vss dac_unit
+xbit3_2 out vdd on3 off3 nbias ncas vss dac_unit
+xbit3_3 out vdd on3 off3 nbias ncas vss dac_unit
+xbit3_4 out vdd on3 off3 nbias ncas vss dac_unit
+xbit3_5 out vdd on3 off3 nbias ncas vss dac_unit
+xbit3_6 out vdd on3 off3 nbias ncas vss dac_unit
+xbit3_7 out vdd on3 off3 nbias ncas vss dac_unit
+xbit3_8 out vdd on3 off3 nbias ncas vss dac_unit
+xbit2_1 out vdd on2 off2 nbias ncas vss dac_unit
+xbit2_2 out vdd on2 off2 nbias ncas vss dac_unit
+xbit2_3 out vdd on2 off2 nbias ncas vss dac_unit
+xbit2_4 out vdd on2 off2 nbias ncas vss dac_unit
+xbit1_1 out vdd on1 off1 nbias ncas vss dac_unit
+xbit1_2 out vdd on1 off1 nbias ncas vss dac_unit
+xbit0_1 out vdd on0 off0 nbias ncas vss dac_unit
+
+* WIRE LOADS
+cwon3 on3 vss 3f
+cwoff3 off3 vss 3f
+cwon2 on2 vss 2f
+cwoff2 off2 vss 2f
+cwon1 on1 vss 1.5f
+cwoff1 off1 vss 1.5f
+cwon0 on0 vss 1f
+cwoff0 off0 vss 1f
+cwout out vss 3f
+.ends dac
