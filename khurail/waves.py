@@ -33,8 +33,8 @@ class Waves:
         return np.interp(instants, self.time, self[name])
 
 
-def read(path):
-    """Read a wrdata table; the first line must name the columns, the first being time."""
+def read(path, scale="time"):
+    """Read a wrdata table; the first line must name the columns, the first being the scale."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise WaveError(f"{path}: no such waveform file")
@@ -42,8 +42,8 @@ def read(path):
     if len(lines) < 3:
         raise WaveError(f"{path}: fewer than two samples")
     names = [name.lower() for name in lines[0].split()]
-    if names[0] != "time" or len(names) < 2:
-        raise WaveError(f"{path}: header does not start with time")
+    if names[0] != scale or len(names) < 2:
+        raise WaveError(f"{path}: header does not start with {scale}")
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
@@ -58,5 +58,5 @@ def read(path):
         rows.append(row)
     table = np.array(rows)
     if np.any(np.diff(table[:, 0]) < 0):
-        raise WaveError(f"{path}: time runs backwards")
+        raise WaveError(f"{path}: {scale} runs backwards")
     return Waves(names, table)

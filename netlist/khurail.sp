@@ -6,7 +6,7 @@ xmain pd_in pd_in tia_out vdd vss tia
 
 * DUMMY TIA
 xdummy ref_in ref_in ref_out vdd vss tia
-xcdum ref_in vss sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6 $ photodiode 200 fF less the DAC output, at cap low
+xcdum ref_in vss sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 $ 169 fF at cap low, with the DAC output 200 fF
 
 * THRESHOLD
 xdac ref_in d3 d2 d1 d0 nbias ncas vdd vss dac
