@@ -28,3 +28,8 @@ tables:
 	$(PYTHON) sizing/gmid.py
 	$(PYTHON) sizing/tia_inverter.py
 	$(PYTHON) sizing/delay.py
+
+# crossings outside CI
+crossings:
+	$(PYTHON) sizing/cm_sweep.py
+	$(PYTHON) sizing/tia_inverter.py --corner ss_cold_rclow --corner sf_cold --corner fs_cold
