@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup chain test pytest signoff tables stimulus crossings
+.PHONY: setup chain test pytest signoff tables stimulus crossings plots
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -33,3 +33,7 @@ tables:
 crossings:
 	$(PYTHON) sizing/cm_sweep.py
 	$(PYTHON) sizing/tia_inverter.py --corner ss_cold_rclow --corner sf_cold --corner fs_cold
+
+plots:
+	$(PYTHON) -m pip install --quiet matplotlib==3.10.0
+	$(PYTHON) doc/plots.py

@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan of the slice was reviewed before design work by reading and hand calculation, and a second reading added DR13. Each finding below was fixed in the plan or the circuit, and each names the bench or run that covers it. Benches are in ``bench/`` and run through ``signoff``. Where a run is outside CI it is named as a make target or script.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 26 24
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - DR1
+     - serious
+     - With the inverter gate and Rf joined inside ``tia``, no bench could open the loop, so the phase margin rows could not be judged on the shipped cell.
+     - ``tia`` has a ``gate`` port, and ``in`` and ``gate`` are joined one level up.
+     - ``tia_loop`` opens the shipped cell between ``in`` and ``gate``. With the injection zeroed it prints ``closed_zt_dbohm`` and ``closed_bw_mhz``, and the goals ``loop_gain_match_db`` and ``loop_bandwidth_match_mhz`` hold them to ``tia_ac``.
+   * - DR2
+     - serious
+     - Input devices of 2 um2 put the comparator offset near 7.7 mV sigma, so a 30-sample sigma reads over the 8 mV limit about one time in three.
+     - Input devices of 6 um2 or more, thyristor devices of 1 um2 or more, against a 4.5 mV budget. The extra input capacitance is counted at ``tia_out``.
+     - ``offset`` row, 30 samples at tt and ss_cold. The 300-sample draw is run outside CI.
+   * - DR3
+     - serious
+     - With standard devices Vtn + abs(Vtp) is about 1.6 V at ss and -40 C, so the TIA inverter starves at 1.62 V.
+     - The TIA inverter uses nfet_01v8_lvt and pfet_01v8_lvt.
+     - ``sizing/tia_inverter.py`` prints the current and Vtn + abs(Vtp) at tt, ss_cold and ff_hot. ``tia_ac`` prints ``idd_ma`` at every corner.
+   * - DR4
+     - moderate
+     - The TIA loop is worst at ss, 1.62 V, -40 C with res low (largest A and Rout, smallest Rf), where Q reaches about 1.2 without feedback capacitance.
+     - ``cf`` across Rf, with Cgd counted in it, sized at that crossing.
+     - ``tia_loop`` at the crossing ``ss_cold_rclow``, run outside CI.
+   * - DR5
+     - moderate
+     - A decision near 1.9 ns meets the 2.0 ns delay row at ``s_n`` and ``r_n`` but is reset before the SR latch sets.
+     - The comparator is designed to 1.0 ns at ss_cold, and decisions are counted at ``data`` with the sign alternating each cycle.
+     - ``comparator`` row ``comparator_decisions`` (``wrong`` at ``data``).
+   * - DR6
+     - moderate
+     - At ss_cold the chain common mode is about 0.79 V, where the pfet_01v8 pair is off and a short lvt pair has about 50 mV of overdrive.
+     - The lvt pair is drawn at L of 0.5 to 1 um and sized for its current at ss_cold.
+     - ``comparator`` at ss_cold, and the common-mode sweep of DR13.
+   * - DR7
+     - moderate
+     - A stacked diode cascode puts ``iref`` above the 1.62 V supply at ss_cold, which an ideal bench source hides.
+     - Wide-swing cascode with ``iref`` at one VGS and ``ncas`` from its own branch.
+     - ``bias`` prints ``iref_headroom_v`` and ``cascode_margin_mv`` at codes 0, 10 and 15.
+   * - DR8
+     - moderate
+     - Near the sensitivity point the mid-eye code is 2, so the trim cannot remove a large negative offset, yet every die was given a half-LSB residual.
+     - The model clips the trim at codes 0 and 15 and takes the residual from the offset distribution.
+     - Model test with a -15 mV offset at 10 uA pp. The model is not built yet and is listed in ``signoff/pending``.
+   * - DR9
+     - minor
+     - ``.ac`` and ``.noise`` hold the clock at one level, while the comparator input capacitance differs by about 14 fF between reset and evaluation. The top-level route had no wire load.
+     - TIA benches run at both clock levels and print the worse. ``khurail.sp`` has a WIRE LOADS section.
+     - ``tia_ac`` and ``tia_loop``.
+   * - DR10
+     - minor
+     - The dummy TIA is noisier than the main one because the DAC sinks and the mirror add noise at its input.
+     - ``in_dummy_rms_na`` from ``.noise`` at code 10, with ``nbias`` and ``ncas`` decoupled.
+     - ``tia_noise``.
+   * - DR11
+     - minor
+     - ``cdum`` follows the cap corner while the bench photodiode does not, so at cap low the dummy input is lighter and its Q higher.
+     - ``cdum`` is sized, and the dummy margin budgeted, at cap low.
+     - ``dummy_phase_margin`` at ff_hot (cap low).
+   * - DR12
+     - minor
+     - The trim range was overstated as more than 5 sigma. It is 37.5 mV at tt and 31 mV at ff_hot, 4.7 and 3.9 sigma of the 8 mV limit.
+     - Statement corrected. The range is about 7 sigma of the 4.5 mV budget.
+     - None needed.
+   * - DR13
+     - moderate
+     - At ss_cold both input pairs are weakest near 0.66 V common mode (60 to 70 mV of overdrive each), so the decision can take several ns there while the rows at 0.2 V, mid-supply and vdd-0.2 V all pass.
+     - Both pairs are sized for the slowest common mode of a sweep from 0.2 V to vdd-0.2 V in 50 mV steps.
+     - ``comparator_sweep`` rows ``comparator_cm_decisions`` and ``comparator_cm_delay`` at every corner, and ``sizing/cm_sweep.py`` at ``sf_cold`` and ``fs_cold`` outside CI.
