@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the slice was reviewed before design work by reading and hand calculation, and a second reading added DR13. Each finding below was fixed in the plan or the circuit, and each names the bench or run that covers it. Benches are in ``bench/`` and run through ``signoff``. Where a run is outside CI it is named as a make target or script.
+The plan of the slice was read against the specification before design work, with hand calculation and no simulation, and a second reading added DR13. Each finding below gives its fix and the bench or run that covers it. Benches are in ``bench/`` and run in CI through ``signoff``. A run outside CI is named as a make target or script, and a part not built yet is named so and listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +46,7 @@ The plan of the slice was reviewed before design work by reading and hand calcul
      - moderate
      - A stacked diode cascode puts ``iref`` above the 1.62 V supply at ss_cold, which an ideal bench source hides.
      - Wide-swing cascode with ``iref`` at one VGS and ``ncas`` from its own branch.
-     - ``bias`` prints ``iref_headroom_v`` and ``cascode_margin_mv`` at codes 0, 10 and 15.
+     - ``bias`` rows ``bias_iref_headroom`` and ``bias_cascode_margin`` (codes 0, 10 and 15) at every corner.
    * - DR8
      - moderate
      - Near the sensitivity point the mid-eye code is 2, so the trim cannot remove a large negative offset, yet every die was given a half-LSB residual.

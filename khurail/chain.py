@@ -7,33 +7,13 @@ import sys
 import numpy as np
 
 from khurail import stimulus, waves
+from khurail.comparator import crossings, logic_levels
 
 READ_AHEAD = 0.1e-9  # data is read this long before the next rising clock edge
-LOGIC_LOW = 0.3  # of vdd
-LOGIC_HIGH = 0.7
 
 
 class MeasureError(ValueError):
     """A measurement that cannot be decided from its input."""
-
-
-def rising_edges(time, signal, level):
-    """Instants where `signal` crosses `level` going up, linearly interpolated."""
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    below = signal < level
-    index = np.nonzero(below[:-1] & ~below[1:])[0]
-    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
-def logic_levels(values, vdd):
-    """1 above 70% of vdd, 0 below 30%, -1 (undecided) between."""
-    values = np.asarray(values, dtype=float)
-    levels = np.full(values.shape, -1, dtype=int)
-    levels[values > LOGIC_HIGH * vdd] = 1
-    levels[values < LOGIC_LOW * vdd] = 0
-    return levels
 
 
 def bit_errors(received, expected):
@@ -73,7 +53,7 @@ def measure(table, vdd, bits, settling):
 
     Bit k is sampled at rising clock edge k and read at `data` just before edge k + 1,
     so the latency is fixed at one clock and no alignment is searched."""
-    edges = rising_edges(table.time, table["v(clk)"], vdd / 2)
+    edges = crossings(table.time, table["v(clk)"], vdd / 2)
     if edges.size < len(bits) + 1:
         raise MeasureError(f"{edges.size} rising clock edges for {len(bits)} bits")
     counted = np.arange(settling, len(bits))

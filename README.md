@@ -23,7 +23,7 @@ A shunt-feedback inverter TIA turns the photocurrent into a voltage. A matched d
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), with estimated wire loads and junction areas on every device. Each row names the `signoff sim` bench and corner that made it. The TIA noise figures are estimates from `.noise`, because ngspice has no periodic noise analysis.
+Every figure below is from the schematic (no block is drawn yet), with estimated wire loads and junction areas on every device. All come from one `signoff run signoff/khurail.toml` (the run that `make test` and CI make), and the last column names the bench. The eye and the power at ss_cold and ff_hot are printed by the same run's `chain` post step, although only the power at tt has a limit. The TIA noise figures are estimates from `.noise`, because ngspice has no periodic noise analysis.
 
 | figure | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
@@ -44,7 +44,13 @@ Every figure below is from the schematic (no block is drawn yet), with estimated
 | worst delay, CM 0.2 V to vdd-0.2 V in 50 mV steps (ns) | 2.0 max | 0.419 | 0.756 | 0.381 | `comparator_sweep` |
 | comparator offset sigma, 30 samples (mV) | 8 max | 2.69 | 2.43 | not required | `offset` |
 
-The eye is the lowest lit sample less the highest dark sample of `tia_out - ref_out` at the rising clock edges. The bias bench gives 0.998 V of `iref` headroom and 94 mV of cascode margin at tt (0.778 V and 93 mV at ss_cold), with 2.49 uA a DAC step.
+The eye is the lowest lit sample less the highest dark sample of `tia_out - ref_out` at the rising clock edges. The bias rows are the design's own: `iref` must sit 0.3 V or more below vdd, so that an on-chip source can deliver the reference, and every DAC and mirror device must stay saturated with the DAC output at 0.7 V.
+
+| figure | limit | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|---|
+| `iref` headroom (V) | 0.3 min | 0.998 | 0.778 | 1.218 | `bias` |
+| smallest saturation margin, codes 0, 10, 15 (mV) | 0 min | 94.1 | 93.3 | 79.2 | `bias` |
+| DAC step (uA) | none | 2.492 | 2.491 | 2.491 | `bias` |
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints. The comparator layout, its extraction, the model and the planted faults are among them, so every comparator and chain row is judged on the schematic for now.
 
