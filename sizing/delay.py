@@ -136,6 +136,20 @@ def run_all(jobs, pool_size):
         return [future.result() for future in futures]
 
 
+def comparator_table(corners, pool_size, column, points, title):
+    """Worse-sign comparator delay at each (common mode, input) point; a wrong decision is marked !."""
+    jobs = [(comparator_run, (c, cm, mv)) for c in corners for cm, mv in points]
+    results = run_all(jobs, pool_size)
+    swept = 1 if column == "input_mv" else 0
+    rows = [[c, point[swept], f"{d:.4f}", wrong] for (_, (c, *point)), (d, wrong) in zip(jobs, results)]
+    path = write(f"delay_comparator_{'input' if swept else 'cm'}", ["corner", column, "delay_ns", "wrong"], rows)
+    print(f"{title} ({path.relative_to(kit.ROOT)})")
+    print("  corner    " + "".join(f"{point[swept]:>11}" for point in points))
+    for c in corners:
+        picked = [r for r in rows if r[0] == c]
+        print(f"  {c:9} " + "".join(f"{float(r[2]):11.3f}" + ("!" if r[3] else "") for r in picked))
+
+
 def main():
     parser = argparse.ArgumentParser(description="Delay tables of the comparator, its inverters and the SR latch")
     parser.add_argument("--corner", choices=sorted(kit.CORNERS) + sorted(kit.CROSSINGS), action="append")
@@ -144,26 +158,12 @@ def main():
     corners = args.corner or CORNERS
 
     # against input, at vdd/2
-    jobs = [(comparator_run, (c, "vdd/2", mv)) for c in corners for mv in INPUTS_MV]
-    results = run_all(jobs, args.jobs)
-    rows = [[c, mv, f"{d:.4f}", wrong] for (_, (c, _, mv)), (d, wrong) in zip(jobs, results)]
-    path = write("delay_comparator_input", ["corner", "input_mv", "delay_ns", "wrong"], rows)
-    print(f"comparator at CM vdd/2, worse sign, ns ({path.relative_to(kit.ROOT)})")
-    print("  corner    " + "".join(f"{mv:>8} mV" for mv in INPUTS_MV))
-    for c in corners:
-        picked = [r for r in rows if r[0] == c]
-        print(f"  {c:9} " + "".join(f"{float(r[2]):11.3f}" + ("!" if r[3] else "") for r in picked))
+    comparator_table(corners, args.jobs, "input_mv", [("vdd/2", mv) for mv in INPUTS_MV],
+                     "comparator at CM vdd/2, worse sign, ns")
 
     # against common mode, at 10 mV
-    jobs = [(comparator_run, (c, cm, 10)) for c in corners for cm in COMMON_MODES]
-    results = run_all(jobs, args.jobs)
-    rows = [[c, cm, f"{d:.4f}", wrong] for (_, (c, cm, _)), (d, wrong) in zip(jobs, results)]
-    path = write("delay_comparator_cm", ["corner", "common_mode", "delay_ns", "wrong"], rows)
-    print(f"comparator at 10 mV, worse sign, ns ({path.relative_to(kit.ROOT)})")
-    print("  corner    " + "".join(f"{cm:>10}" for cm in COMMON_MODES))
-    for c in corners:
-        picked = [r for r in rows if r[0] == c]
-        print(f"  {c:9} " + "".join(f"{float(r[2]):10.3f}" + ("!" if r[3] else "") for r in picked))
+    comparator_table(corners, args.jobs, "common_mode", [(cm, 10) for cm in COMMON_MODES],
+                     "comparator at 10 mV, worse sign, ns")
 
     # inverters
     jobs = [(inverter_run, (c, widths, load)) for c in corners for widths in INVERTERS.values() for load in LOADS_FF]
