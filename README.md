@@ -88,7 +88,7 @@ Both targets install the pinned Python packages first. `make tables` sweeps the 
 
 | folder | contents |
 |---|---|
-| `netlist/` | one hand-written subcircuit a block, and the slice `khurail.sp` |
+| `netlist/` | one SPICE subcircuit a block, written directly as a netlist, and the slice `khurail.sp` |
 | `bench/` | ngspice testbenches, one for each group of rows |
 | `khurail/` | PRBS7 stimulus and the measurements that read ngspice output |
 | `sizing/` | gm/ID, delay and crossing sweeps out of the kit |
