@@ -21,7 +21,7 @@ The plan of the slice was read against the specification before design work, wit
      - serious
      - Input devices of 2 um2 put the comparator offset near 7.7 mV sigma, so a 30-sample sigma reads over the 8 mV limit about one time in three.
      - Input devices of 6 um2 or more, thyristor devices of 1 um2 or more, against a 4.5 mV budget. The extra input capacitance is counted at ``tia_out``.
-     - ``offset`` row, 30 samples at tt and ss_cold. The 300-sample draw is run outside CI.
+     - ``offset`` row, 30 samples at tt and ss_cold (2.69 and 2.43 mV). Outside CI, ``signoff sim signoff/khurail.toml offset --samples 300`` with ``--corner tt`` and ``--corner ss_cold`` gave 3.32 mV and 3.47 mV, schematic.
    * - DR3
      - serious
      - With standard devices Vtn + abs(Vtp) is about 1.6 V at ss and -40 C, so the TIA inverter starves at 1.62 V.
@@ -31,7 +31,7 @@ The plan of the slice was read against the specification before design work, wit
      - moderate
      - The TIA loop is worst at ss, 1.62 V, -40 C with res low (largest A and Rout, smallest Rf), where Q reaches about 1.2 without feedback capacitance.
      - ``cf`` across Rf, with Cgd counted in it, sized at that crossing.
-     - ``tia_loop`` at the crossing ``ss_cold_rclow``, run outside CI.
+     - ``tia_loop`` at the crossing ``ss_cold_rclow``, run once outside CI with the ``sizing/kit.py`` header and no committed script yet: 67.1 degrees main and 67.9 degrees dummy, schematic.
    * - DR5
      - moderate
      - A decision near 1.9 ns meets the 2.0 ns delay row at ``s_n`` and ``r_n`` but is reset before the SR latch sets.
@@ -76,4 +76,4 @@ The plan of the slice was read against the specification before design work, wit
      - moderate
      - At ss_cold both input pairs are weakest near 0.66 V common mode (60 to 70 mV of overdrive each), so the decision can take several ns there while the rows at 0.2 V, mid-supply and vdd-0.2 V all pass.
      - Both pairs are sized for the slowest common mode of a sweep from 0.2 V to vdd-0.2 V in 50 mV steps.
-     - ``comparator_sweep`` rows ``comparator_cm_decisions`` and ``comparator_cm_delay`` at every corner, and ``sizing/cm_sweep.py`` at ``sf_cold`` and ``fs_cold`` outside CI.
+     - ``comparator_sweep`` rows ``comparator_cm_decisions`` and ``comparator_cm_delay`` at every corner (worst 0.756 ns at 0.65 V, ss_cold). Outside CI, ``python3 sizing/cm_sweep.py`` gave 0.604 ns at ``sf_cold`` and 0.520 ns at ``fs_cold`` with no wrong decision, schematic.
