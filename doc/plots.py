@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "sizing"))
 
 import kit  # noqa: E402
-from khurail import comparator, stimulus, waves  # noqa: E402
+from khurail import measure, stimulus, waves  # noqa: E402
 
 CHAIN_RUN = ROOT / "build/signoff/khurail.sim.chain/spec/chain/tt/chain.txt"
 
@@ -45,7 +45,7 @@ wrdata {output} zt
 def eye_plot(path, output):
     table = waves.read(path)
     vdd = float(table["v(clk)"].max())
-    edges = comparator.crossings(table.time, table["v(clk)"], vdd / 2)
+    edges = measure.crossings(table.time, table["v(clk)"], vdd / 2)
     bits = stimulus.chain_bits()
     unit = stimulus.UNIT_INTERVAL
     fig, axis = plt.subplots(figsize=(5, 3.2), dpi=100)

@@ -7,13 +7,7 @@ import sys
 import numpy as np
 
 from khurail import stimulus, waves
-from khurail.comparator import crossings, logic_levels
-
-READ_AHEAD = 0.1e-9  # data is read this long before the next rising clock edge
-
-
-class MeasureError(ValueError):
-    """A measurement that cannot be decided from its input."""
+from khurail.measure import READ_AHEAD, MeasureError, crossings, logic_levels
 
 
 def bit_errors(received, expected):

@@ -10,10 +10,8 @@ from dataclasses import dataclass
 import numpy as np
 
 from khurail import waves
+from khurail.measure import READ_AHEAD, MeasureError, crossings, logic_levels
 
-READ_AHEAD = 0.1e-9  # data is read this long before the next rising clock edge
-LOGIC_LOW = 0.3  # of vdd
-LOGIC_HIGH = 0.7
 LEAST_INPUT = 1e-3  # smallest stimulus whose sign the reader will trust
 CM_TOLERANCE = 0.05
 SETTLING_CYCLES = 1
@@ -21,10 +19,6 @@ SETTLING_CYCLES = 1
 WAVE_FILES = {"comparator": "comparator.txt", "sweep": "comparator_sweep.txt"}
 TRIAL_FILE = "offset.txt"
 TRIAL_COLUMNS = ["trial", "level", "level_n", "supply"]
-
-
-class MeasureError(ValueError):
-    """A measurement that cannot be decided from its input."""
 
 
 @dataclass
@@ -38,31 +32,6 @@ class Cycle:
     @property
     def wrong(self):
         return self.decision != self.expected
-
-
-# CROSSINGS
-def crossings(time, signal, level, rising=True):
-    """Instants where `signal` passes through `level` in one direction, linearly interpolated."""
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.shape != signal.shape or time.size < 2:
-        raise MeasureError("time and signal differ in length, or hold fewer than two samples")
-    above = signal > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
-def logic_levels(values, vdd):
-    """1 above 70% of vdd, 0 below 30%, -1 (undecided) between."""
-    values = np.asarray(values, dtype=float)
-    levels = np.full(values.shape, -1, dtype=int)
-    levels[values > LOGIC_HIGH * vdd] = 1
-    levels[values < LOGIC_LOW * vdd] = 0
-    return levels
 
 
 def supply_of(wave):

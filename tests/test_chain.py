@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from khurail import chain, comparator, prbs, stimulus, waves
+from khurail import chain, measure, prbs, stimulus, waves
 
 VDD = 1.8
 UI = 4e-9
@@ -64,13 +64,13 @@ def test_include_pulls_current_from_pd_in():
 def test_rising_edges_only():
     time = np.linspace(0, 10e-9, 1001)
     signal = np.where((time % 4e-9) < 2e-9, 0.0, VDD)
-    edges = comparator.crossings(time, signal, VDD / 2)
+    edges = measure.crossings(time, signal, VDD / 2)
     assert edges == pytest.approx([2e-9, 6e-9, 10e-9][: edges.size], abs=20e-12)
     assert edges.size == 2
 
 
 def test_logic_levels_and_undecided_counts_as_error():
-    levels = comparator.logic_levels([0.1, 1.7, 0.9], VDD)
+    levels = measure.logic_levels([0.1, 1.7, 0.9], VDD)
     assert list(levels) == [0, 1, -1]
     assert chain.bit_errors(levels, [0, 1, 0]) == 1
     assert chain.bit_errors(levels, [0, 1, 1]) == 1

@@ -3,7 +3,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from khurail import comparator, waves
+from khurail import comparator, measure, waves
 
 CASES = pathlib.Path(__file__).parent / "cases"
 VDD = 1.8
@@ -91,12 +91,12 @@ def figures_from(output):
 def test_crossings_pick_direction_and_interpolate():
     time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
     signal = np.array([0.0, 2.0, 0.0, 2.0, 0.0])
-    assert comparator.crossings(time, signal, 0.5, rising=True) == pytest.approx([0.25, 2.25])
-    assert comparator.crossings(time, signal, 0.5, rising=False) == pytest.approx([1.75, 3.75])
+    assert measure.crossings(time, signal, 0.5, rising=True) == pytest.approx([0.25, 2.25])
+    assert measure.crossings(time, signal, 0.5, rising=False) == pytest.approx([1.75, 3.75])
 
 
 def test_logic_levels_leave_the_middle_undecided():
-    assert list(comparator.logic_levels([0.1, 0.9, 1.7], VDD)) == [0, -1, 1]
+    assert list(measure.logic_levels([0.1, 0.9, 1.7], VDD)) == [0, -1, 1]
 
 
 # DECISIONS AND DELAYS
