@@ -1,7 +1,8 @@
 PYTHON ?= python3
+KLAYOUT ?= klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup chain test pytest signoff tables stimulus crossings plots
+.PHONY: setup chain layout frontend-drc test pytest signoff tables stimulus crossings plots
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -10,7 +11,14 @@ setup:
 chain: setup
 	signoff sim signoff/khurail.toml chain --corner tt
 
-test: setup pytest signoff
+layout: setup
+	$(PYTHON) layout/comparator.py build/gds/comparator.gds
+
+# the kit's front-end rules, which signoff's DRC leaves out
+frontend-drc: layout
+	$(PYTHON) layout/frontend_drc.py build/gds/comparator.gds
+
+test: setup layout frontend-drc pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -1,5 +1,7 @@
 Khurail comparator at +10 mV and -10 mV, common modes 0.2 V, vdd/2 and vdd-0.2 V, decisions at the SR latch
 
+.include $ROOT/netlist/sr_latch.sp
+
 * SUPPLY
 vdd vdd 0 {vdd}
 

@@ -1,32 +1,12 @@
 Khurail main and dummy TIA loop gain, opened between in and gate, comparator clock low and high
 
-* FRONT END
-* Main and dummy TIA as in the slice, both loading one comparator, whose decisions the SR latch holds.
-* With the clock held, the comparator's output latch and the SR latch may settle at any of their
-* operating points. The TIA figures come out the same at each (both decisions were run at tt and
-* ss_cold, and the metastable point that sf at 1.62 V and -40 C settles at), because the TIA outputs
-* see only the comparator's input pairs.
-.subckt front main_in main_gate main_out ref_in ref_gate ref_out clk vdd_main vdd vss
-xmain main_in main_gate main_out vdd_main vss tia
-cpd main_in vss 200f $ bench photodiode, cathode on main_in
-xdummy ref_in ref_gate ref_out vdd vss tia
-xcdum ref_in vss sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 $ 169 fF at cap low, 200 fF with the DAC output
-iref vdd iref 10u
-xbias iref nbias ncas vdd vss bias
-xdac ref_in vdd vss vdd vss nbias ncas vdd vss dac $ code 10, 25 uA
-xcomp main_out ref_out clk s_n r_n vdd vss comparator
-xlatch s_n r_n data data_n vdd vss sr_latch
-cdata data vss 10f
-cdata_n data_n vss 10f
+.include $ROOT/netlist/khurail.sp
 
-* WIRE LOADS
-cw_pd_in main_in vss 5f
-cw_ref_in ref_in vss 5f
-cw_tia_out main_out vss 10f
-cw_ref_out ref_out vss 10f
-cw_s_n s_n vss 3f
-cw_r_n r_n vss 3f
-.ends front
+* FRONT END AT CODE 10
+* The comparator's output latch and the SR latch may settle at any of their operating points with the
+* clock held. The TIA figures come out the same at each (both decisions were run at tt and ss_cold, and
+* the metastable point that sf at 1.62 V and -40 C settles at), because the TIA outputs see only the
+* comparator's input pairs.
 
 * SUPPLY
 vdd vdd 0 {vdd}
@@ -45,24 +25,40 @@ rclk_dummy_high clk_source_high clk_dummy_high 200
 ipd_main_low in_low 0 dc 25u ac 0
 vinj_main_low gate_low in_low dc 0 ac 1
 iinj_main_low 0 in_low dc 0 ac 0
-xmain_low in_low gate_low out_low ref_in_ml ref_in_ml ref_out_ml clk_main_low vdd vdd 0 front
+cpd_main_low in_low 0 200f
+iref_main_low vdd iref_main_low 10u
+xmain_low in_low gate_low out_low ref_in_ml ref_in_ml ref_out_ml clk_main_low iref_main_low vdd 0 vdd 0 data_main_low data_n_main_low vdd vdd 0 front
+cdata_main_low data_main_low 0 10f
+cdata_n_main_low data_n_main_low 0 10f
 
 ipd_main_high in_high 0 dc 25u ac 0
 vinj_main_high gate_high in_high dc 0 ac 1
 iinj_main_high 0 in_high dc 0 ac 0
-xmain_high in_high gate_high out_high ref_in_mh ref_in_mh ref_out_mh clk_main_high vdd vdd 0 front
+cpd_main_high in_high 0 200f
+iref_main_high vdd iref_main_high 10u
+xmain_high in_high gate_high out_high ref_in_mh ref_in_mh ref_out_mh clk_main_high iref_main_high vdd 0 vdd 0 data_main_high data_n_main_high vdd vdd 0 front
+cdata_main_high data_main_high 0 10f
+cdata_n_main_high data_n_main_high 0 10f
 
 * DUMMY LOOP
 * The same injection at the dummy input, with the main TIA at its mid-eye 25 uA.
 ipd_dummy_low pd_dl 0 25u
 vinj_dummy_low rgate_low rin_low dc 0 ac 1
 iinj_dummy_low 0 rin_low dc 0 ac 0
-xdummy_low pd_dl pd_dl out_dl rin_low rgate_low rout_low clk_dummy_low vdd vdd 0 front
+cpd_dummy_low pd_dl 0 200f
+iref_dummy_low vdd iref_dummy_low 10u
+xdummy_low pd_dl pd_dl out_dl rin_low rgate_low rout_low clk_dummy_low iref_dummy_low vdd 0 vdd 0 data_dummy_low data_n_dummy_low vdd vdd 0 front
+cdata_dummy_low data_dummy_low 0 10f
+cdata_n_dummy_low data_n_dummy_low 0 10f
 
 ipd_dummy_high pd_dh 0 25u
 vinj_dummy_high rgate_high rin_high dc 0 ac 1
 iinj_dummy_high 0 rin_high dc 0 ac 0
-xdummy_high pd_dh pd_dh out_dh rin_high rgate_high rout_high clk_dummy_high vdd vdd 0 front
+cpd_dummy_high pd_dh 0 200f
+iref_dummy_high vdd iref_dummy_high 10u
+xdummy_high pd_dh pd_dh out_dh rin_high rgate_high rout_high clk_dummy_high iref_dummy_high vdd 0 vdd 0 data_dummy_high data_n_dummy_high vdd vdd 0 front
+cdata_dummy_high data_dummy_high 0 10f
+cdata_n_dummy_high data_n_dummy_high 0 10f
 
 .control
 set num_threads=1

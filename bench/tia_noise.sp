@@ -1,32 +1,12 @@
 Khurail main and dummy TIA input-referred noise, an estimate from .noise, comparator clock low and high
 
-* FRONT END
-* Main and dummy TIA as in the slice, both loading one comparator, whose decisions the SR latch holds.
-* With the clock held, the comparator's output latch and the SR latch may settle at any of their
-* operating points. The TIA figures come out the same at each (both decisions were run at tt and
-* ss_cold, and the metastable point that sf at 1.62 V and -40 C settles at), because the TIA outputs
-* see only the comparator's input pairs.
-.subckt front main_in main_gate main_out ref_in ref_gate ref_out clk vdd_main vdd vss
-xmain main_in main_gate main_out vdd_main vss tia
-cpd main_in vss 200f $ bench photodiode, cathode on main_in
-xdummy ref_in ref_gate ref_out vdd vss tia
-xcdum ref_in vss sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 $ 169 fF at cap low, 200 fF with the DAC output
-iref vdd iref 10u
-xbias iref nbias ncas vdd vss bias
-xdac ref_in vdd vss vdd vss nbias ncas vdd vss dac $ code 10, 25 uA
-xcomp main_out ref_out clk s_n r_n vdd vss comparator
-xlatch s_n r_n data data_n vdd vss sr_latch
-cdata data vss 10f
-cdata_n data_n vss 10f
+.include $ROOT/netlist/khurail.sp
 
-* WIRE LOADS
-cw_pd_in main_in vss 5f
-cw_ref_in ref_in vss 5f
-cw_tia_out main_out vss 10f
-cw_ref_out ref_out vss 10f
-cw_s_n s_n vss 3f
-cw_r_n r_n vss 3f
-.ends front
+* FRONT END AT CODE 10
+* The comparator's output latch and the SR latch may settle at any of their operating points with the
+* clock held. The TIA figures come out the same at each (both decisions were run at tt and ss_cold, and
+* the metastable point that sf at 1.62 V and -40 C settles at), because the TIA outputs see only the
+* comparator's input pairs.
 
 * SUPPLY
 vdd vdd 0 {vdd}
@@ -36,14 +16,22 @@ vclk_low clk_source_low 0 0
 rclk_low clk_source_low clk_low 200
 ipd_low in_low 0 dc 25u ac 1
 itest_low ref_in_low 0 dc 0 ac 0
-xlow in_low in_low out_low ref_in_low ref_in_low ref_low clk_low vdd vdd 0 front
+cpd_low in_low 0 200f
+iref_low vdd iref_low 10u
+xlow in_low in_low out_low ref_in_low ref_in_low ref_low clk_low iref_low vdd 0 vdd 0 data_low data_n_low vdd vdd 0 front
+cdata_low data_low 0 10f
+cdata_n_low data_n_low 0 10f
 
 * CLOCK HIGH
 vclk_high clk_source_high 0 {vdd}
 rclk_high clk_source_high clk_high 200
 ipd_high in_high 0 dc 25u ac 1
 itest_high ref_in_high 0 dc 0 ac 0
-xhigh in_high in_high out_high ref_in_high ref_in_high ref_high clk_high vdd vdd 0 front
+cpd_high in_high 0 200f
+iref_high vdd iref_high 10u
+xhigh in_high in_high out_high ref_in_high ref_in_high ref_high clk_high iref_high vdd 0 vdd 0 data_high data_n_high vdd vdd 0 front
+cdata_high data_high 0 10f
+cdata_n_high data_n_high 0 10f
 
 .control
 set num_threads=1

@@ -27,11 +27,15 @@ class Cycle:
     common_mode: float
     expected: int  # 1 when inp is above inn
     decision: int  # 1, 0, or -1 when data is between the logic levels
-    delay: float  # clock edge to the first falling s_n or r_n; None when neither falls
+    delay: float  # clock edge to the fall of the output the sign calls for; None when it is not first
 
     @property
     def wrong(self):
         return self.decision != self.expected
+
+    def counted_delay(self, period):
+        """The delay, or a whole period for a wrong or missing decision."""
+        return period if self.wrong or self.delay is None else self.delay
 
 
 def supply_of(wave):
@@ -42,15 +46,24 @@ def supply_of(wave):
 
 
 # DELAY
-def output_delay(time, s_n, r_n, vdd, start, stop):
-    """Time from `start` to the first fall of s_n or r_n through vdd/2 before `stop`, or None."""
-    falls = []
-    for signal in (s_n, r_n):
-        instants = crossings(time, signal, vdd / 2, rising=False)
-        instants = instants[(instants > start) & (instants < stop)]
-        if instants.size:
-            falls.append(instants[0])
-    return min(falls) - start if falls else None
+def first_fall(time, signal, vdd, start, stop):
+    instants = crossings(time, signal, vdd / 2, rising=False)
+    instants = instants[(instants > start) & (instants < stop)]
+    return instants[0] if instants.size else None
+
+
+def output_delay(time, s_n, r_n, vdd, start, stop, expected):
+    """Time from `start` to the fall of s_n (expected 1) or r_n (expected 0) before `stop`.
+
+    None when that output does not fall, or the other one falls first, so that a comparator
+    deciding the wrong way never reads as fast.
+    """
+    called, other = (s_n, r_n) if expected == 1 else (r_n, s_n)
+    fall = first_fall(time, called, vdd, start, stop)
+    rival = first_fall(time, other, vdd, start, stop)
+    if fall is None or (rival is not None and rival <= fall):
+        return None
+    return fall - start
 
 
 def worst_delay(delays, miss):
@@ -87,12 +100,13 @@ def read_cycles(wave, skip=SETTLING_CYCLES):
             raise MeasureError(f"input of {difference[k] * 1e3:.3g} mV at {edges[k] * 1e9:.2f} ns has no clear sign")
         later = falls[falls > edges[k]]
         stop = later[0] if later.size else edges[k] + period / 2
+        expected = 1 if difference[k] > 0 else 0
         cycles.append(Cycle(
             edge=float(edges[k]),
             common_mode=float(common_mode[k]),
-            expected=1 if difference[k] > 0 else 0,
+            expected=expected,
             decision=int(levels[k]),
-            delay=output_delay(time, s_n, r_n, vdd, edges[k], stop),
+            delay=output_delay(time, s_n, r_n, vdd, edges[k], stop, expected),
         ))
     return cycles, vdd, period
 
@@ -115,14 +129,14 @@ def comparator_figures(cycles, vdd, period):
     for name, picked in bands.items():
         if not picked:
             raise MeasureError(f"no cycles at the {name} common mode")
-        figures[f"delay_{name}_ns"] = worst_delay((c.delay for c in picked), period) * 1e9
+        figures[f"delay_{name}_ns"] = worst_delay((c.counted_delay(period) for c in picked), period) * 1e9
     return figures
 
 
 def sweep_figures(cycles, period):
     if not cycles:
         raise MeasureError("no cycles in the sweep")
-    delays = [period if c.delay is None else c.delay for c in cycles]
+    delays = [c.counted_delay(period) for c in cycles]
     worst = int(np.argmax(delays))
     return {
         "cm_worst_delay_ns": delays[worst] * 1e9,

@@ -51,17 +51,4 @@ xmo2 s_n ap vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 xmo3 r_n an vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xmo1
 xmo4 r_n an vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmo2
 
-* WIRE LOADS
-cw_clkb clkb vss 3f
-cw_clki clki vss 3f
-cw_tailp tailp vss 1.5f
-cw_tailn tailn vss 1.5f
-cw_o1p o1p vss 2f
-cw_o1n o1n vss 2f
-cw_o2p o2p vss 2f
-cw_o2n o2n vss 2f
-cw_yp yp vss 0.5f
-cw_yn yn vss 0.5f
-cw_ap ap vss 1f
-cw_an an vss 1f
 .ends comparator

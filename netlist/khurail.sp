@@ -1,11 +1,15 @@
 * Khurail receiver slice: main and dummy TIA, threshold DAC, bias, thyristor comparator and SR latch.
-.subckt khurail pd_in clk iref d3 d2 d1 d0 data data_n vdd vss
+
+* FRONT END
+* Both TIA gates are ports, so that a bench can open either loop between in and gate. The main TIA
+* has a supply port of its own for its current.
+.subckt front pd_in main_gate tia_out ref_in ref_gate ref_out clk iref d3 d2 d1 d0 data data_n vdd_main vdd vss
 
 * MAIN TIA
-xmain pd_in pd_in tia_out vdd vss tia
+xmain pd_in main_gate tia_out vdd_main vss tia
 
 * DUMMY TIA
-xdummy ref_in ref_in ref_out vdd vss tia
+xdummy ref_in ref_gate ref_out vdd vss tia
 xcdum ref_in vss sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 $ 169 fF at cap low, with the DAC output 200 fF
 
 * THRESHOLD
@@ -23,4 +27,9 @@ cw_tia_out tia_out vss 10f
 cw_ref_out ref_out vss 10f
 cw_s_n s_n vss 3f
 cw_r_n r_n vss 3f
+.ends front
+
+* SLICE
+.subckt khurail pd_in clk iref d3 d2 d1 d0 data data_n vdd vss
+xfront pd_in pd_in tia_out ref_in ref_in ref_out clk iref d3 d2 d1 d0 data data_n vdd vdd vss front
 .ends khurail

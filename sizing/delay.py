@@ -70,7 +70,7 @@ cdata_n data_n 0 10f"""
     wave = simulate(body, corner, "14.2n", ("comparator", "sr_latch"), vectors)
     cycles, vdd, period = comparator.read_cycles(wave, skip=1)
     wrong = sum(cycle.wrong for cycle in cycles)
-    return comparator.worst_delay((c.delay for c in cycles), period) * 1e9, wrong
+    return comparator.worst_delay((c.counted_delay(period) for c in cycles), period) * 1e9, wrong
 
 
 # INVERTER

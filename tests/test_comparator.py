@@ -26,7 +26,7 @@ def ramps(time, start, events):
     return signal
 
 
-def bench_wave(common_modes, signs, delays, latch_follows=True):
+def bench_wave(common_modes, signs, delays, latch_follows=True, outputs_follow=True):
     """Signals of the comparator bench: one cycle for each entry, cycle 0 for settling."""
     cycles = len(signs)
     time = np.arange(0, FIRST_EDGE + cycles * PERIOD + 0.2e-9, STEP)
@@ -40,9 +40,10 @@ def bench_wave(common_modes, signs, delays, latch_follows=True):
         diff_events.append((edge - 1.05e-9, 0.1e-9, 0.01 * sign))
         if delay is None:
             continue
-        events = set_events if sign > 0 else reset_events
+        sets = (sign > 0) == outputs_follow
+        events = set_events if sets else reset_events
         events += [(edge + delay - 25e-12, 50e-12, 0.0), (edge + PERIOD / 2, 100e-12, VDD)]
-        level = VDD if (sign > 0) == latch_follows else 0.0
+        level = VDD if sets == latch_follows else 0.0
         data_events.append((edge + delay + 0.1e-9, 50e-12, level))
     cm = ramps(time, common_modes[0], cm_events)
     difference = ramps(time, 0.01 * signs[0], diff_events)
@@ -131,6 +132,37 @@ def test_inverted_output_counts_every_cycle_wrong(tmp_path, capsys):
     assert figures["wrong"] == 6
 
 
+def test_outputs_swapped_read_a_whole_period(tmp_path, capsys):
+    common_modes, signs, delays = three_bands([0.3e-9, 0.3e-9])
+    write_wave(tmp_path / "comparator.txt", *bench_wave(common_modes, signs, delays, outputs_follow=False))
+    code, figures = run_main(tmp_path, "comparator", capsys)
+    assert code == 0
+    assert figures["wrong"] == 6
+    for band in ("low", "mid", "high"):
+        assert figures[f"delay_{band}_ns"] == pytest.approx(PERIOD * 1e9)
+
+
+def test_delay_is_read_on_the_called_for_output():
+    time = np.arange(0, 2e-9, STEP)
+    falling = ramps(time, VDD, [(0.5e-9, 50e-12, 0.0)])
+    later = ramps(time, VDD, [(0.8e-9, 50e-12, 0.0)])
+    steady = np.full(time.shape, VDD)
+    assert comparator.output_delay(time, falling, steady, VDD, 0.0, 2e-9, 1) == pytest.approx(0.525e-9)
+    assert comparator.output_delay(time, steady, falling, VDD, 0.0, 2e-9, 0) == pytest.approx(0.525e-9)
+    assert comparator.output_delay(time, falling, steady, VDD, 0.0, 2e-9, 0) is None
+    assert comparator.output_delay(time, later, falling, VDD, 0.0, 2e-9, 1) is None
+    assert comparator.output_delay(time, falling, later, VDD, 0.0, 2e-9, 1) == pytest.approx(0.525e-9)
+
+
+def test_wrong_decision_counts_a_whole_period():
+    right = comparator.Cycle(edge=0, common_mode=0.9, expected=1, decision=1, delay=0.4e-9)
+    wrong = comparator.Cycle(edge=0, common_mode=0.9, expected=1, decision=0, delay=0.4e-9)
+    missing = comparator.Cycle(edge=0, common_mode=0.9, expected=0, decision=0, delay=None)
+    assert right.counted_delay(PERIOD) == pytest.approx(0.4e-9)
+    assert wrong.counted_delay(PERIOD) == PERIOD
+    assert missing.counted_delay(PERIOD) == PERIOD
+
+
 def test_missing_output_fails_the_delay(tmp_path, capsys):
     write_wave(tmp_path / "comparator.txt", *bench_wave(*three_bands([0.5e-9, None])))
     code, figures = run_main(tmp_path, "comparator", capsys)
@@ -148,12 +180,18 @@ def test_worst_delay_counts_a_miss_as_the_given_value():
 
 def test_sweep_reports_the_worst_common_mode_in_either_order():
     fast = comparator.Cycle(edge=0, common_mode=0.2, expected=1, decision=1, delay=0.4e-9)
-    slow = comparator.Cycle(edge=4e-9, common_mode=0.65, expected=0, decision=1, delay=0.9e-9)
+    slow = comparator.Cycle(edge=4e-9, common_mode=0.65, expected=0, decision=0, delay=0.9e-9)
     for cycles in ([fast, slow], [slow, fast]):
         figures = comparator.sweep_figures(cycles, PERIOD)
         assert figures["cm_worst_delay_ns"] == pytest.approx(0.9)
         assert figures["cm_worst_at_v"] == pytest.approx(0.65)
-        assert figures["cm_wrong"] == 1
+        assert figures["cm_wrong"] == 0
+
+    wrong = comparator.Cycle(edge=8e-9, common_mode=1.1, expected=1, decision=0, delay=0.3e-9)
+    figures = comparator.sweep_figures([fast, wrong, slow], PERIOD)
+    assert figures["cm_worst_delay_ns"] == pytest.approx(PERIOD * 1e9)
+    assert figures["cm_worst_at_v"] == pytest.approx(1.1)
+    assert figures["cm_wrong"] == 1
 
 
 def test_unknown_common_mode_is_refused():
