@@ -52,3 +52,33 @@ Comparator input capacitance over its budget
 --------------------------------------------
 
 In evaluation each comparator input presents 76 to 95 fF, where about 70 fF was budgeted, and the change from reset is 40 to 60 fF, not 14 fF. The input devices are already at the 6 um2 floor for offset. The TIA benches load the TIA with the real comparator at both clock levels, so the TIA rows carry this load.
+
+Input pair shorted in the first drawing
+---------------------------------------
+
+LVS found ``inp`` and ``inn`` on one net. The gate stubs of the two pfet pair rows met at the same x on the tracks shared between the rows. There are now four gate tracks between the rows of each pair, and each row reaches only its own two.
+
+Contacts off the manufacturing grid
+-----------------------------------
+
+Both decks flagged licon.2, licon.3, ct.1 and ct.2 in the tap columns. The contact centres fell half a 5 nm step off the grid, and rounding gave alternating 0.165 um sizes and spaces. The script now snaps the centre of each contact column before stepping.
+
+Implant gaps and via spacing
+----------------------------
+
+Each tap column's nsdm or psdm stopped 0.05 um short of the rail's implant (nsdm.1, psdm.1). The column implant is now carried on to the rail. A tail drain via sat 0.16 um from a pair source via on the same track (via.2), so a via is skipped where another on the same track lies within 0.32 um. A side-net via stood 0.09 um from the end of a pair track of the same net (m2.2), and the mcons at the ends of the tap columns reached the end of their metal1 (m1.5). The side tracks were moved below the pair tracks, and the mcons start 0.06 um in from the ends.
+
+Pair dummies on the tail diffusion
+----------------------------------
+
+A dummy finger gate-tied to a rail could not share the end diffusion of a pair row, because that diffusion is ``tailp`` or ``tailn``. The dummy would join two nets and LVS would not drop it as shorted. The dummies are separate islands 0.3 um beyond each row end, with source, drain and gate on the tap column.
+
+Drawn comparator twice as slow
+------------------------------
+
+The first drawing had 284 fF of wiring, with the thyristors, resets and output latch in bands above and below the pairs and their nets on 20 to 30 um vertical lines. The common-mode sweep at ss_cold went from 0.756 ns on the schematic to 1.434 ns extracted. These devices now sit beside the pairs, over and under the middle channel that carries all their nets. The wiring fell to 238 fF and the sweep's worst delay to 1.197 ns at 0.70 V (``signoff sim signoff/khurail.toml comparator_sweep --corner ss_cold``, extracted). That is still above the 1.0 ns design budget, though well inside the 2.0 ns limit, and every decision sets the SR latch. Zeroing the wiring of any one net group (ap/an, o1, o2 or the clocks) in a copy of the extracted netlist saved only 0.13 to 0.17 ns, so the rest of the gap is not in the routes.
+
+Lane coupling that decided every bit one way
+--------------------------------------------
+
+In the second drawing the middle-channel lanes ran in the order clki, ap, an, clkb. ``ap`` coupled mostly to clki and ``an`` mostly to clkb (3 fF against 0.3 fF), and 33 decisions of the comparator bench went to ``s_n`` whatever the sign. Spacing the lanes apart only brought it to 26. ``ap`` and ``an`` now swap lanes at the axis, so each sees both clock lanes alike, and the bench gives no wrong decision with a nominal offset of 0.19 mV at ss_cold.

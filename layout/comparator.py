@@ -1,0 +1,560 @@
+"""Layout of the thyristor comparator, netlist/comparator.sp, drawn with gdstk."""
+
+import pathlib
+import sys
+
+import gdstk
+
+# LAYERS
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+NSDM = (93, 44)
+PSDM = (94, 20)
+NPC = (95, 20)
+LVTN = (125, 44)
+TEXT = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
+
+# RULES
+END = 0.29  # diffusion past the outer gate
+INNER = 0.28  # diffusion between two gates
+GATE = 0.40  # gate contact centre from the diffusion edge
+PITCH = 0.5  # metal2 track pitch
+IMPLANT = 0.125
+LVT_MARGIN = 0.18
+TAP_WIDTH = 0.41
+
+cell = gdstk.Cell("comparator")
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def rect(layer, x0, y0, x1, y1):
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+
+def square(layer, x, y, half):
+    x, y = snap(x), snap(y)
+    rect(layer, x - half, y - half, x + half, y + half)
+
+
+def column(start, stop, size, pitch):
+    """Centres of as many cuts of size as fit between start and stop at pitch, centred."""
+    count = max(1, int((stop - start - size) / pitch + 1e-6) + 1)
+    middle = snap((start + stop) / 2)
+    return [snap(middle + (k - (count - 1) / 2) * pitch) for k in range(count)]
+
+
+# CONTACTS
+vias = []
+
+
+def via(x, y):
+    """Via1 with its metal1 and metal2; one already within reach on the same track serves."""
+    if any(abs(y - vy) < 0.01 and abs(x - vx) < 0.32 for vx, vy in vias):
+        return
+    vias.append((x, y))
+    square(VIA, x, y, 0.075)
+    rect(MET1, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+    rect(MET2, x - 0.16, y - 0.15, x + 0.16, y + 0.15)
+
+
+def via2(x, y):
+    square(VIA2, x, y, 0.1)
+    rect(MET2, x - 0.185, y - 0.15, x + 0.185, y + 0.15)
+    square(MET3, x, y, 0.17)
+
+
+def strap(x, y0, y1):
+    rect(MET1, x - 0.13, y0, x + 0.13, y1)
+
+
+def track(y, x0, x1):
+    rect(MET2, min(x0, x1) - 0.16, y - 0.15, max(x0, x1) + 0.16, y + 0.15)
+
+
+def trunk(x, y0, y1):
+    rect(MET3, x - 0.17, min(y0, y1) - 0.17, x + 0.17, max(y0, y1) + 0.17)
+
+
+def diffusion_contacts(x, y0, y1, end=0):
+    """Licon column, li1, mcon column and metal1 over one diffusion strip; at one end only if end is set."""
+    licons = column(y0 + 0.06, y1 - 0.06, 0.17, 0.34)
+    for y in licons:
+        square(LICON, x, y, 0.085)
+    bottom, top = licons[0] - 0.085 - 0.09, licons[-1] + 0.085 + 0.09
+    rect(LI, x - 0.085, bottom, x + 0.085, top)
+    mcons = column(bottom, top, 0.17, 0.36)
+    if end:
+        # li1 alone along the strip keeps metal1 of the neighbouring strips apart
+        mcons = [mcons[-1] if end > 0 else mcons[0]]
+    for y in mcons:
+        square(MCON, x, y, 0.085)
+    rect(MET1, x - 0.13, mcons[0] - 0.145, x + 0.13, mcons[-1] + 0.145)
+
+
+def gate_contact(x, y, metal=True):
+    square(LICON, x, y, 0.085)
+    square(NPC, x, y, 0.185)
+    rect(LI, x - 0.085, y - 0.175, x + 0.085, y + 0.175)
+    if metal:
+        square(MCON, x, y, 0.085)
+        rect(MET1, x - 0.13, y - 0.145, x + 0.13, y + 0.145)
+
+
+# DEVICE
+class Device:
+    """A diffusion island of fingers: strip centres in xs, gate contact centres in pads."""
+
+    def __init__(self, x, y, width, length, strips, gates, contacts, direction=1, metal=True, end=0):
+        self.bottom, self.top = y, y + width
+        span = 2 * END + len(gates) * length + (len(gates) - 1) * INNER
+        rect(DIFF, x, y, x + direction * span, y + width)
+        self.inner, self.outer = x, x + direction * span
+        starts = [x + direction * (END + k * (length + INNER)) for k in range(len(gates))]
+        fingers = [sorted((start, start + direction * length)) for start in starts]
+        self.xs = [x + direction * 0.15] + [edge[1] + 0.14 if direction > 0 else edge[0] - 0.14 for edge in fingers]
+        for strip in self.xs:
+            diffusion_contacts(strip, y, y + width, end)
+
+        # GATES
+        reach = [[y - 0.13, y + width + 0.13] for _ in fingers]
+        self.pads = {}
+        for strip, joined, side, *shift in contacts:
+            # a pad may sit off its strip, beside the island
+            centre_x = self.xs[strip] + direction * sum(shift)
+            centre_y = y + width + GATE if side > 0 else y - GATE
+            left = min([centre_x - 0.165] + [fingers[k][0] for k in joined])
+            right = max([centre_x + 0.165] + [fingers[k][1] for k in joined])
+            rect(POLY, left, centre_y - 0.135, right, centre_y + 0.135)
+            for k in joined:
+                reach[k][side > 0] = centre_y
+            gate_contact(centre_x, centre_y, metal)
+            self.pads[strip] = (centre_x, centre_y)
+        for (left, right), (low, high) in zip(fingers, reach):
+            rect(POLY, left, low, right, high)
+
+
+def pairs(count, side):
+    """Gate contacts on every odd strip, each joining the two fingers beside it."""
+    return [(j, (j - 1, j), side) for j in range(1, 2 * count, 2)]
+
+
+def implant(layer, devices, margin=IMPLANT):
+    xs = [x for device in devices for x in (device.inner, device.outer)]
+    ys = [y for device in devices for y in (device.bottom, device.top)]
+    rect(layer, min(xs) - margin, min(ys) - margin, max(xs) + margin, max(ys) + margin)
+
+
+def tap_strip(x0, x1, y0, y1, layer):
+    """Tap with licons, li1, mcons and metal1 along its long side, in its implant."""
+    rect(TAP, x0, y0, x1, y1)
+    rect(layer, x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y1 + IMPLANT)
+    centre_x, centre_y = (x0 + x1) / 2, (y0 + y1) / 2
+    if y1 - y0 > x1 - x0:
+        licons = column(y0 + 0.12, y1 - 0.12, 0.17, 0.34)
+        for y in licons:
+            square(LICON, centre_x, y, 0.085)
+        rect(LI, centre_x - 0.085, y0, centre_x + 0.085, y1)
+        for y in column(y0 + 0.06, y1 - 0.06, 0.17, 0.36):
+            square(MCON, centre_x, y, 0.085)
+        rect(MET1, centre_x - 0.13, y0, centre_x + 0.13, y1)
+    else:
+        licons = column(x0 + 0.12, x1 - 0.12, 0.17, 0.34)
+        for x in licons:
+            square(LICON, x, centre_y, 0.085)
+        rect(LI, licons[0] - 0.175, centre_y - 0.125, licons[-1] + 0.175, centre_y + 0.125)
+        for x in column(licons[0] - 0.175, licons[-1] + 0.175, 0.17, 0.36):
+            square(MCON, x, centre_y, 0.085)
+        rect(MET1, x0, centre_y - 0.3, x1, centre_y + 0.3)
+
+
+# FLOORPLAN
+# Bands from the top: vdd rail, upper channel, clock and tail pfets, pfet pair, middle channel,
+# nfet pair, clock and tail nfets, lower channel, vss rail. The thyristors, resets, output latch
+# and output inverters sit beside the pairs, pfets over the middle channel and nfets under it,
+# so that their nets stay in that channel. Vertical x lines on the left, mirrored on the right.
+TAP_X = 5.04  # pair tap columns
+TAIL_X = 5.85  # tailp and tailn trunks
+INPUT_X = 6.35  # inn trunk left, inp trunk right
+O1_X, O2_X = 6.85, 7.35
+SIDE_X = 7.7  # side devices from here outwards
+OUTER_TAP = SIDE_X + 10.1
+HALF = OUTER_TAP + 0.75
+# clock trunks wide apart, where nothing else is on metal3
+CLK_X, CLKB_X, CLKI_X = -1.5, 0.0, 1.5
+
+VDD_Y = 0.0
+T_CLKB, T_CLK = -0.8, -0.8 - PITCH
+B_TOP = T_CLK - 0.5 - GATE  # top of the clock and tail pfets
+B_W = 2.0
+K_CB, K_CLKI, K_TAILP, K_O1P, K_O1N = (B_TOP - B_W - 0.5 - PITCH * k for k in range(5))
+P_W, P_L = 2.5, 0.15
+R1_TOP = K_O1N - 0.55
+R1_BOT = R1_TOP - P_W
+# each row's gate stubs reach their own two tracks, so no stubs of the two rows meet
+G_INN, G_INP, G_INP2, G_INN2 = (R1_BOT - GATE - 0.5 - PITCH * k for k in range(4))
+R2_TOP = G_INN2 - 0.5 - GATE
+R2_BOT = R2_TOP - P_W
+# middle channel: pair drains and tails, then the lanes that cross the axis
+L_O1P, L_O1N, L_TAILP = (R2_BOT - 0.55 - PITCH * k for k in range(3))
+# Each side's own latch net takes the upper latch lane and the other side's the lower one, so
+# ap and an swap lanes at the axis and see both clock lanes alike; with ap on one lane across
+# the whole cell the clock coupling gave over 10 mV of offset.
+X_CLKI = L_TAILP - PITCH
+X_OWN = X_CLKI - 3 * PITCH
+X_SWAP = X_OWN - 1.5 * PITCH
+X_OTHER = X_OWN - 3 * PITCH
+X_CLKB = X_OTHER - 3 * PITCH
+L_TAILN, L_O2P, L_O2N = (X_CLKB - PITCH * k for k in range(1, 4))
+N_W, N_L = 1.5, 0.5
+R3_TOP = L_O2N - 0.55
+R3_BOT = R3_TOP - N_W
+H_INP, H_INN, H_INN2, H_INP2 = (R3_BOT - GATE - 0.5 - PITCH * k for k in range(4))
+R4_TOP = H_INP2 - 0.5 - GATE
+R4_BOT = R4_TOP - N_W
+M_O2P, M_O2N, M_TAILN, M_CLKI, M_CB = (R4_BOT - 0.55 - PITCH * k for k in range(5))
+H_W = 1.0
+H_TOP = M_CB - 0.5
+H_BOT = H_TOP - H_W
+C_CLK, C_CLKB, C_CLKI = (H_BOT - GATE - 0.45 - PITCH * k for k in range(3))
+VSS_Y = C_CLKI - (VDD_Y - T_CLK)  # as far from the last track as vdd is
+NWELL_BOTTOM = X_SWAP
+
+# RAILS
+rect(NWELL, -HALF, NWELL_BOTTOM, HALF, VDD_Y + 0.6)
+tap_strip(-OUTER_TAP - TAP_WIDTH, OUTER_TAP + TAP_WIDTH, VDD_Y - 0.205, VDD_Y + 0.205, NSDM)
+tap_strip(-OUTER_TAP - TAP_WIDTH, OUTER_TAP + TAP_WIDTH, VSS_Y - 0.205, VSS_Y + 0.205, PSDM)
+
+# CLOCK AND TAIL PFETS
+# xmtp (4 fingers a side), xmc4 (2 a side) and xmc2 (1 a side) share vdd strips.
+strips = ["vdd", "tp", "vdd", "tp", "vdd", "ci", "vdd", "cb"]
+strips = strips + strips[-2::-1]
+row_b = Device(-3.16, B_TOP - B_W, B_W, 0.15, strips, ["clkb"] * 6 + ["clk"] * 2 + ["clkb"] * 6, pairs(7, 1))
+implant(PSDM, [row_b])
+for j, net in enumerate(strips):
+    x = row_b.xs[j]
+    if net == "vdd":
+        strap(x, row_b.top - 0.2, VDD_Y)
+    else:
+        level = {"tp": K_TAILP, "ci": K_CLKI, "cb": K_CB}[net]
+        strap(x, level, row_b.bottom + 0.2)
+        via(x, level)
+        pad_x, pad_y = row_b.pads[j]
+        level = T_CLK if net == "cb" else T_CLKB
+        strap(pad_x, pad_y, level)
+        via(pad_x, level)
+track(T_CLKB, row_b.xs[1], row_b.xs[13])
+track(T_CLK, CLK_X, 0)
+track(K_CLKI, row_b.xs[5], CLKI_X)
+via2(CLK_X, T_CLK)
+via2(CLKB_X, T_CLKB)
+via2(CLKB_X, K_CB)
+via2(CLKI_X, K_CLKI)
+
+# CLOCK AND TAIL NFETS
+# xmtn (4 fingers a side), xmc3 (2 a side) and xmc1 (1 a side) share vss strips.
+strips = ["vss", "tn", "vss", "tn", "vss", "ci", "vss", "cb"]
+strips = strips + strips[-2::-1]
+gates = ["clki"] * 4 + ["clkb"] * 2 + ["clk"] * 2 + ["clkb"] * 2 + ["clki"] * 4
+row_h = Device(-3.16, H_BOT, H_W, 0.15, strips, gates, pairs(7, -1))
+implant(NSDM, [row_h])
+for j, net in enumerate(strips):
+    x = row_h.xs[j]
+    if net == "vss":
+        strap(x, VSS_Y, row_h.bottom + 0.2)
+    else:
+        level = {"tn": M_TAILN, "ci": M_CLKI, "cb": M_CB}[net]
+        strap(x, row_h.top - 0.2, level)
+        via(x, level)
+        pad_x, pad_y = row_h.pads[j]
+        level = {"cb": C_CLK, "ci": C_CLKB, "tn": C_CLKI}[net]
+        strap(pad_x, level, pad_y)
+        via(pad_x, level)
+track(C_CLK, CLK_X, 0)
+track(C_CLKB, row_h.xs[5], row_h.xs[9])
+track(C_CLKI, row_h.xs[1], row_h.xs[13])
+track(M_CLKI, row_h.xs[5], CLKI_X)
+via2(CLK_X, C_CLK)
+via2(CLKI_X, C_CLKI)
+via2(CLKB_X, M_CB)
+via2(CLKI_X, M_CLKI)
+
+# CLOCK TRUNKS
+# All three run on the axis over the pairs, on metal3 where nothing else is; clkb and clki
+# drop to the middle channel for the resets.
+trunk(CLK_X, T_CLK, C_CLK)
+trunk(CLKB_X, T_CLKB, C_CLKB)
+trunk(CLKI_X, K_CLKI, C_CLKI)
+via2(CLKB_X, C_CLKB)
+via2(CLKI_X, X_CLKI)
+via2(CLKB_X, X_CLKB)
+
+
+def pair_row(x, y, width, length, strips, gates, side, tracks, gate_tracks):
+    """One row of an input pair; straps go away from the gate side, gate stubs towards it."""
+    row = Device(x, y, width, length, strips, gates, pairs(len(gates) // 2, side), end=-side)
+    for j, net in enumerate(strips):
+        strip_x = row.xs[j]
+        level = tracks[net]
+        if side > 0:
+            strap(strip_x, level, row.bottom + 0.2)
+        else:
+            strap(strip_x, row.top - 0.2, level)
+        via(strip_x, level)
+        if j in row.pads:
+            pad_x, pad_y = row.pads[j]
+            level = gate_tracks[gates[j]]
+            strap(pad_x, pad_y, level)
+            via(pad_x, level)
+    return row
+
+
+def dummy(inner, y, width, length, side, tap_x):
+    """One off finger at a row end, its strips and gate tied to the tap column."""
+    direction = -1 if inner < 0 else 1
+    device = Device(inner, y, width, length, ["rail", "rail"], ["rail"], [(1, (0,), side)], direction, metal=False)
+    pad_x, pad_y = device.pads[1]
+    edge = device.top - 0.3 if side > 0 else device.bottom + 0.3
+    rect(LI, pad_x - 0.085, min(pad_y, edge), pad_x + 0.085, max(pad_y, edge))
+    middle = y + width / 2
+    rect(MET1, device.xs[0], middle - 0.13, tap_x, middle + 0.13)
+    return device
+
+
+def column_tap(x, y0, y1, layer, rail_y):
+    """A vertical tap from y0 to y1 at x (inner edge), its metal1 run to the rail."""
+    x0, x1 = sorted((x, x + (TAP_WIDTH if x > 0 else -TAP_WIDTH)))
+    tap_strip(x0, x1, y0, y1, layer)
+    strap((x0 + x1) / 2, min(y0, rail_y), max(y1, rail_y))
+    rect(layer, x0 - IMPLANT, min(y0, rail_y), x1 + IMPLANT, max(y1, rail_y))
+
+
+def pair_taps(y0, y1, layer, rail_y):
+    for direction in (-1, 1):
+        column_tap(direction * TAP_X, y0, y1, layer, rail_y)
+
+
+# PFET INPUT PAIR
+# xmp1 (A, o1p, gate inn) and xmp2 (B, o1n, gate inp): 16 fingers of 2.5 um each, eight a row,
+# ABBA in the top row over BAAB in the bottom row, each letter four fingers.
+a_then_b = ["t", "A", "t", "A", "t", "B", "t", "B", "t", "B", "t", "B", "t", "A", "t", "A", "t"]
+b_then_a = ["t" if net == "t" else {"A": "B", "B": "A"}[net] for net in a_then_b]
+pin = {"A": "inn", "B": "inp"}
+gates_ab = [pin[a_then_b[2 * (k // 2) + 1]] for k in range(16)]
+gates_ba = [pin[b_then_a[2 * (k // 2) + 1]] for k in range(16)]
+row_1 = pair_row(-3.59, R1_BOT, P_W, P_L, a_then_b, gates_ab, -1, {"t": K_TAILP, "A": K_O1P, "B": K_O1N},
+                 {"inn": G_INN, "inp": G_INP})
+row_2 = pair_row(-3.59, R2_BOT, P_W, P_L, b_then_a, gates_ba, 1, {"t": L_TAILP, "A": L_O1P, "B": L_O1N},
+                 {"inn": G_INN2, "inp": G_INP2})
+pfet_dummies = []
+for row, side in ((row_1, -1), (row_2, 1)):
+    for direction in (-1, 1):
+        pfet_dummies.append(dummy(direction * 3.89, row.bottom, P_W, P_L, side, direction * (TAP_X + TAP_WIDTH / 2)))
+implant(PSDM, [row_1, row_2] + pfet_dummies)
+pair_taps(R2_BOT - 0.3, VDD_Y - 0.505, NSDM, VDD_Y)
+
+# tails, inputs and drains
+track(K_TAILP, -TAIL_X, TAIL_X)
+track(L_TAILP, -TAIL_X, TAIL_X)
+track(K_O1P, -O1_X, row_1.xs[15])
+track(L_O1P, -O1_X, row_2.xs[11])
+track(K_O1N, row_1.xs[5], O1_X)
+track(L_O1N, row_2.xs[1], O1_X)
+for level in (G_INN, G_INN2):
+    track(level, -INPUT_X, row_1.xs[15])
+    via(-INPUT_X, level)
+for level in (G_INP, G_INP2):
+    track(level, row_1.xs[1], INPUT_X)
+    via(INPUT_X, level)
+for direction in (-1, 1):
+    strap(direction * TAIL_X, L_TAILP, K_TAILP)
+    via(direction * TAIL_X, K_TAILP)
+    via(direction * TAIL_X, L_TAILP)
+    for level in (K_O1P, L_O1P) if direction < 0 else (K_O1N, L_O1N):
+        via(direction * O1_X, level)
+
+# NFET INPUT PAIR
+# xmn1 (A, o2p, gate inp) and xmn2 (B, o2n, gate inn): 8 fingers of 1.5 um each, four a row,
+# ABBA over BAAB, each letter two fingers.
+a_then_b = ["t", "A", "t", "B", "t", "B", "t", "A", "t"]
+b_then_a = ["t" if net == "t" else {"A": "B", "B": "A"}[net] for net in a_then_b]
+pin = {"A": "inp", "B": "inn"}
+gates_ab = [pin[a_then_b[2 * (k // 2) + 1]] for k in range(8)]
+gates_ba = [pin[b_then_a[2 * (k // 2) + 1]] for k in range(8)]
+row_3 = pair_row(-3.27, R3_BOT, N_W, N_L, a_then_b, gates_ab, -1, {"t": L_TAILN, "A": L_O2P, "B": L_O2N},
+                 {"inp": H_INP, "inn": H_INN})
+row_4 = pair_row(-3.27, R4_BOT, N_W, N_L, b_then_a, gates_ba, 1, {"t": M_TAILN, "A": M_O2P, "B": M_O2N},
+                 {"inp": H_INP2, "inn": H_INN2})
+nfet_dummies = []
+for row, side in ((row_3, -1), (row_4, 1)):
+    for direction in (-1, 1):
+        nfet_dummies.append(dummy(direction * 3.57, row.bottom, N_W, N_L, side, direction * (TAP_X + TAP_WIDTH / 2)))
+implant(NSDM, [row_3, row_4] + nfet_dummies)
+implant(LVTN, [row_3, row_4] + nfet_dummies, LVT_MARGIN)
+pair_taps(VSS_Y + 0.505, R3_TOP + 0.3, PSDM, VSS_Y)
+
+# tails, inputs and drains
+track(L_TAILN, -TAIL_X, TAIL_X)
+track(M_TAILN, -TAIL_X, TAIL_X)
+track(L_O2P, -O2_X, row_3.xs[7])
+track(M_O2P, -O2_X, row_4.xs[5])
+track(L_O2N, row_3.xs[3], O2_X)
+track(M_O2N, row_4.xs[1], O2_X)
+for level in (H_INP, H_INP2):
+    track(level, row_3.xs[1], INPUT_X)
+    via(INPUT_X, level)
+for level in (H_INN, H_INN2):
+    track(level, -INPUT_X, row_3.xs[7])
+    via(-INPUT_X, level)
+for direction in (-1, 1):
+    strap(direction * TAIL_X, M_TAILN, L_TAILN)
+    via(direction * TAIL_X, L_TAILN)
+    via(direction * TAIL_X, M_TAILN)
+    for level in (L_O2P, M_O2P) if direction < 0 else (L_O2N, M_O2N):
+        via(direction * O2_X, level)
+strap(-INPUT_X, H_INN2, G_INN)
+strap(INPUT_X, H_INP2, G_INP)
+
+
+# SIDES
+# Per side, from the pairs outwards: pfets output inverter, latch island (xml3 at its ends, xml1
+# inside), thyristor, reset; nfets latch resets, latch nfet, output inverter, thyristor, reset.
+# Gate pads face the channel and supply strips face away, so every terminal reaches its lane with
+# one strap. The places are chosen so that no pfet strap meets an nfet strap of another net.
+LANES = {"o1": L_O1P, "y": L_O1N, "s": L_TAILP, "o2": L_O2N, "clki": X_CLKI, "clkb": X_CLKB}
+P_BAR = R2_BOT + 2.0 + 0.45  # vdd bar over the side pfets
+N_BAR = R3_TOP - 1.0 - 0.45  # vss bar under the side nfets
+
+
+def side(direction, port):
+    def at(distance):
+        return direction * (SIDE_X + distance)
+
+    lanes = dict(LANES, a=X_OWN, other=X_OTHER)
+
+    # PFETS
+    base = R2_BOT
+    xmo2 = Device(at(0.2), base, 1, 0.15, ["vdd", "s", "vdd"], ["a"] * 2, [(0, (0, 1), -1)], direction)
+    latch = Device(at(2.26), base, 2, 0.35, ["a", "y", "vdd", "y", "a"], ["other", "o2", "o2", "other"],
+                   [(0, (0,), -1, -0.43), (2, (1, 2), -1), (4, (3,), -1, 0.43)], direction)
+    xmt2 = Device(at(6.18), base, 1.5, 0.35, ["vdd", "o1", "vdd"], ["o2"] * 2, [(0, (0, 1), -1)], direction)
+    xmr3 = Device(at(8.5), base, 1, 0.15, ["vdd", "o2", "vdd"], ["clki"] * 2, [(2, (0, 1), -1)], direction)
+    implant(PSDM, [xmo2, latch, xmt2, xmr3])
+    implant(LVTN, [latch, xmt2], LVT_MARGIN)
+    column_tap(direction * OUTER_TAP, base, VDD_Y - 0.505, NSDM, VDD_Y)
+
+    # NFETS
+    top = R3_TOP
+    resets = Device(at(0.3), top - 0.42, 0.42, 0.15, ["a", "vss", "y"], ["clkb"] * 2, [(1, (0, 1), 1)], direction)
+    xml5 = Device(at(2.01), top - 1, 1, 0.15, ["vss", "a", "vss"], ["other"] * 2, [(2, (0, 1), 1)], direction)
+    xmo1 = Device(at(3.72), top - 0.5, 0.5, 0.15, ["vss", "s", "vss"], ["a"] * 2, [(2, (0, 1), 1)], direction)
+    xmt1 = Device(at(5.43), top - 1, 1, 0.5, ["vss", "o2", "vss"], ["o1"] * 2, [(2, (0, 1), 1)], direction)
+    xmr1 = Device(at(7.94), top - 0.5, 0.5, 0.15, ["vss", "o1", "vss"], ["clkb"] * 2, [(0, (0, 1), 1)], direction)
+    implant(NSDM, [resets, xml5, xmo1, xmt1, xmr1])
+    implant(LVTN, [xml5], LVT_MARGIN)
+    implant(LVTN, [xmt1], LVT_MARGIN)
+    column_tap(direction * OUTER_TAP, VSS_Y + 0.505, top, PSDM, VSS_Y)
+
+    # supplies
+    for device, strips in ((xmo2, (0, 2)), (latch, (2,)), (xmt2, (0, 2)), (xmr3, (0, 2))):
+        for j in strips:
+            strap(device.xs[j], device.top - 0.2, P_BAR + 0.15)
+    rect(MET1, xmo2.xs[0], P_BAR - 0.15, direction * (OUTER_TAP + 0.2), P_BAR + 0.15)
+    for device, strips in ((resets, (1,)), (xml5, (0, 2)), (xmo1, (0, 2)), (xmt1, (0, 2)), (xmr1, (0, 2))):
+        for j in strips:
+            strap(device.xs[j], N_BAR - 0.15, device.bottom + 0.2)
+    rect(MET1, resets.xs[1], N_BAR - 0.15, direction * (OUTER_TAP + 0.2), N_BAR + 0.15)
+
+    # terminals: pfet ones down to their lanes, nfet ones up
+    def strip(device, j):
+        return device.xs[j], "strip"
+
+    def pad(device, j):
+        return device.pads[j][0], "pad"
+
+    ups = {
+        "s": [strip(xmo2, 1)], "a": [pad(xmo2, 0), strip(latch, 0), strip(latch, 4)],
+        "other": [pad(latch, 0), pad(latch, 4)], "y": [strip(latch, 1), strip(latch, 3)],
+        "o2": [pad(latch, 2), pad(xmt2, 0), strip(xmr3, 1)], "o1": [strip(xmt2, 1)], "clki": [pad(xmr3, 2)],
+    }
+    downs = {
+        "a": [strip(resets, 0), strip(xml5, 1), pad(xmo1, 2)], "y": [strip(resets, 2)],
+        "clkb": [pad(resets, 1), pad(xmr1, 0)], "other": [pad(xml5, 2)], "s": [strip(xmo1, 1)],
+        "o2": [strip(xmt1, 1)], "o1": [pad(xmt1, 2), strip(xmr1, 1)],
+    }
+    ends = {}
+    for terminals, start, pad_y in ((ups, base + 0.2, base - GATE), (downs, top - 0.2, top + GATE)):
+        for net, points in terminals.items():
+            for x, kind in points:
+                strap(x, start if kind == "strip" else pad_y, lanes[net])
+                via(x, lanes[net])
+                ends.setdefault(net, []).append(abs(x))
+
+    # own lanes, from the pair lines or the first terminal outwards
+    for net in ("s", "y"):
+        track(lanes[net], direction * min(ends[net]), direction * max(ends[net]))
+    # pair lines: o1 from the upper to the middle channel, o2 from the middle to the lower one
+    if direction < 0:
+        strap(-O1_X, L_O1P, K_O1P)
+        strap(-O2_X, M_O2P, L_O2P)
+    else:
+        strap(O1_X, L_O1N, K_O1N)
+        strap(O2_X, M_O2N, L_O2N)
+    track(L_O1P, direction * O1_X, direction * max(ends["o1"]))
+    track(L_O2N, direction * O2_X, direction * max(ends["o2"]))
+    via(direction * O1_X, L_O1P)
+    via(direction * O2_X, L_O2N)
+
+    # s_n or r_n at the inverter drain
+    cell.add(gdstk.Label(port, (xmo2.xs[1], (base + L_TAILP) / 2), layer=TEXT[MET1][0], texttype=TEXT[MET1][1]))
+    return {net: max(ends[net]) for net in ("a", "other", "clki", "clkb")}
+
+
+left = side(-1, "s_n")
+right = side(1, "r_n")
+# LATCH CROSSING
+# ap drops from the upper lane to the lower one in two steps over the swap track, an in one
+# step between them.
+SWAP = 0.5
+track(X_OWN, -left["a"], -SWAP)
+track(X_OWN, 0, right["a"])
+track(X_SWAP, -SWAP, SWAP)
+track(X_OTHER, SWAP, right["other"])
+track(X_OTHER, -left["other"], 0)
+strap(-SWAP, X_SWAP, X_OWN)
+strap(SWAP, X_OTHER, X_SWAP)
+strap(0, X_OTHER, X_OWN)
+for x, y in ((-SWAP, X_OWN), (-SWAP, X_SWAP), (SWAP, X_SWAP), (SWAP, X_OTHER), (0, X_OWN), (0, X_OTHER)):
+    via(x, y)
+track(X_CLKI, -left["clki"], right["clki"])
+track(X_CLKB, -left["clkb"], right["clkb"])
+
+# LABELS
+for text, layer, x, y in (
+    ("vdd", MET1, 0, VDD_Y),
+    ("vss", MET1, 0, VSS_Y),
+    ("inn", MET1, -INPUT_X, (G_INN + H_INN) / 2),
+    ("inp", MET1, INPUT_X, (G_INP + H_INP) / 2),
+    ("clk", MET3, CLK_X, (T_CLK + C_CLK) / 2),
+):
+    cell.add(gdstk.Label(text, (x, y), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
+
+library = gdstk.Library(unit=1e-6, precision=1e-9)
+library.add(cell)
+target = pathlib.Path(sys.argv[1])
+target.parent.mkdir(parents=True, exist_ok=True)
+library.write_gds(target)
