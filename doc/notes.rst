@@ -82,3 +82,10 @@ Lane coupling that decided every bit one way
 --------------------------------------------
 
 In the second drawing the middle-channel lanes ran in the order clki, ap, an, clkb. ``ap`` coupled mostly to clki and ``an`` mostly to clkb (3 fF against 0.3 fF), and 33 decisions of the comparator bench went to ``s_n`` whatever the sign. Spacing the lanes apart only brought it to 26. ``ap`` and ``an`` now swap lanes at the axis, so each sees both clock lanes alike, and the bench gives no wrong decision with a nominal offset of 0.19 mV at ss_cold.
+
+Systematic offset of the drawing at ff_hot
+------------------------------------------
+
+The first drawing that met the delay had a nominal offset of 2.08 mV at ff_hot, against the +-2 mV of ``comparator_offset_nominal`` (1.04 mV at tt, 0.19 mV at ss_cold). In copies of the extracted netlist whose couplings were averaged with their mirror twins, the offset fell to 0.07 mV with every coupling averaged and to 0.01 mV with only the couplings of ``ap`` and ``an`` to the non-clock nets averaged. About 1.6 mV of it came from 0.03 fF more on ``ap``-``o2p`` than on ``an``-``o2n``. The output latch decides early at ff_hot, so it is very sensitive to its own load. The cause was the pair lines at the sides: ``o2p``'s line ended one track nearer the latch lanes than ``o2n``'s, and the input lines had the same shift. A latch crossing where one net stepped twice and the other once added about 0.06 fF to the rails on one side.
+
+Each pair line and input line now covers all four track levels on both sides, with a via on each, although each side joins only two. The input gate tracks alternate between the rows, and the short drain tracks run to the row ends so that the clock trunks cross both twins alike. In the latch crossing each net steps once over a swap track of its own, and the clkb trunk loops round the crossing. The nominal offset is now 0.13, -0.01 and 0.30 mV at tt, ss_cold and ff_hot, and the sweep's worst delay at ss_cold rose by 7 ps to 1.204 ns (both extracted, ``signoff sim``). Of the 11 drawings tried, one that met the row only through cancelling errors was set aside.

@@ -194,8 +194,8 @@ O1_X, O2_X = 6.85, 7.35
 SIDE_X = 7.7  # side devices from here outwards
 OUTER_TAP = SIDE_X + 10.1
 HALF = OUTER_TAP + 0.75
-# clock trunks wide apart, where nothing else is on metal3
-CLK_X, CLKB_X, CLKI_X = -1.5, 0.0, 1.5
+# clock trunks wide apart, where nothing else is on metal3, and clear of the clkb loop
+CLK_X, CLKB_X, CLKI_X = -1.85, 0.0, 1.85
 
 VDD_Y = 0.0
 T_CLKB, T_CLK = -0.8, -0.8 - PITCH
@@ -205,9 +205,11 @@ K_CB, K_CLKI, K_TAILP, K_O1P, K_O1N = (B_TOP - B_W - 0.5 - PITCH * k for k in ra
 P_W, P_L = 2.5, 0.15
 R1_TOP = K_O1N - 0.55
 R1_BOT = R1_TOP - P_W
-# each row's gate stubs reach their own two tracks, so no stubs of the two rows meet
-G_INN, G_INP, G_INP2, G_INN2 = (R1_BOT - GATE - 0.5 - PITCH * k for k in range(4))
-R2_TOP = G_INN2 - 0.5 - GATE
+# Each row's gate stubs reach their own two tracks, so no stubs of the two rows meet. inn takes
+# the track next to row 1 and inp the one next to row 2, so that both lie as near the drains;
+# with inn on both outer tracks it held 0.24 fF more of o1 than inp did.
+G_INN, G_INP, G_INN2, G_INP2 = (R1_BOT - GATE - 0.5 - PITCH * k for k in range(4))
+R2_TOP = G_INP2 - 0.5 - GATE
 R2_BOT = R2_TOP - P_W
 # middle channel: pair drains and tails, then the lanes that cross the axis
 L_O1P, L_O1N, L_TAILP = (R2_BOT - 0.55 - PITCH * k for k in range(3))
@@ -216,15 +218,16 @@ L_O1P, L_O1N, L_TAILP = (R2_BOT - 0.55 - PITCH * k for k in range(3))
 # the whole cell the clock coupling gave over 10 mV of offset.
 X_CLKI = L_TAILP - PITCH
 X_OWN = X_CLKI - 3 * PITCH
-X_SWAP = X_OWN - 1.5 * PITCH
+X_SWAP_AN, X_SWAP_AP = X_OWN - PITCH, X_OWN - 2 * PITCH
 X_OTHER = X_OWN - 3 * PITCH
 X_CLKB = X_OTHER - 3 * PITCH
 L_TAILN, L_O2P, L_O2N = (X_CLKB - PITCH * k for k in range(1, 4))
 N_W, N_L = 1.5, 0.5
 R3_TOP = L_O2N - 0.55
 R3_BOT = R3_TOP - N_W
-H_INP, H_INN, H_INN2, H_INP2 = (R3_BOT - GATE - 0.5 - PITCH * k for k in range(4))
-R4_TOP = H_INP2 - 0.5 - GATE
+# inp next to row 3, inn next to row 4, as in the pfet pair
+H_INP, H_INN, H_INP2, H_INN2 = (R3_BOT - GATE - 0.5 - PITCH * k for k in range(4))
+R4_TOP = H_INN2 - 0.5 - GATE
 R4_BOT = R4_TOP - N_W
 M_O2P, M_O2N, M_TAILN, M_CLKI, M_CB = (R4_BOT - 0.55 - PITCH * k for k in range(5))
 H_W = 1.0
@@ -232,7 +235,8 @@ H_TOP = M_CB - 0.5
 H_BOT = H_TOP - H_W
 C_CLK, C_CLKB, C_CLKI = (H_BOT - GATE - 0.45 - PITCH * k for k in range(3))
 VSS_Y = C_CLKI - (VDD_Y - T_CLK)  # as far from the last track as vdd is
-NWELL_BOTTOM = X_SWAP
+# both swap tracks over the well, so that ap and an see the same well under their swaps
+NWELL_BOTTOM = X_OTHER + PITCH / 2
 
 # RAILS
 rect(NWELL, -HALF, NWELL_BOTTOM, HALF, VDD_Y + 0.6)
@@ -297,8 +301,17 @@ via2(CLKI_X, M_CLKI)
 # All three run on the axis over the pairs, on metal3 where nothing else is; clkb and clki
 # drop to the middle channel for the resets.
 trunk(CLK_X, T_CLK, C_CLK)
-trunk(CLKB_X, T_CLKB, C_CLKB)
 trunk(CLKI_X, K_CLKI, C_CLKI)
+# clkb parts around the latch crossing, so that each of ap and an passes under one side of the
+# loop on each lane; drawn straight, the trunk lay over the crossing and held 0.04 fF more of an.
+LOOP_X = 1.15
+LOOP_TOP, LOOP_BOTTOM = X_OWN + 1.5 * PITCH, X_OTHER - 1.5 * PITCH
+trunk(CLKB_X, T_CLKB, LOOP_TOP)
+trunk(CLKB_X, LOOP_BOTTOM, C_CLKB)
+for x in (-LOOP_X, LOOP_X):
+    trunk(x, LOOP_TOP, LOOP_BOTTOM)
+for y in (LOOP_TOP, LOOP_BOTTOM):
+    rect(MET3, -LOOP_X, y - 0.17, LOOP_X, y + 0.17)
 via2(CLKB_X, C_CLKB)
 via2(CLKI_X, X_CLKI)
 via2(CLKB_X, X_CLKB)
@@ -374,6 +387,9 @@ track(K_O1P, -O1_X, row_1.xs[15])
 track(L_O1P, -O1_X, row_2.xs[11])
 track(K_O1N, row_1.xs[5], O1_X)
 track(L_O1N, row_2.xs[1], O1_X)
+# The short drain tracks go on to the row ends, so that each clock trunk crosses o1p and o1n alike.
+track(L_O1P, row_2.xs[11], row_2.xs[15])
+track(K_O1N, row_1.xs[1], row_1.xs[5])
 for level in (G_INN, G_INN2):
     track(level, -INPUT_X, row_1.xs[15])
     via(-INPUT_X, level)
@@ -414,6 +430,9 @@ track(L_O2P, -O2_X, row_3.xs[7])
 track(M_O2P, -O2_X, row_4.xs[5])
 track(L_O2N, row_3.xs[3], O2_X)
 track(M_O2N, row_4.xs[1], O2_X)
+# short drain tracks on to the row ends, as in the pfet pair
+track(M_O2P, row_4.xs[5], row_4.xs[7])
+track(L_O2N, row_3.xs[1], row_3.xs[3])
 for level in (H_INP, H_INP2):
     track(level, row_3.xs[1], INPUT_X)
     via(INPUT_X, level)
@@ -426,8 +445,13 @@ for direction in (-1, 1):
     via(direction * TAIL_X, M_TAILN)
     for level in (L_O2P, M_O2P) if direction < 0 else (L_O2N, M_O2N):
         via(direction * O2_X, level)
-strap(-INPUT_X, H_INN2, G_INN)
-strap(INPUT_X, H_INP2, G_INP)
+# Input lines alike on both sides: the whole span and a landing on every gate track. The two
+# inputs end on different tracks, and the pair lines beside them must see the same metal.
+INPUT_LEVELS = (G_INN, G_INP, G_INN2, G_INP2, H_INP, H_INN, H_INP2, H_INN2)
+for direction in (-1, 1):
+    strap(direction * INPUT_X, min(INPUT_LEVELS), max(INPUT_LEVELS))
+    for level in INPUT_LEVELS:
+        via(direction * INPUT_X, level)
 
 
 # SIDES
@@ -507,13 +531,13 @@ def side(direction, port):
     # own lanes, from the pair lines or the first terminal outwards
     for net in ("s", "y"):
         track(lanes[net], direction * min(ends[net]), direction * max(ends[net]))
-    # pair lines: o1 from the upper to the middle channel, o2 from the middle to the lower one
-    if direction < 0:
-        strap(-O1_X, L_O1P, K_O1P)
-        strap(-O2_X, M_O2P, L_O2P)
-    else:
-        strap(O1_X, L_O1N, K_O1N)
-        strap(O2_X, M_O2N, L_O2N)
+    # Pair lines: o1 from the upper to the middle channel, o2 from the middle to the lower one.
+    # Both sides span all four tracks and land on each, though each side uses two: o2p's line
+    # ended a track nearer the latch lanes than o2n's and gave ap 0.03 fF more of o2p than an of o2n.
+    for line_x, levels in ((O1_X, (K_O1P, K_O1N, L_O1P, L_O1N)), (O2_X, (L_O2P, L_O2N, M_O2P, M_O2N))):
+        strap(direction * line_x, min(levels), max(levels))
+        for level in levels:
+            via(direction * line_x, level)
     track(L_O1P, direction * O1_X, direction * max(ends["o1"]))
     track(L_O2N, direction * O2_X, direction * max(ends["o2"]))
     via(direction * O1_X, L_O1P)
@@ -527,19 +551,25 @@ def side(direction, port):
 left = side(-1, "s_n")
 right = side(1, "r_n")
 # LATCH CROSSING
-# ap drops from the upper lane to the lower one in two steps over the swap track, an in one
-# step between them.
-SWAP = 0.5
-track(X_OWN, -left["a"], -SWAP)
-track(X_OWN, 0, right["a"])
-track(X_SWAP, -SWAP, SWAP)
-track(X_OTHER, SWAP, right["other"])
-track(X_OTHER, -left["other"], 0)
-strap(-SWAP, X_SWAP, X_OWN)
-strap(SWAP, X_OTHER, X_SWAP)
-strap(0, X_OTHER, X_OWN)
-for x, y in ((-SWAP, X_OWN), (-SWAP, X_SWAP), (SWAP, X_SWAP), (SWAP, X_OTHER), (0, X_OWN), (0, X_OTHER)):
-    via(x, y)
+# Each net steps once over a swap track of its own, an on the upper and ap on the lower, and the
+# two halves are images of each other with the twins exchanged. ap's first step crosses an's swap
+# track. The steps are nearer the axis on the upper lane than on the lower one; the other way
+# round, the upper swap track lay open to clki over a wider gap and an held 0.024 fF more of it.
+# With ap on the upper swap track instead, the nominal offset was 0.5 mV lower at tt.
+NEAR, FAR = 0.25, 0.7
+track(X_OWN, -left["a"], -NEAR)
+strap(-NEAR, X_SWAP_AP, X_OWN)
+track(X_SWAP_AP, -NEAR, FAR)
+strap(FAR, X_OTHER, X_SWAP_AP)
+track(X_OTHER, FAR, right["other"])
+track(X_OWN, NEAR, right["a"])
+strap(NEAR, X_SWAP_AN, X_OWN)
+track(X_SWAP_AN, NEAR, -FAR)
+strap(-FAR, X_OTHER, X_SWAP_AN)
+track(X_OTHER, -FAR, -left["other"])
+for direction, swap in ((-1, X_SWAP_AP), (1, X_SWAP_AN)):
+    for x, y in ((NEAR, X_OWN), (NEAR, swap), (-FAR, swap), (-FAR, X_OTHER)):
+        via(direction * x, y)
 track(X_CLKI, -left["clki"], right["clki"])
 track(X_CLKB, -left["clkb"], right["clkb"])
 
