@@ -1,5 +1,5 @@
 PYTHON ?= python3
-KLAYOUT ?= klayout
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: setup chain layout frontend-drc test pytest signoff tables stimulus crossings plots
@@ -39,9 +39,9 @@ tables:
 
 # crossings outside CI
 crossings:
-	$(PYTHON) sizing/cm_sweep.py
-	$(PYTHON) sizing/tia_inverter.py --corner ss_cold_rclow --corner sf_cold --corner fs_cold
+	$(PYTHON) sizing/crossings.py
 
-plots:
+plots: layout
 	$(PYTHON) -m pip install --quiet matplotlib==3.10.0
 	$(PYTHON) doc/plots.py
+	$(KLAYOUT_PYTHON) layout/picture.py

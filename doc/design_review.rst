@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the slice was read against the specification before design work, with hand calculation and no simulation, and a second reading added DR13. Each finding below gives its fix and the bench or run that covers it. Benches are in ``bench/`` and run in CI through ``signoff``. A run outside CI is named as a make target or script, and a part not built yet is named so and listed in ``signoff/pending``.
+The plan of the slice was read against the specification before design work, with hand calculation and no simulation, and a second reading added DR13. A review of the landed slice then added DR14 to DR23. DR14, DR15, DR16 and DR20 are fixed below. DR17 (the whole decision threshold), DR18 (DAC linearity over all codes), DR19 (power at every corner), DR21 (an eye that depends on the TIA poles), DR22 (per-die model runs) and DR23 (comparator noise) come with the model and are not built yet. Each finding below gives its fix and the bench or run that covers it. Benches are in ``bench/`` and run in CI through ``signoff``. A run outside CI is named as a make target or script, and a part not built yet is named so and listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan of the slice was read against the specification before design work, wit
      - serious
      - Input devices of 2 um2 put the comparator offset near 7.7 mV sigma, so a 30-sample sigma reads over the 8 mV limit about one time in three.
      - Input devices of 6 um2 or more, thyristor devices of 1 um2 or more, against a 4.5 mV budget. The extra input capacitance is counted at ``tia_out``.
-     - ``offset`` row, 30 samples at tt and ss_cold (2.69 and 2.43 mV). Outside CI, ``signoff sim signoff/khurail.toml offset --samples 300`` with ``--corner tt`` and ``--corner ss_cold`` gave 3.32 mV and 3.47 mV, schematic.
+     - ``offset`` row, 30 samples at tt and ss_cold (3.99 and 3.88 mV, extracted comparator). Outside CI, ``make crossings`` draws 300 samples at both: 3.42 and 3.36 mV, extracted.
    * - DR3
      - serious
      - With standard devices Vtn + abs(Vtp) is about 1.6 V at ss and -40 C, so the TIA inverter starves at 1.62 V.
@@ -31,7 +31,7 @@ The plan of the slice was read against the specification before design work, wit
      - moderate
      - The TIA loop is worst at ss, 1.62 V, -40 C with res low (largest A and Rout, smallest Rf), where Q reaches about 1.2 without feedback capacitance.
      - ``cf`` across Rf, with Cgd counted in it, sized at that crossing.
-     - ``tia_loop`` at the crossing ``ss_cold_rclow``, run once outside CI with the ``sizing/kit.py`` header and no committed script yet: 67.1 degrees main and 67.9 degrees dummy, schematic.
+     - ``tia_loop`` at the crossing ``ss_cold_rclow`` in ``make crossings``: 65.0 degrees main and 65.8 degrees dummy, schematic TIA with the extracted comparator as load.
    * - DR5
      - moderate
      - A decision near 1.9 ns meets the 2.0 ns delay row at ``s_n`` and ``r_n`` but is reset before the SR latch sets.
@@ -76,4 +76,24 @@ The plan of the slice was read against the specification before design work, wit
      - moderate
      - At ss_cold both input pairs are weakest near 0.66 V common mode (60 to 70 mV of overdrive each), so the decision can take several ns there while the rows at 0.2 V, mid-supply and vdd-0.2 V all pass.
      - Both pairs are sized for the slowest common mode of a sweep from 0.2 V to vdd-0.2 V in 50 mV steps.
-     - ``comparator_sweep`` rows ``comparator_cm_decisions`` and ``comparator_cm_delay`` at every corner (worst 0.756 ns at 0.65 V, ss_cold). Outside CI, ``python3 sizing/cm_sweep.py`` gave 0.604 ns at ``sf_cold`` and 0.520 ns at ``fs_cold`` with no wrong decision, schematic.
+     - ``comparator_sweep`` rows ``comparator_cm_decisions`` and ``comparator_cm_delay`` at every corner (worst 1.204 ns at 0.70 V, ss_cold, extracted). Outside CI, ``make crossings`` gave 0.947 ns at ``sf_cold_rclow`` and 0.816 ns at ``fs_cold_rclow`` with no wrong decision, extracted.
+   * - DR14
+     - serious
+     - ``tia_ac``, ``tia_noise`` and ``tia_loop`` each defined their own copy of the front end, so a change to ``cdum`` in the slice left the TIA and phase margin rows judging the old circuit.
+     - The front end is defined once, as ``front`` in ``netlist/khurail.sp``, with both TIA gates as ports. ``khurail`` instantiates it with the joins, and every bench includes that file.
+     - ``tia_ac``, ``tia_noise`` and ``tia_loop`` run on the included level, and the goals ``loop_gain_match_db`` and ``loop_bandwidth_match_mhz`` still hold. In a copy with ``cdum`` cut to 5 x 5 um, ``signoff sim signoff/khurail.toml tia_loop --corner tt`` moved the dummy loop's unity-gain frequency from 0.86 to 1.23 GHz, schematic.
+   * - DR15
+     - moderate
+     - The crossings were run once with hand-made model headers and no script, so they could not be rerun on the extracted comparator.
+     - ``make crossings`` runs ``sizing/crossings.py``, which drives ``signoff sim`` on ``crossings/khurail.toml``. That configuration includes ``signoff/khurail.toml`` and adds the crossing corners.
+     - ``make crossings`` on the extracted comparator (49 runs, 21.5 min), recorded in ``doc/crossings.rst``: every row met at all nine crossings.
+   * - DR16
+     - moderate
+     - The offset row judges the sigma of 30 samples only. A drawn comparator with one route heavier than its twin has a systematic offset that moves every sample alike and eats the trim range unseen.
+     - Row ``comparator_offset_nominal``, the offset with no mismatch, between -2 and +2 mV at every corner.
+     - ``offset`` with no mismatch at tt, ss_cold and ff_hot in ``signoff run signoff/khurail.toml``: 0.13, -0.01 and 0.30 mV, extracted comparator. The first drawing gave 2.08 mV at ff_hot and was balanced (``doc/notes.rst``).
+   * - DR20
+     - moderate
+     - The delay was read at the first fall of ``s_n`` or ``r_n``, so a comparator deciding the wrong way every cycle still printed about 0.4 ns.
+     - The delay is read on the output that the input's sign calls for, and a wrong or missing decision counts as a whole clock period.
+     - ``tests/test_comparator.py``: a record whose outputs are swapped reads 4 ns at every common mode, and a wrong or missing cycle counts a period in both the comparator and the sweep figures.

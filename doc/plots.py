@@ -55,7 +55,7 @@ def eye_plot(path, output):
     axis.axvline(0, color="k", lw=0.6)
     axis.set_xlabel("time from rising clock edge (ns)")
     axis.set_ylabel("tia_out - ref_out (mV)")
-    axis.set_title("Slicer input eye, PRBS7 50 uA pp, tt, schematic")
+    axis.set_title("Slicer input eye, PRBS7 50 uA pp, tt, extracted comparator")
     fig.tight_layout()
     fig.savefig(output)
 
