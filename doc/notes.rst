@@ -76,7 +76,7 @@ A dummy finger gate-tied to a rail could not share the end diffusion of a pair r
 Drawn comparator twice as slow
 ------------------------------
 
-The first drawing had 284 fF of wiring, with the thyristors, resets and output latch in bands above and below the pairs and their nets on 20 to 30 um vertical lines. The common-mode sweep at ss_cold went from 0.756 ns on the schematic to 1.434 ns extracted. These devices now sit beside the pairs, over and under the middle channel that carries all their nets. The wiring fell to 238 fF and the sweep's worst delay to 1.197 ns at 0.70 V (``signoff sim signoff/khurail.toml comparator_sweep --corner ss_cold``, extracted). That is still above the 1.0 ns design budget, though well inside the 2.0 ns limit, and every decision sets the SR latch. Zeroing the wiring of any one net group (ap/an, o1, o2 or the clocks) in a copy of the extracted netlist saved only 0.13 to 0.17 ns, so the rest of the gap is not in the routes.
+The first drawing had 284 fF of wiring, with the thyristors, resets and output latch in bands above and below the pairs and their nets on 20 to 30 um vertical lines. The common-mode sweep at ss_cold went from 0.756 ns on the schematic to 1.434 ns extracted. These devices now sit beside the pairs, over and under the middle channel that carries all their nets. The wiring fell to 238 fF (245 fF after the balancing below) and the sweep's worst delay to 1.197 ns at 0.70 V (``signoff sim signoff/khurail.toml comparator_sweep --corner ss_cold``, extracted). That is still above the 1.0 ns design budget, though well inside the 2.0 ns limit, and every decision sets the SR latch. Zeroing the wiring of any one net group (ap/an, o1, o2 or the clocks) in a copy of the extracted netlist saved only 0.13 to 0.17 ns, so the rest of the gap is not in the routes.
 
 Lane coupling that decided every bit one way
 --------------------------------------------

@@ -53,7 +53,7 @@ The eye is the lowest lit sample less the highest dark sample of `tia_out - ref_
 | smallest saturation margin, codes 0, 10, 15 (mV) | 0 min | 94.1 | 93.3 | 79.2 | schematic | `bias` |
 | DAC step (uA) | none | 2.492 | 2.491 | 2.491 | schematic | `bias` |
 
-The comparator is also signed off as a block in `signoff/comparator.toml` (kind analog): zero DRC errors in KLayout and Magic, an LVS match in netgen, and a delay at 10 mV and mid-supply of 0.600, 0.945 and 0.485 ns at tt, ss_cold and ff_hot on its extraction, which ends SIGNOFF PASS. The cell is 37.1 um by 38.6 um (1431 um2) with 239 fF of extracted wiring. The kit's front-end rules, which signoff's DRC leaves out, are checked by `make frontend-drc` (0 markers).
+The comparator is also signed off as a block in `signoff/comparator.toml` (kind analog): zero DRC errors in KLayout and Magic, an LVS match in netgen, and a delay at 10 mV and mid-supply of 0.600, 0.945 and 0.485 ns at tt, ss_cold and ff_hot on its extraction, which ends SIGNOFF PASS. The cell is 37.1 um by 38.6 um (1431 um2) with 245 fF of extracted wiring. The kit's front-end rules, which signoff's DRC leaves out, are checked by `make frontend-drc` (0 markers).
 
 The crossings of the corners (res and cap against the process, hot at low supply, cold at high supply, sf and fs at 1.62 V and -40 C) are run by `make crossings` outside CI and recorded in `doc/crossings.rst`. Design failures and their fixes are in `doc/notes.rst`, and the design review with the run that covers each finding is in `doc/design_review.rst`.
 
