@@ -81,7 +81,7 @@ The first drawing had 284 fF of wiring, with the thyristors, resets and output l
 Lane coupling that decided every bit one way
 --------------------------------------------
 
-In the second drawing the middle-channel lanes ran in the order clki, ap, an, clkb. ``ap`` coupled mostly to clki and ``an`` mostly to clkb (3 fF against 0.3 fF), and 33 decisions of the comparator bench went to ``s_n`` whatever the sign. Spacing the lanes apart only brought it to 26. ``ap`` and ``an`` now swap lanes at the axis, so each sees both clock lanes alike, and the bench gives no wrong decision with a nominal offset of 0.19 mV at ss_cold.
+In the second drawing the middle-channel lanes ran in the order clki, ap, an, clkb. ``ap`` coupled mostly to clki and ``an`` mostly to clkb (3 fF against 0.3 fF), and 33 decisions of the comparator bench went to ``s_n`` whatever the sign. Spacing the lanes apart only brought it to 26. ``ap`` and ``an`` now swap lanes at the axis, so each sees both clock lanes alike, and the bench gives no wrong decision, with a nominal offset of 0.19 mV at ss_cold (``signoff sim signoff/khurail.toml offset --corner ss_cold --samples 0``, extracted, on that drawing).
 
 Systematic offset of the drawing at ff_hot
 ------------------------------------------

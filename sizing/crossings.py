@@ -2,7 +2,6 @@
 import argparse
 import csv
 import datetime
-import hashlib
 import os
 import pathlib
 import re
@@ -96,45 +95,26 @@ class Run:
         return [row for row in self.rows if not row["status"].startswith(("met", "measured"))]
 
 
-running = set()
-running_lock = threading.Lock()
-stopping = threading.Event()
-
-
 def execute(run, cores):
     cores.take(run.cores)
     start = time.monotonic()
     try:
-        if stopping.is_set():
-            raise KeyboardInterrupt
+        # a session of its own, so that a time-out can end signoff sim and its ngspice runs together
         process = subprocess.Popen(run.argv, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                    text=True, start_new_session=True)
-        with running_lock:
-            running.add(process.pid)
         try:
             run.text, _ = process.communicate(timeout=run.minutes * 60)
             run.code = process.returncode
         except subprocess.TimeoutExpired:
-            stop(process.pid)
+            os.killpg(process.pid, signal.SIGTERM)
             run.text, _ = process.communicate()
             run.faults.append(f"timed out after {run.minutes} min")
-        finally:
-            with running_lock:
-                running.discard(process.pid)
     finally:
         run.seconds = time.monotonic() - start
         cores.give(run.cores)
     read(run)
     report(run)
     return run
-
-
-def stop(pid):
-    # signoff sim, started in a session of its own, stops its ngspice runs on SIGTERM
-    try:
-        os.killpg(pid, signal.SIGTERM)
-    except ProcessLookupError:
-        pass
 
 
 def read(run):
@@ -329,23 +309,16 @@ def rst(runs, corners, chosen, started, seconds):
     by_key = {(run.corner, run.bench): run for run in runs}
     names = [corner["name"] for corner in corners]
     netlists = sorted({run.comparator for run in runs if run.comparator}) or ["unknown"]
-    design = sorted((ROOT / "netlist").glob("*.sp"))
-    if "extracted" in netlists:
-        design += [ROOT / cell["layout"] for cell in load(CONFIG).get("cell", []) if (ROOT / cell.get("layout", "-")).is_file()]
-    digest = hashlib.sha256(b"".join(path.read_bytes() for path in design)).hexdigest()[:12]
     command = " ".join(["python3", "sizing/crossings.py", *sys.argv[1:]])
     flags = " --schematic" * Run.schematic
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     out = [BEGIN, "", ""]
 
     def heading(title):
         out.extend([title, "-" * len(title), ""])
 
     out.append(f"Comparator netlist: **{', '.join(netlists)}**. Run by ``{command}`` "
-               f"on {started:%Y-%m-%d %H:%M} UTC in {seconds / 60:.1f} min, at commit {commit or 'unknown'} "
-               f"with the working tree's netlists (digest {digest} of ``netlist/*.sp``"
-               + " and the cell layouts" * ("extracted" in netlists)
-               + "). Each figure is as ``signoff sim`` printed it, and a row that is not met "
+               f"on {started:%Y-%m-%d %H:%M} UTC in {seconds / 60:.1f} min. "
+               "Each figure is as ``signoff sim`` printed it, and a row that is not met "
                "carries signoff's verdict beside the figure. The runs are in ``build/crossings/runs/CORNER.BENCH/``, and "
                "every figure and row verdict is in ``build/crossings/crossings.csv``.")
     out.append("")
@@ -431,21 +404,13 @@ def main():
     blocks = [Run(bench, corner) for corner in names for bench in BLOCK_BENCHES]
     last = [Run("offset", corner, OFFSET_SAMPLES) for corner in OFFSET_CORNERS[1:]]
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        try:
-            offsets = [pool.submit(execute, run, cores) for run in first]
-            done = list(pool.map(lambda run: execute(run, cores), blocks))
-            chosen = choose({(run.corner, run.bench): run for run in done}, names)
-            chains = [pool.submit(execute, Run("chain", corner), cores) for corner, _ in chosen]
-            offsets += [pool.submit(execute, run, cores) for run in last]
-            chains = [future.result() for future in chains]
-            offsets = [future.result() for future in offsets]
-        except KeyboardInterrupt:
-            stopping.set()
-            pool.shutdown(cancel_futures=True, wait=False)
-            with running_lock:
-                for pid in list(running):
-                    stop(pid)
-            raise
+        offsets = [pool.submit(execute, run, cores) for run in first]
+        done = list(pool.map(lambda run: execute(run, cores), blocks))
+        chosen = choose({(run.corner, run.bench): run for run in done}, names)
+        chains = [pool.submit(execute, Run("chain", corner), cores) for corner, _ in chosen]
+        offsets += [pool.submit(execute, run, cores) for run in last]
+        chains = [future.result() for future in chains]
+        offsets = [future.result() for future in offsets]
     runs = done + chains + offsets
     seconds = time.monotonic() - clock
 
