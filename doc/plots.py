@@ -1,7 +1,9 @@
-"""Datasheet plots: the chain eye at tt and the TIA transimpedance at the three corners."""
+"""Datasheet plots from the run folders of the last `signoff run signoff/khurail.toml`."""
 
 import argparse
+import math
 import pathlib
+import re
 import sys
 
 import matplotlib
@@ -9,84 +11,250 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
+from matplotlib.lines import Line2D
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "sizing"))
 
-import kit  # noqa: E402
-from khurail import measure, stimulus, waves  # noqa: E402
+from khurail import measure, model, model_bench, overdrive, stimulus, waves  # noqa: E402
 
-CHAIN_RUN = ROOT / "build/signoff/khurail.sim.chain/spec/chain/tt/chain.txt"
-
-TIA_DECK = """TIA transimpedance for the datasheet
-{header}
-{cells}
-vdd vdd 0 {{vdd}}
-ipd in 0 dc 25u ac 1
-cpd in 0 200f
-xmain in in out vdd 0 tia
-cw out 0 10f
-xcomp out ref 0 s_n r_n vdd 0 comparator
-xlatch s_n r_n data data_n vdd 0 sr_latch
-vref ref 0 dc {{vdd/2}}
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-ac dec 40 1meg 20g
-let zt = db(v(out))
-wrdata {output} zt
-.endc
-.end
-"""
+RUN = ROOT / "build/signoff/khurail/spec"
+OUTPUT = ROOT / "doc"
+CORNERS = ("tt", "ss_cold", "ff_hot")
+OFFSET_CORNERS = ("tt", "ss_cold")
+SAMPLES = 30
+COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
+DPI = 100
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+THRESHOLD = model.CENTRE_CODE * model.LSB
+FIT_TOLERANCE = 1e-4  # relative, against the six digits that the run prints
 
 
-def eye_plot(path, output):
-    table = waves.read(path)
-    vdd = float(table["v(clk)"].max())
-    edges = measure.crossings(table.time, table["v(clk)"], vdd / 2)
-    bits = stimulus.chain_bits()
-    unit = stimulus.UNIT_INTERVAL
-    fig, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
-    offsets = np.linspace(-unit, unit, 201)
-    for edge in edges[stimulus.SETTLING_BITS : len(bits)]:
-        axis.plot(offsets * 1e9, table.at("diff", edge + offsets) * 1e3, color="tab:blue", lw=0.4, alpha=0.4)
-    axis.axvline(0, color="k", lw=0.6)
-    axis.set_xlabel("time from rising clock edge (ns)")
-    axis.set_ylabel("tia_out - ref_out (mV)")
-    axis.set_title("Slicer input eye, PRBS7 50 uA pp, tt, extracted comparator")
-    fig.tight_layout()
-    fig.savefig(output)
+class PlotError(RuntimeError):
+    """A run folder with a missing file, a line that does not read, or figures that disagree."""
 
 
-def zt_plot(output):
-    fig, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
-    for name in ("tt", "ss_cold", "ff_hot"):
-        target = ROOT / "build" / f"zt_{name}.txt"
-        target.parent.mkdir(exist_ok=True)
-        deck = TIA_DECK.format(
-            header=kit.header(name), cells=kit.cells("tia", "comparator", "sr_latch"), output=target
-        )
-        kit.run(deck)
-        table = waves.read(target, scale="frequency")
-        axis.semilogx(table.time, table["zt"], label=name)
-    axis.axhline(66, color="k", lw=0.6, ls="--")
+# RUN FOLDERS
+
+def read_figures(path):
+    """Every "name = value" line of a log; any other line that is not blank stops the plots."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path}: no such file")
+    figures = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        match = FIGURE_LINE.match(line)
+        if not match:
+            raise PlotError(f"{path}:{number}: not a 'name = value' line: {line.strip()!r}")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise PlotError(f"{path}:{number}: {match.group(2)!r} is not a number") from None
+        if not math.isfinite(value):
+            raise PlotError(f"{path}:{number}: {match.group(1)} is not finite")
+        figures[match.group(1)] = value
+    return figures
+
+
+def read_figure(path, name):
+    figures = read_figures(path)
+    if name not in figures:
+        raise PlotError(f"{path}: no {name}")
+    return figures[name]
+
+
+def sample_figures(folder, corner, log, name):
+    """One figure from each mismatch sample of a corner; the run must hold exactly SAMPLES of them."""
+    found = sorted(path.name for path in folder.glob(f"{corner}_sample_*"))
+    expected = sorted(f"{corner}_sample_{number}" for number in range(1, SAMPLES + 1))
+    if found != expected:
+        raise PlotError(f"{folder}: {len(found)} sample folders for {corner}, not {corner}_sample_1 to _{SAMPLES}")
+    return np.array([read_figure(folder / sample / log, name) for sample in expected])
+
+
+# TIA
+
+def tia_plot(run, output):
+    fig, axis = plt.subplots(figsize=(6, 4), dpi=DPI)
+    for corner in CORNERS:
+        path = run / "model" / corner / "tia" / "model_main.txt"
+        frequency, impedance = model_bench.transimpedance(path, "main_high")
+        fit = model_bench.tia_fit(path, "main_high")
+        colour = COLOURS[corner]
+        axis.semilogx(frequency, 20 * np.log10(np.abs(impedance)), color=colour, lw=1.5, label=corner)
+        axis.semilogx(frequency, 20 * np.log10(np.abs(fit.response(frequency))), color=colour, lw=1.2, ls="--",
+                      label=f"{corner} model: {fit.wn / (2 * math.pi) * 1e-9:.2f} GHz, Q {fit.q:.2f}")
+    axis.set_xlim(frequency[0], frequency[-1])
+    axis.set_ylim(30, 80)
+    axis.grid(True, which="both", lw=0.3, alpha=0.5)
     axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("Zt (dBohm)")
-    axis.set_ylim(40, 80)
-    axis.legend()
-    axis.set_title("Main TIA with 200 fF photodiode, schematic")
+    axis.set_ylabel("|Zt| (dBohm)")
+    axis.set_title("Main TIA, clock high, tt / ss_cold / ff_hot\n"
+                   "schematic TIA, extracted comparator as load (solid); two-pole fit (dashed)", fontsize=10)
+    axis.legend(fontsize=8, loc="lower left")
     fig.tight_layout()
     fig.savefig(output)
+    plt.close(fig)
 
+
+# EYE
+
+def counted_edges(path):
+    """Rising clock edges of the chain at vdd/2, one for each counted bit."""
+    table = waves.read(path)
+    clock = table["v(clk)"]
+    edges = measure.crossings(table.time, clock, clock.max() / 2)
+    total = stimulus.SETTLING_BITS + stimulus.COUNTED_BITS
+    if edges.size < total:
+        raise PlotError(f"{path}: {edges.size} rising clock edges for {total} bits")
+    return edges[stimulus.SETTLING_BITS : total]
+
+
+def fold(time, values, edges, offsets):
+    """One row for each edge, the trace at edge + offsets; blank where the file holds no sample."""
+    instants = edges[:, None] + offsets[None, :]
+    folded = np.interp(instants, time, values)
+    folded[(instants < time[0]) | (instants > time[-1])] = np.nan
+    return folded
+
+
+def eye_plot(run, output):
+    unit = stimulus.UNIT_INTERVAL
+    offsets = np.linspace(-unit / 2, unit / 2, 161)
+    colours = {"sim": "tab:blue", "model": "tab:orange"}
+    fig, axes = plt.subplots(1, len(CORNERS), figsize=(12, 4), dpi=DPI, sharey=True)
+    for axis, corner in zip(axes, CORNERS):
+        folder = run / "model" / corner
+        edges = counted_edges(folder / "chain" / "chain.txt")
+        eye = waves.read(folder / model_bench.EYE_FILE)
+
+        # The model's output is Zt0 times the photocurrent, so it is drawn less its value at the
+        # DAC's nominal threshold, where tia_out - ref_out is zero.
+        fit = model_bench.tia_fit(folder / "tia" / "model_main.txt", "main_high")
+        traces = {"sim": eye["sim"], "model": eye["model"] - fit.zt0 * THRESHOLD}
+
+        for name, values in traces.items():
+            folded = fold(eye.time, values, edges, offsets)
+            axis.plot(offsets * 1e9, folded.T * 1e3, color=colours[name], lw=0.5, alpha=0.25)
+        axis.axvline(0, color="k", lw=1.0)
+        axis.axvline(-model_bench.EARLY_LEAD * 1e9, color="k", lw=1.0, ls=":")
+        axis.axhline(0, color="grey", lw=0.5)
+        log = folder / "command.log"
+        summary = [f"{label} {read_figure(log, name + '_sim_mv'):.0f} / {read_figure(log, name + '_model_mv'):.0f} mV"
+                   for label, name in (("eye", "eye"), ("early", "early_eye"))]
+        axis.set_title(f"{corner}: " + ", ".join(summary), fontsize=9)
+        axis.set_xlim(offsets[0] * 1e9, offsets[-1] * 1e9)
+        axis.set_xlabel("time from rising clock edge (ns)")
+        axis.grid(True, lw=0.3, alpha=0.5)
+    axes[0].set_ylabel("tia_out - ref_out (mV)")
+    handles = [
+        Line2D([], [], color=colours["sim"], lw=1.5, label="transistors, extracted comparator"),
+        Line2D([], [], color=colours["model"], lw=1.5, label=f"two-pole model, less Zt0 x {THRESHOLD * 1e6:.0f} uA"),
+        Line2D([], [], color="k", lw=1.0, label="sampling instant"),
+        Line2D([], [], color="k", lw=1.0, ls=":", label=f"early instant, {model_bench.EARLY_LEAD * 1e9:.1f} ns before"),
+    ]
+    fig.legend(handles=handles, loc="lower center", ncol=4, fontsize=8, frameon=False)
+    fig.suptitle(f"Slicer input eye, PRBS7 50 uA pp, {stimulus.COUNTED_BITS} bits, tt / ss_cold / ff_hot: "
+                 "transistor chain against the model (openings: transistors / model)", fontsize=10)
+    fig.tight_layout(rect=(0, 0.06, 1, 1), w_pad=2.5)
+    fig.savefig(output)
+    plt.close(fig)
+
+
+# DELAY
+
+def delay_plot(run, output):
+    fig, axis = plt.subplots(figsize=(6, 4), dpi=DPI)
+    handles = []
+    for corner in CORNERS:
+        folder = run / "model" / corner
+        _, decisions = overdrive.read_decisions(folder / "overdrive")
+        overdrives, delays = overdrive.worse_sides(decisions)
+        t0, tau = model.fit_delay(overdrives, delays)
+
+        # The fit must be the one the run printed, or the folder is not that run's.
+        for name, value in (("delay_t0_ns", t0 * 1e9), ("delay_tau_ps", tau * 1e12)):
+            printed = read_figure(folder / "command.log", name)
+            if abs(printed - value) > FIT_TOLERANCE * abs(value):
+                raise PlotError(f"{folder}: {name} is {value:.6g} from the overdrive runs, {printed:.6g} in its log")
+
+        colour = COLOURS[corner]
+        line = np.geomspace(overdrives[0], overdrives[-1], 100)
+        axis.semilogx(overdrives * 1e3, delays * 1e9, "o", color=colour, ms=5)
+        axis.semilogx(line * 1e3, (t0 + tau * np.log(model.DELAY_REFERENCE / line)) * 1e9, color=colour, lw=1.2)
+        handles.append(Line2D([], [], color=colour, marker="o", ms=5, lw=1.2,
+                              label=f"{corner}: t0 {t0 * 1e9:.3f} ns, tau {tau * 1e12:.1f} ps"))
+    axis.set_xticks([3, 5, 10, 20, 50, 100], labels=["3", "5", "10", "20", "50", "100"])
+    axis.grid(True, which="both", lw=0.3, alpha=0.5)
+    axis.set_xlabel("overdrive beyond the offset (mV)")
+    axis.set_ylabel("clock to output delay (ns)")
+    axis.set_title("Comparator delay, worse sign, tt / ss_cold / ff_hot\n"
+                   "extracted comparator (points); t0 + tau ln(10 mV / Vod) (lines)", fontsize=10)
+    axis.legend(handles=handles, fontsize=8, loc="upper right")
+    fig.tight_layout()
+    fig.savefig(output)
+    plt.close(fig)
+
+
+# OFFSET AND THRESHOLD
+
+def histogram(axis, sets, unit, bins):
+    edges = np.histogram_bin_edges(np.concatenate(list(sets.values())), bins=bins)
+    for corner, values in sets.items():
+        axis.hist(values, bins=edges, histtype="stepfilled", color=COLOURS[corner], alpha=0.25)
+        axis.hist(values, bins=edges, histtype="step", color=COLOURS[corner], lw=1.5,
+                  label=f"{corner}: σ {np.std(values, ddof=1):.2f} {unit}, mean {np.mean(values):.2f} {unit}")
+    axis.set_ylim(0, axis.get_ylim()[1] * 1.4)
+    axis.set_ylabel("samples")
+    axis.legend(fontsize=8, loc="upper left")
+    axis.grid(True, lw=0.3, alpha=0.5)
+
+
+def spread_plot(run, output):
+    offsets = {corner: sample_figures(run / "offset", corner, "post.log", "offset_mv") for corner in OFFSET_CORNERS}
+    errors = {corner: sample_figures(run / "model", corner, "command.log", "threshold_error_ua") for corner in CORNERS}
+    fig, (left, right) = plt.subplots(1, 2, figsize=(10, 4), dpi=DPI)
+    histogram(left, offsets, "mV", 12)
+    left.set_xlabel("comparator input offset (mV)")
+    left.set_title(f"Comparator offset, {SAMPLES} mismatch samples, tt / ss_cold\n"
+                   "extracted comparator, common mode vdd/2", fontsize=10)
+    histogram(right, errors, "uA", 12)
+    right.set_xlabel("threshold error at DAC code 10 (uA)")
+    right.set_title(f"Slice threshold error, {SAMPLES} mismatch samples, tt / ss_cold / ff_hot\n"
+                    "transistors, photocurrent where data flips less 25 uA", fontsize=10)
+    fig.tight_layout()
+    fig.savefig(output)
+    plt.close(fig)
+
+
+# MAIN
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--chain", type=pathlib.Path, default=CHAIN_RUN)
+    parser.add_argument("--run", type=pathlib.Path, default=RUN, help="the run's spec folder")
+    parser.add_argument("--out", type=pathlib.Path, default=OUTPUT)
     args = parser.parse_args()
-    eye_plot(args.chain, ROOT / "doc" / "eye_tt.png")
-    zt_plot(ROOT / "doc" / "tia_zt.png")
+    report = args.run.parent / "report.json"
+    if not report.is_file():
+        print(f"plots: no {report}; the signoff run has not finished", file=sys.stderr)
+        return 1
+
+    plots = {
+        "tia_zt.png": tia_plot,
+        "eye_model.png": eye_plot,
+        "delay_overdrive.png": delay_plot,
+        "offset_threshold.png": spread_plot,
+    }
+    args.out.mkdir(parents=True, exist_ok=True)
+    for name, plot in plots.items():
+        try:
+            plot(args.run, args.out / name)
+        except (PlotError, waves.WaveError, measure.MeasureError) as error:
+            print(f"plots: {name}: {error}", file=sys.stderr)
+            return 1
+        print(f"plots: {args.out / name}")
     return 0
 
 

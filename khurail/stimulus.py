@@ -4,6 +4,8 @@ import argparse
 import pathlib
 import sys
 
+import numpy as np
+
 from khurail import prbs
 
 UNIT_INTERVAL = 4e-9  # 250 Mb/s
@@ -12,6 +14,8 @@ SETTLING_BITS = 16
 COUNTED_BITS = 254
 LIT_CURRENT = 50e-6
 DARK_CURRENT = 0.0
+CLOCK_DELAY = 2.25e-9  # the chain bench's clock source: its first rising edge starts here
+CLOCK_EDGE = 100e-12
 
 
 def ramp_time(edge_10_90):
@@ -45,6 +49,11 @@ def include_text(points, name="ipd", node="pd_in"):
         lines.append(f"+ {time:.6e} {current:.6e}")
     lines.append("+ )")
     return "\n".join(lines) + "\n"
+
+
+def sampling_instants(count, unit=UNIT_INTERVAL):
+    """Mid-swing instants of the chain bench's rising clock source edges, one for each bit."""
+    return CLOCK_DELAY + CLOCK_EDGE / 2 + unit * np.arange(count)
 
 
 def chain_bits():

@@ -1,0 +1,189 @@
+"""Model of the slice's eye, noise, threshold and sensitivity, with parameters from block simulations."""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from khurail.measure import MeasureError
+
+LSB = 2.5e-6  # DAC step
+CODE_MIN = 0
+CODE_MAX = 15
+CENTRE_CODE = 10  # the code of the threshold search and of the chain
+Q_TARGET = 7.03  # bit error ratio 1e-12
+DELAY_REFERENCE = 10e-3  # V1 of the delay fit: t0 is the delay at 10 mV
+SIGNAL_GRID = np.arange(0.05e-6, 100e-6, 0.01e-6)
+
+
+# TIA
+
+@dataclass
+class TwoPole:
+    """Zt(s) = Zt0 / (1 + s/(Q wn) + s^2/wn^2)."""
+
+    zt0: float  # ohm
+    wn: float  # rad/s
+    q: float
+
+    def response(self, frequency):
+        s = 2j * math.pi * np.asarray(frequency, dtype=float)
+        return self.zt0 / (1 + s / (self.q * self.wn) + (s / self.wn) ** 2)
+
+    def poles(self):
+        return np.roots([1 / self.wn**2, 1 / (self.q * self.wn), 1])
+
+    def ramp_response(self, time):
+        """Output for a unit-slope current ramp starting at t = 0 (zero before)."""
+        time = np.asarray(time, dtype=float)
+        first, second = self.poles()
+        if abs(first - second) < 1e-9 * abs(first):
+            raise MeasureError("coincident poles (Q = 0.5) are not handled")
+
+        # Step response Zt0 (1 + c1 e^(p1 t) + c2 e^(p2 t)), integrated from 0 to t
+        c1 = second / (first - second)
+        c2 = -first / (first - second)
+        t = np.maximum(time, 0.0)
+        ramp = t + c1 * np.expm1(first * t) / first + c2 * np.expm1(second * t) / second
+        return self.zt0 * np.real(ramp)
+
+
+def fit_two_pole(frequency, impedance):
+    """Least-squares fit of Zt0, wn and Q to a complex transimpedance.
+
+    1/Zt = a0 + a1 s + a2 s^2 is linear in a0, a1 and a2; each point is weighted by |Zt|, so that
+    the fit holds the relative error even where the response has fallen."""
+    frequency = np.asarray(frequency, dtype=float)
+    impedance = np.asarray(impedance, dtype=complex)
+    if frequency.size < 4 or frequency.shape != impedance.shape:
+        raise MeasureError("a two-pole fit needs four or more points of the response")
+    scale = 2 * math.pi * frequency.max()
+    s = 2j * math.pi * frequency / scale
+    weight = np.abs(impedance)
+    target = weight / impedance
+    columns = np.stack([weight, weight * s, weight * s**2], axis=1)
+    rows = np.concatenate([columns.real, columns.imag])
+    values = np.concatenate([target.real, target.imag])
+    (a0, a1, a2), *_ = np.linalg.lstsq(rows, values, rcond=None)
+    a1 /= scale
+    a2 /= scale**2
+    if a0 <= 0 or a1 <= 0 or a2 <= 0:
+        raise MeasureError("the response does not fit a stable two-pole transimpedance")
+    zt0 = 1 / a0
+    wn = math.sqrt(a0 / a2)
+    q = math.sqrt(a0 * a2) / a1
+    return TwoPole(zt0=zt0, wn=wn, q=q)
+
+
+def fit_band(frequency, impedance, drop_db=10.0):
+    """The points from the lowest frequency to where |Zt| has fallen by drop_db."""
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude_db = 20 * np.log10(np.abs(impedance))
+    below = np.nonzero(magnitude_db < magnitude_db[0] - drop_db)[0]
+    if below.size == 0:
+        raise MeasureError(f"the response never falls by {drop_db} dB")
+    stop = below[0]
+    return frequency[:stop], np.asarray(impedance)[:stop]
+
+
+def integrated_rms(frequency, density, stop):
+    """rms of a one-sided noise density (per root hertz) from its first frequency to stop."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.size < 2 or stop <= frequency[0] or stop > frequency[-1]:
+        raise MeasureError("the noise band lies outside the simulated spectrum")
+    inside = frequency < stop
+    grid = np.concatenate([frequency[inside], [stop]])
+    power = np.interp(grid, frequency, density**2)
+    return math.sqrt(np.trapezoid(power, grid))
+
+
+# EYE
+
+def pwl_response(model, points, time):
+    """Zt(s) driven by a piecewise-linear photocurrent, by superposing its slope changes."""
+    time = np.asarray(time, dtype=float)
+    points = np.asarray(points, dtype=float)
+    if points.ndim != 2 or points.shape[0] < 2 or np.any(np.diff(points[:, 0]) < 0):
+        raise MeasureError("the photocurrent needs two or more corner points in time order")
+    slopes = np.diff(points[:, 1]) / np.where(np.diff(points[:, 0]) > 0, np.diff(points[:, 0]), np.inf)
+    changes = np.diff(np.concatenate([[0.0], slopes]))
+    output = np.full_like(time, model.zt0 * points[0, 1])
+    for start, change in zip(points[:-1, 0], changes):
+        if change != 0:
+            output += change * model.ramp_response(time - start)
+    return output
+
+
+def eye_opening(samples, bits):
+    """Lowest lit sample less the highest dark sample (negative when closed)."""
+    samples = np.asarray(samples, dtype=float)
+    bits = np.asarray(bits)
+    ones = samples[bits == 1]
+    zeros = samples[bits == 0]
+    if ones.size == 0 or zeros.size == 0:
+        raise MeasureError("the eye needs both lit and dark bits")
+    return float(ones.min() - zeros.max())
+
+
+def eye_error_pct(model_eye, simulated_eye):
+    """Difference from the transistor eye, over its magnitude; a closed (negative) eye compares too."""
+    if simulated_eye == 0:
+        raise MeasureError("the transistor eye is exactly shut, so no relative error exists")
+    return 100 * abs(model_eye - simulated_eye) / abs(simulated_eye)
+
+
+# COMPARATOR
+
+def fit_delay(overdrive, delay, reference=DELAY_REFERENCE):
+    """t(Vod) = t0 + tau ln(V1/Vod), by least squares; returns (t0, tau)."""
+    overdrive = np.asarray(overdrive, dtype=float)
+    delay = np.asarray(delay, dtype=float)
+    if overdrive.size < 3 or overdrive.shape != delay.shape or np.any(overdrive <= 0):
+        raise MeasureError("the delay fit needs three or more positive overdrives")
+    columns = np.stack([np.ones_like(overdrive), np.log(reference / overdrive)], axis=1)
+    (t0, tau), *_ = np.linalg.lstsq(columns, delay, rcond=None)
+    return float(t0), float(tau)
+
+
+# THRESHOLD AND TRIM
+
+def trim(threshold_error, signal_pp, lsb=LSB):
+    """The code that best centres the die's threshold on the eye, clipped at 0 and 15, and the residual.
+
+    The threshold at code c is c LSB + threshold_error, and the eye's centre is signal_pp / 2."""
+    ideal = (signal_pp / 2 - threshold_error) / lsb
+    code = int(np.clip(np.round(ideal), CODE_MIN, CODE_MAX))
+    residual = code * lsb + threshold_error - signal_pp / 2
+    return code, residual
+
+
+# SENSITIVITY
+
+def bit_error_ratio(q):
+    return 0.5 * math.erfc(q / math.sqrt(2))
+
+
+def q_factor(signal_pp, eye_fraction, threshold_error, noise_rms, lsb=LSB):
+    """Q of the worse level: the half eye less the residual threshold, over the rms noise.
+
+    All in photocurrent at the TIA input; eye_fraction is the eye's share of signal_pp."""
+    if noise_rms <= 0:
+        raise MeasureError("the noise must be positive")
+    code, residual = trim(threshold_error, signal_pp, lsb)
+    return (eye_fraction * signal_pp / 2 - abs(residual)) / noise_rms
+
+
+def sensitivity(eye_fraction, threshold_error, noise_rms, lsb=LSB, grid=SIGNAL_GRID):
+    """The least photocurrent (pp) above which every level of the grid reaches Q_TARGET.
+
+    The trim steps make Q jump with the signal, so a level that reaches Q_TARGET below a failing
+    one is not counted."""
+    if not 0 < eye_fraction <= 1.5:
+        raise MeasureError(f"eye fraction {eye_fraction} is not a plausible share of the signal")
+    reached = np.array([q_factor(level, eye_fraction, threshold_error, noise_rms, lsb) >= Q_TARGET
+                        for level in grid])
+    if not reached[-1]:
+        raise MeasureError("Q stays below its target up to the top of the grid")
+    failing = np.nonzero(~reached)[0]
+    return float(grid[0] if failing.size == 0 else grid[failing[-1] + 1])

@@ -1,0 +1,196 @@
+import math
+import pathlib
+
+import numpy as np
+import pytest
+
+from khurail import model, model_bench, stimulus, waves
+from khurail.measure import MeasureError
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+def butterworth_step(t, wn):
+    """Unit step response of a two-pole low-pass with Q = 1/sqrt(2), written out."""
+    zeta = 1 / math.sqrt(2)
+    wd = wn * math.sqrt(1 - zeta**2)
+    return 1 - np.exp(-zeta * wn * t) * (np.cos(wd * t) + zeta / math.sqrt(1 - zeta**2) * np.sin(wd * t))
+
+
+# TIA FIT
+
+@pytest.mark.parametrize("q", [0.4, 0.6, 1.2])
+def test_two_pole_fit_returns_known_parameters(q):
+    known = model.TwoPole(zt0=3000.0, wn=2 * math.pi * 1.5e9, q=q)
+    frequency = np.logspace(6, 10.3, 200)
+    fitted = model.fit_two_pole(*model.fit_band(frequency, known.response(frequency)))
+    assert fitted.zt0 == pytest.approx(3000.0, rel=0.01)
+    assert fitted.wn == pytest.approx(known.wn, rel=0.01)
+    assert fitted.q == pytest.approx(q, rel=0.01)
+
+
+def test_fit_band_stops_where_the_response_has_fallen():
+    known = model.TwoPole(zt0=1000.0, wn=2 * math.pi * 1e9, q=0.7)
+    frequency = np.logspace(6, 11, 300)
+    kept, _ = model.fit_band(frequency, known.response(frequency), drop_db=10)
+    assert abs(20 * math.log10(abs(known.response(kept[-1])[()]) / 1000)) < 10
+    assert abs(20 * math.log10(abs(known.response(frequency[kept.size])[()]) / 1000)) >= 10
+
+
+def test_fit_refuses_a_response_that_rises():
+    frequency = np.logspace(6, 9, 50)
+    rising = 1000 * (1 + 2j * math.pi * frequency / 1e8)
+    with pytest.raises(MeasureError):
+        model.fit_two_pole(frequency, rising)
+
+
+# EYE
+
+def test_steep_ramp_gives_the_written_out_step_response():
+    wn = 2 * math.pi * 1e9
+    tia = model.TwoPole(zt0=2000.0, wn=wn, q=1 / math.sqrt(2))
+    points = [(0.0, 0.0), (1e-9, 0.0), (1e-9 + 1e-16, 1e-6), (10e-9, 1e-6)]
+    time = 1e-9 + np.array([0.1, 0.2, 0.5, 1.0, 3.0]) * 1e-9
+    expected = 2000.0 * 1e-6 * butterworth_step(time - 1e-9, wn)
+    assert model.pwl_response(tia, points, time) == pytest.approx(expected, abs=1e-9)
+
+
+def test_eye_of_a_known_step_response():
+    wn = 2 * math.pi * 1e9
+    tia = model.TwoPole(zt0=2000.0, wn=wn, q=1 / math.sqrt(2))
+    unit = 20e-9
+    bits = [0, 0, 1, 1, 0, 0, 1, 0]
+    points = stimulus.pwl_points(bits, unit=unit, edge=1e-16, high=50e-6)
+    into = 0.3e-9
+    instants = unit * np.arange(2, len(bits)) + into
+    eye = model.eye_opening(model.pwl_response(tia, points, instants), bits[2:])
+    settled = 2000.0 * 50e-6
+    assert eye == pytest.approx(settled * (2 * butterworth_step(into, wn) - 1), rel=1e-4)
+
+
+def test_slow_poles_close_the_eye_more():
+    bits = stimulus.chain_bits()
+    points = stimulus.pwl_points(bits)
+    instants = stimulus.sampling_instants(len(bits))[16:] - 1.9e-9
+    fast = model.TwoPole(zt0=3000.0, wn=2 * math.pi * 1.4e9, q=0.6)
+    slow = model.TwoPole(zt0=3000.0, wn=fast.wn / 3, q=0.6)
+    eye_fast = model.eye_opening(model.pwl_response(fast, points, instants), bits[16:])
+    eye_slow = model.eye_opening(model.pwl_response(slow, points, instants), bits[16:])
+    assert eye_slow < 0.5 * eye_fast
+
+
+def test_eye_error_is_relative_to_the_transistors():
+    assert model.eye_error_pct(0.115, 0.100) == pytest.approx(15.0)
+    assert model.eye_error_pct(0.085, 0.100) == pytest.approx(15.0)
+    assert model.eye_error_pct(-0.115, -0.100) == pytest.approx(15.0)
+    assert model.eye_error_pct(0.05, -0.100) == pytest.approx(150.0)
+    with pytest.raises(MeasureError):
+        model.eye_error_pct(0.1, 0.0)
+
+
+# NOISE
+
+def test_flat_density_integrates_to_its_bandwidth():
+    frequency = np.logspace(0, 10, 400)
+    density = np.full(frequency.shape, 1e-9)
+    assert model.integrated_rms(frequency, density, 1e8) == pytest.approx(1e-9 * 1e4, rel=1e-3)
+    with pytest.raises(MeasureError):
+        model.integrated_rms(frequency, density, 1e11)
+
+
+# COMPARATOR DELAY
+
+def test_delay_fit_returns_known_t0_and_tau():
+    overdrive = np.array([3e-3, 5e-3, 10e-3, 20e-3, 50e-3, 100e-3])
+    delay = 0.5e-9 + 60e-12 * np.log(10e-3 / overdrive)
+    for order in (slice(None), slice(None, None, -1)):
+        t0, tau = model.fit_delay(overdrive[order], delay[order])
+        assert t0 == pytest.approx(0.5e-9, rel=1e-6)
+        assert tau == pytest.approx(60e-12, rel=1e-6)
+    with pytest.raises(MeasureError):
+        model.fit_delay([-3e-3, 5e-3, 10e-3], [1e-9, 1e-9, 1e-9])
+
+
+# THRESHOLD AND SENSITIVITY
+
+def test_q_of_7_03_is_a_bit_error_ratio_of_1e_12():
+    assert model.bit_error_ratio(model.Q_TARGET) == pytest.approx(1e-12, rel=0.05)
+    assert model.bit_error_ratio(2 * model.Q_TARGET) < 1e-40
+
+
+def test_trim_centres_the_threshold_and_clips_at_the_ends():
+    assert model.trim(0.0, 50e-6) == (10, pytest.approx(0.0, abs=1e-15))
+    assert model.trim(-3e-6, 50e-6) == (11, pytest.approx(-0.5e-6))
+    assert model.trim(+3e-6, 50e-6) == (9, pytest.approx(0.5e-6))
+    code, residual = model.trim(+6e-6, 10e-6)
+    assert (code, residual) == (0, pytest.approx(1e-6))
+    code, residual = model.trim(-40e-6, 50e-6)
+    assert (code, residual) == (15, pytest.approx(-27.5e-6))
+
+
+def test_untrimmable_offset_gives_a_worse_sensitivity():
+    # An offset of -15 mV raises the threshold by 15 mV / 2.5 kohm = 6 uA, more than the
+    # 5 uA that code 2 can take away at 10 uA pp.
+    threshold_error = 15e-3 / 2500
+    clean = model.sensitivity(0.95, 0.0, 0.6e-6)
+    offset = model.sensitivity(0.95, threshold_error, 0.6e-6)
+    code, residual = model.trim(threshold_error, 10e-6)
+    assert code == 0 and residual == pytest.approx(1e-6)
+    assert offset > clean + 1e-6
+
+
+def test_sensitivity_counts_the_step_residual():
+    # Centred die, 1 uA rms, whole eye: with Ipp / 2 = y, Q falls short only where
+    # y - |y - 7.5 uA| < 7.03 uA, that is up to y = 7.265 uA.
+    level = model.sensitivity(1.0, 0.0, 1e-6)
+    assert level == pytest.approx(14.53e-6, abs=0.011e-6)
+    assert model.q_factor(level, 1.0, 0.0, 1e-6) >= model.Q_TARGET
+    assert model.q_factor(level - 0.02e-6, 1.0, 0.0, 1e-6) < model.Q_TARGET
+
+
+def test_sensitivity_skips_a_level_that_passes_below_a_failing_one():
+    # Half the eye: y = 15 uA passes, but 16.25 to 16.353 uA fails (code 7 leaves 1.25 uA).
+    level = model.sensitivity(0.5, 0.0, 1e-6)
+    assert level == pytest.approx(32.71e-6, abs=0.011e-6)
+    assert model.q_factor(30e-6, 0.5, 0.0, 1e-6) >= model.Q_TARGET
+    assert model.q_factor(32.6e-6, 0.5, 0.0, 1e-6) < model.Q_TARGET
+
+
+# SIMULATION OUTPUT
+
+def test_deck_gets_the_header_and_cells_after_its_title():
+    text = model_bench.deck_text("Title\n.include $ROOT/netlist/khurail.sp\nv1 a 0 1\n.end\n", "/h.spice", "/c.spice",
+                                 root="/project")
+    assert text.splitlines()[:4] == ["Title", ".include /h.spice", ".include /c.spice",
+                                     ".include /project/netlist/khurail.sp"]
+    with pytest.raises(model_bench.SimulationError):
+        model_bench.deck_text(".include x\n", "/h", "/c")
+
+
+def test_missing_or_garbled_response_fails(tmp_path):
+    with pytest.raises(waves.WaveError):
+        model_bench.tia_fit(tmp_path / "model_main.txt", "main_high")
+    with pytest.raises(waves.WaveError):
+        model_bench.tia_fit(CASES / "model_main_garbled.txt", "main_high")
+    with pytest.raises(waves.WaveError):
+        model_bench.tia_fit(CASES / "model_main_short.txt", "main_high")
+
+
+def test_failed_simulation_fails(tmp_path, monkeypatch):
+    deck = tmp_path / "broken.sp"
+    deck.write_text("Broken deck\nr1 a 0 1k\nxmissing a 0 nosuch\n.control\ntran 1n 10n\n.endc\n.end\n")
+    monkeypatch.setitem(model_bench.DECKS, "broken", str(deck))
+    header = tmp_path / "header.spice"
+    header.write_text("* empty\n")
+    with pytest.raises(model_bench.SimulationError):
+        model_bench.run_deck("broken", tmp_path, header, header, ["out.txt"])
+
+
+def test_sampling_instants_follow_the_chain_bench_clock():
+    deck = (pathlib.Path(__file__).parent.parent / "bench" / "chain.sp").read_text()
+    line = next(line for line in deck.splitlines() if line.startswith("vclk "))
+    fields = line.split("pulse(")[1].rstrip(")").split()
+    assert float(fields[2].rstrip("n")) * 1e-9 == pytest.approx(stimulus.CLOCK_DELAY)
+    assert float(fields[3].rstrip("p")) * 1e-12 == pytest.approx(stimulus.CLOCK_EDGE)
+    instants = stimulus.sampling_instants(3)
+    assert instants == pytest.approx([2.3e-9, 6.3e-9, 10.3e-9])
