@@ -2,7 +2,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup chain layout frontend-drc test pytest signoff tables stimulus crossings plots
+.PHONY: setup chain layout frontend-drc test pytest signoff tables stimulus crossings plots datasheet
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -45,3 +45,7 @@ plots: layout
 	$(PYTHON) -m pip install --quiet matplotlib==3.10.0
 	$(PYTHON) doc/plots.py
 	$(KLAYOUT_PYTHON) layout/picture.py
+
+# the datasheet's row table, from the last signoff run of signoff/khurail.toml
+datasheet:
+	$(PYTHON) doc/datasheet_rows.py

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the slice was read against the specification before design work, with hand calculation and no simulation, and a second reading added DR13. A review of the landed slice then added DR14 to DR23. DR14, DR15, DR16 and DR20 are fixed below. DR17 (the whole decision threshold), DR18 (DAC linearity over all codes), DR19 (power at every corner), DR21 (an eye that depends on the TIA poles), DR22 (per-die model runs) and DR23 (comparator noise) come with the model and are not built yet. Each finding below gives its fix and the bench or run that covers it. Benches are in ``bench/`` and run in CI through ``signoff``. A run outside CI is named as a make target or script, and a part not built yet is named so and listed in ``signoff/pending``.
+The plan of the slice was read against the specification before design work, with hand calculation and no simulation, and a second reading added DR13. A review of the landed slice then added DR14 to DR23, which are all fixed below. Each finding gives its fix and the bench or run that covers it. Benches are in ``bench/`` and run in CI through ``signoff``, and a run outside CI is named as a make target or script. Unless a row says otherwise, a figure below comes from the ``signoff run signoff/khurail.toml`` that CI makes, with the comparator extracted.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,7 @@ The plan of the slice was read against the specification before design work, wit
      - moderate
      - Near the sensitivity point the mid-eye code is 2, so the trim cannot remove a large negative offset, yet every die was given a half-LSB residual.
      - The model clips the trim at codes 0 and 15 and takes the residual from the offset distribution.
-     - Model test with a -15 mV offset at 10 uA pp. The model is not built yet and is listed in ``signoff/pending``.
+     - ``tests/test_model.py``: an offset of -15 mV at 2.5 kohm raises the threshold by 6 uA, which code 0 leaves as a 1 uA residual at 10 uA pp, and the sensitivity is worse than for a centred die. The ``model`` bench trims each of 30 dies at every corner (row ``sensitivity_die``).
    * - DR9
      - minor
      - ``.ac`` and ``.noise`` hold the clock at one level, while the comparator input capacitance differs by about 14 fF between reset and evaluation. The top-level route had no wire load.
@@ -92,8 +92,38 @@ The plan of the slice was read against the specification before design work, wit
      - The offset row judges the sigma of 30 samples only. A drawn comparator with one route heavier than its twin has a systematic offset that moves every sample alike and eats the trim range unseen.
      - Row ``comparator_offset_nominal``, the offset with no mismatch, between -2 and +2 mV at every corner.
      - ``offset`` with no mismatch at tt, ss_cold and ff_hot in ``signoff run signoff/khurail.toml``: 0.13, -0.01 and 0.30 mV, extracted comparator. The first drawing gave 2.08 mV at ff_hot and was balanced (``doc/notes.rst``).
+   * - DR17
+     - serious
+     - The decision threshold is the comparator offset plus the main-to-dummy TIA trip-point mismatch plus the DAC units' error, but only the comparator's part was measured.
+     - ``bench/threshold.sp`` finds the photocurrent at which ``data`` flips, with the front end at code 10, by a binary search of one decision per trial (15 trials, 6 nA bracket). The ``model`` bench runs it on each die, and the model takes the die's threshold error from it.
+     - Row ``threshold_sigma`` (model.threshold_error_ua, 30 samples at every corner, at most 2.5 uA): 1.39, 1.28 and 2.13 uA at tt, ss_cold and ff_hot. ``tests/test_threshold.py``.
+   * - DR18
+     - moderate
+     - The DAC's steps were judged at codes 0, 10 and 15 only, so a non-monotonic step between them would pass and stall a trim search.
+     - ``bench/dac.sp`` steps through all 16 codes with the output at 0.7 V, and ``khurail/dac.py`` gives the endpoint LSB, DNL and INL.
+     - Rows ``dac_dnl`` and ``dac_inl`` at every corner, and ``dac_dnl_mismatch`` and ``dac_inl_mismatch`` on each of 30 samples at every corner: worst 0.103 LSB DNL and 0.063 LSB INL (ss_cold). ``tests/test_dac.py``.
+   * - DR19
+     - minor
+     - Supply power was bound at tt only, so a user sizing a supply could not see its range.
+     - The datasheet states the power at every corner.
+     - ``chain`` prints ``power_mw`` at every corner: 7.14, 2.12 and 14.20 mW (``doc/datasheet.rst``).
    * - DR20
      - moderate
      - The delay was read at the first fall of ``s_n`` or ``r_n``, so a comparator deciding the wrong way every cycle still printed about 0.4 ns.
      - The delay is read on the output that the input's sign calls for, and a wrong or missing decision counts as a whole clock period.
      - ``tests/test_comparator.py``: a record whose outputs are swapped reads 4 ns at every common mode, and a wrong or missing cycle counts a period in both the comparator and the sweep figures.
+   * - DR21
+     - serious
+     - The settled eye at 250 Mb/s is 50 uA times Zt, so ``model_eye`` judges the DC gain alone. A model with its poles three times too low still agreed.
+     - Row ``model_early_eye`` compares model and transistors 0.4 ns into the bit (1.9 ns before the clock edge), where the transistor eye at tt is 57% open. The model fits a two-pole Zt(s) to the clock-high AC response. The planted fault ``fault_rf_four_times.patch`` draws Rf four times long.
+     - ``model_early_eye``: 2.4, 5.2 and 1.5% at tt, ss_cold and ff_hot, against 15%. ``tests/test_model.py``: poles three times too low close that eye by more than half. The planted fault is caught by ``model_early_eye``, 19.1% at ss_cold.
+   * - DR22
+     - serious
+     - Rows with no ``samples`` run with mismatch off, so the model's nominal run saw a threshold error of zero and would have given every die a residual of zero width.
+     - The ``model`` bench runs on every die of the rows with samples: threshold search, trim code clipped at 0 and 15, residual and that die's sensitivity. The nominal run adds the chain and gives the eye rows and the nominal die's sensitivity.
+     - Rows ``threshold_sigma`` and ``sensitivity_die`` (stretch), 30 samples at every corner: worst die 5.09, 4.26 and 5.67 uA pp at tt, ss_cold and ff_hot.
+   * - DR23
+     - moderate
+     - ``.noise`` has no meaningful operating point for the dynamic comparator, since with the clock high the pre-amplifier outputs sit at the rails and with it low the tails are off.
+     - ``bench/comparator_noise.sp`` reads Tint from a transient at zero input, holds o1p, o1n, o2p and o2n of a second instance at their mid-integration levels with the tails on, and integrates the input-referred ``.noise`` to 1/(2 Tint). Labelled an estimate.
+     - The ``model`` bench prints ``noise_comparator_uv``: 135, 136 and 180 uV rms at tt, ss_cold and ff_hot (estimate). ``tests/test_comparator_noise.py``.

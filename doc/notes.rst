@@ -89,3 +89,23 @@ Systematic offset of the drawing at ff_hot
 The first drawing that met the delay had a nominal offset of 2.08 mV at ff_hot, against the +-2 mV of ``comparator_offset_nominal`` (1.04 mV at tt, 0.19 mV at ss_cold). In copies of the extracted netlist whose couplings were averaged with their mirror twins, the offset fell to 0.07 mV with every coupling averaged and to 0.01 mV with only the couplings of ``ap`` and ``an`` to the non-clock nets averaged. About 1.6 mV of it came from 0.03 fF more on ``ap``-``o2p`` than on ``an``-``o2n``. The output latch decides early at ff_hot, so it is very sensitive to its own load. The cause was the pair lines at the sides: ``o2p``'s line ended one track nearer the latch lanes than ``o2n``'s, and the input lines had the same shift. A latch crossing where one net stepped twice and the other once added about 0.06 fF to the rails on one side.
 
 Each pair line and input line now covers all four track levels on both sides, with a via on each, although each side joins only two. The input gate tracks alternate between the rows, and the short drain tracks run to the row ends so that the clock trunks cross both twins alike. In the latch crossing each net steps once over a swap track of its own, and the clkb trunk loops round the crossing. The nominal offset is now 0.13, -0.01 and 0.30 mV at tt, ss_cold and ff_hot, and the sweep's worst delay at ss_cold rose by 7 ps to 1.204 ns (both extracted, ``signoff sim``). Of the 11 drawings tried, one that met the row only through cancelling errors was set aside.
+
+Two-pole fit that came out unstable
+-----------------------------------
+
+The first fit of Zt0, wn and Q refused every TIA response as not a stable two-pole. The columns of its least-squares problem held 1, s and s^2 at up to 10 GHz, some 20 decades apart, so the solver dropped the small ones. The frequency is now scaled by the top of the band before the solve. The fit returns a known Q and wn within 1% (``tests/test_model.py``).
+
+Early eye with the clock-low fit
+--------------------------------
+
+Fitted to the main TIA's response with the comparator clock low, the model put the eye 0.4 ns into the bit at 116.4 mV against 97.3 mV on the transistors at ss_cold (20% high), and 7% high at tt. The bit's edge passes while the comparator evaluates, because the clock falls only 0.3 ns into the bit, and the input pairs load ``tia_out`` more then. Fitted to the clock-high response the model gives 102.3 mV (5.2%), which is what the ``model`` bench uses. Both fits were made from ``bench/model_tia.sp`` and the chain run at each corner (``signoff sim signoff/khurail.toml chain --corner ss_cold``), schematic TIA and extracted comparator.
+
+Circuit fault that the model must follow
+----------------------------------------
+
+With the TIA's feedback resistor drawn four times long, the transistor eye 0.4 ns into the bit is closed (-321 mV at tt, -410 mV at ss_cold), and the model bench stopped because a relative error from a closed eye was refused. signoff counts a stopped bench as no catch. The error is now taken over the magnitude of the transistor eye, so a closed eye compares too, and only an eye of exactly zero is refused. The planted fault is then caught by ``model_early_eye`` at 19.1% at ss_cold, where the lit level compresses (``signoff run signoff/khurail.toml``, faults). The settled eye missed by only 8.1% there, so ``model_eye`` alone would not have caught it. Leaving ``cf`` out was tried first and is not a catch, because the model follows it: early-eye errors of 1.8, 4.1 and 1.0% at tt, ss_cold and ff_hot (``signoff sim signoff/khurail.toml model --samples 0`` on a patched copy).
+
+Threshold error with no mismatch at ss_cold
+-------------------------------------------
+
+The slice's threshold with no mismatch sits 0.44 uA low at ss_cold, about 1.6 mV at the slicer, while the ``offset`` bench gives -0.01 mV there. At an operating point of ``bench/threshold.sp`` with 25 uA the TIA outputs differ by only 0.32 mV, so the rest comes from the decision inside the slice, where the common mode is about 0.885 V and the inputs are driven by the TIAs rather than through 300 ohm at vdd/2. It is well inside the trim range and is carried by the model as part of each die's threshold error.

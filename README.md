@@ -53,23 +53,43 @@ The eye is the lowest lit sample less the highest dark sample of `tia_out - ref_
 | smallest saturation margin, codes 0, 10, 15 (mV) | 0 min | 94.1 | 93.3 | 79.2 | schematic | `bias` |
 | DAC step (uA) | none | 2.492 | 2.491 | 2.491 | schematic | `bias` |
 
+The model of the chain (`khurail/model.py`, run by the `model` command bench) takes its parameters from block simulations at the same corner and mismatch sample: a two-pole fit of each TIA's AC response, `.noise` estimates of both TIAs and of the comparator's pre-amplifier, the slice's threshold found on transistors, and the trim code that best centres it. Its eye is compared with the transistor chain's at the clock edge and 0.4 ns into the bit, where the TIA's poles set it.
+
+| figure | limit | tt | ss_cold | ff_hot | source | run |
+|---|---|---|---|---|---|---|
+| eye at the clock edge, model against transistors (%) | 15 max | 0.06 | 0.10 | 0.12 | model, extracted comparator | `model` |
+| eye 0.4 ns into the bit, model against transistors (%) | 15 max | 2.4 | 5.2 | 1.5 | model, extracted comparator | `model` |
+| threshold error sigma, 30 samples (uA) | 2.5 max | 1.39 | 1.28 | 2.13 | transistors, extracted comparator | `model` |
+| DAC largest DNL, worst of 30 samples (LSB) | 0.5 max | 0.090 | 0.103 | 0.079 | schematic | `dac` |
+| DAC largest INL, worst of 30 samples (LSB) | 1 max | 0.052 | 0.063 | 0.050 | schematic | `dac` |
+| sensitivity after trim, die with no mismatch (uA pp) | 20 max, stretch | 3.71 | 2.96 | 4.16 | model | `model` |
+| sensitivity after trim, worst of 30 dies (uA pp) | 20 max, stretch | 5.09 | 4.26 | 5.67 | model | `model` |
+
+`doc/datasheet.rst` gives every row at every corner with its margin, the power at every corner, the distributions, the DAC linearity, the delay against overdrive and the model's parameters. Its row table is generated from the run by `make datasheet`.
+
 The comparator is also signed off as a block in `signoff/comparator.toml` (kind analog): zero DRC errors in KLayout and Magic, an LVS match in netgen, and a delay at 10 mV and mid-supply of 0.600, 0.945 and 0.485 ns at tt, ss_cold and ff_hot on its extraction, which ends SIGNOFF PASS. The cell is 37.1 um by 38.6 um (1431 um2) with 245 fF of extracted wiring. The kit's front-end rules, which signoff's DRC leaves out, are checked by `make frontend-drc` (0 markers).
 
 The crossings of the corners (res and cap against the process, hot at low supply, cold at high supply, sf and fs at 1.62 V and -40 C) are run by `make crossings` outside CI and recorded in `doc/crossings.rst`. Design failures and their fixes are in `doc/notes.rst`, and the design review with the run that covers each finding is in `doc/design_review.rst`.
 
-Two planted faults guard the design. `tests/cases/fault_dac_cascode_gate.patch` wires the DAC unit's cascode gate to `nbias`, and the `bias_cascode_margin` row catches it. `tests/cases/fault_o1p_route_short.patch` stops an `o1p` route of the pfet pair short of its last two drain strips, and LVS in `signoff/comparator.toml` catches it.
+Three planted faults guard the design. `tests/cases/fault_dac_cascode_gate.patch` wires the DAC unit's cascode gate to `nbias`, and the `bias_cascode_margin` row catches it. `tests/cases/fault_rf_four_times.patch` draws the TIA feedback resistor four times long, which compresses the lit level at ss_cold where the model cannot follow, and the `model_early_eye` row catches it at 19.1%. `tests/cases/fault_o1p_route_short.patch` stops an `o1p` route of the pfet pair short of its last two drain strips, and LVS in `signoff/comparator.toml` catches it.
 
-Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints. The model, its agreement row, the fault that must move a model figure and the datasheet are among them.
+`signoff/pending`, which CI prints, holds one row: signoff's DRC leaves out the kit's front-end rules, and `make frontend-drc` stands in.
 
 ## Plots
 
-![Slicer input eye at tt](doc/eye_tt.png)
+The plots come from the run folders of the last `signoff run signoff/khurail.toml` (`make test` makes one), and `make plots` remakes them with `doc/plots.py`.
 
-The eye is `tia_out - ref_out` over the 254 counted bits of the `chain` run at tt (`make chain`), with the extracted comparator, folded about each rising clock edge. The bumps just after the edge are the comparator's kickback, which settles long before the next edge.
+![Slicer input eye, transistors and model](doc/eye_model.png)
+
+The eye is `tia_out - ref_out` over the 254 counted bits of the model bench's chain run at each corner, with the extracted comparator, folded about each rising clock edge, beside the model's prediction. The bumps just after the edge are the comparator's kickback, which the model leaves out and which settles long before the next edge.
 
 ![TIA transimpedance](doc/tia_zt.png)
 
-The main TIA's transimpedance with the 200 fF photodiode and the comparator input as load (clock low), from the `.ac` runs of `doc/plots.py` at tt, ss_cold and ff_hot. These runs use the schematics of the TIA and the comparator. `make plots` remakes both pictures after `make chain`.
+The main TIA's transimpedance with the 200 fF photodiode and the comparator input as load (clock high) at tt, ss_cold and ff_hot, from the model bench's AC runs (schematic TIA, extracted comparator), with the fitted two-pole response dashed.
+
+![Comparator delay against overdrive](doc/delay_overdrive.png)
+
+![Offset and threshold distributions](doc/offset_threshold.png)
 
 ![Comparator layout](doc/comparator_layout.png)
 
@@ -94,7 +114,7 @@ The tests draw the comparator, run the front-end DRC on it, run pytest on the me
 
     make test
 
-Both targets install the pinned Python packages first. `make layout` writes `build/gds/comparator.gds`, `make frontend-drc` checks it against the kit's front-end rules, `make tables` sweeps the gm/ID, TIA and delay tables out of the kit into `build/tables/`, and `make crossings` runs the block benches, two chains and the 300-sample offsets at the crossing corners of `crossings/khurail.toml`.
+Both targets install the pinned Python packages first. `make layout` writes `build/gds/comparator.gds`, `make frontend-drc` checks it against the kit's front-end rules, `make datasheet` writes the datasheet's row table from the last signoff run, `make tables` sweeps the gm/ID, TIA and delay tables out of the kit into `build/tables/`, and `make crossings` runs the block benches, two chains and the 300-sample offsets at the crossing corners of `crossings/khurail.toml`.
 
 ## Layout of the repository
 
@@ -103,12 +123,12 @@ Both targets install the pinned Python packages first. `make layout` writes `bui
 | `netlist/` | one SPICE subcircuit a block, written directly as a netlist, and `khurail.sp` with the front end and the slice |
 | `bench/` | ngspice testbenches, one for each group of rows |
 | `layout/` | the comparator's gdstk script, its picture and the front-end DRC |
-| `khurail/` | PRBS7 stimulus and the measurements that read ngspice output |
+| `khurail/` | PRBS7 stimulus, the measurements that read ngspice output, and the model with its command bench |
 | `sizing/` | gm/ID, delay and crossing sweeps out of the kit |
 | `signoff/` | the two configurations, the locked limits and the pending list |
 | `crossings/` | the configuration with the crossing corners, kept out of CI |
 | `tests/` | pytest on the measurements and the front-end DRC; planted faults in `tests/cases/` |
-| `doc/` | design review, design notes, crossings and plots |
+| `doc/` | datasheet, design review, design notes, crossings and plots |
 
 `bench/prbs7_50ua.inc` is generated by `python3 -m khurail.stimulus` (`make stimulus`), and a test checks that it matches.
 
