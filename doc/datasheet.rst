@@ -78,7 +78,7 @@ Operating conditions
    * - output load
      - 10 fF on each of ``data`` and ``data_n``
 
-The crossings of these ranges (res and cap against the process, hot at low supply, cold at high supply, sf and fs at 1.62 V and -40 C) are run by ``make crossings`` outside CI, and ``doc/crossings.rst`` records them. Every row was met at all nine crossings on the extracted comparator.
+The crossings of these ranges (res and cap against the process, hot at low supply, cold at high supply, sf and fs at 1.62 V and -40 C) are run by ``make crossings`` outside CI, and ``doc/crossings.rst`` records them. Every row that runs there was met at all nine crossings on the extracted comparator. The model's rows are judged at tt, ss_cold and ff_hot only.
 
 Threshold and the DAC code
 --------------------------

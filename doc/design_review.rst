@@ -86,7 +86,7 @@ The plan of the slice was read against the specification before design work, wit
      - moderate
      - The crossings were run once with hand-made model headers and no script, so they could not be rerun on the extracted comparator.
      - ``make crossings`` runs ``sizing/crossings.py``, which drives ``signoff sim`` on ``crossings/khurail.toml``. That configuration includes ``signoff/khurail.toml`` and adds the crossing corners.
-     - ``make crossings`` on the extracted comparator (49 runs, 23.7 min), recorded in ``doc/crossings.rst``: every row met at all nine crossings.
+     - ``make crossings`` on the extracted comparator (58 runs with the DAC bench, 24.4 min), recorded in ``doc/crossings.rst``: every row met at all nine crossings.
    * - DR16
      - moderate
      - The offset row judges the sigma of 30 samples only. A drawn comparator with one route heavier than its twin has a systematic offset that moves every sample alike and eats the trim range unseen.

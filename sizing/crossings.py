@@ -18,7 +18,7 @@ CONFIG = "crossings/khurail.toml"
 OUT = ROOT / "build" / "crossings"
 DOC = ROOT / "doc" / "crossings.rst"
 
-BLOCK_BENCHES = ["tia_ac", "tia_loop", "tia_noise", "bias", "comparator_sweep"]
+BLOCK_BENCHES = ["tia_ac", "tia_loop", "tia_noise", "bias", "dac", "comparator_sweep"]
 OFFSET_CORNERS = ["tt", "ss_cold"]
 OFFSET_SAMPLES = 300
 
