@@ -55,17 +55,11 @@ let dummy_high_re = real(v(ref_high))
 let dummy_high_im = imag(v(ref_high))
 wrdata model_dummy.txt dummy_low_re dummy_low_im dummy_high_re dummy_high_im
 
-* OUTPUT NOISE SPECTRA
+* OUTPUT NOISE SPECTRA, CLOCK HIGH
 * Written as densities, so that the model integrates them over the comparator's noise bandwidth.
-noise v(out_low) ipd_low dec 20 1k 20g
-setplot previous
-wrdata model_noise_main_low.txt onoise_spectrum
 noise v(out_high) ipd_high dec 20 1k 20g
 setplot previous
 wrdata model_noise_main_high.txt onoise_spectrum
-noise v(ref_low) itest_low dec 20 1k 20g
-setplot previous
-wrdata model_noise_dummy_low.txt onoise_spectrum
 noise v(ref_high) itest_high dec 20 1k 20g
 setplot previous
 wrdata model_noise_dummy_high.txt onoise_spectrum

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from khurail import stimulus, waves
-from khurail.measure import READ_AHEAD, MeasureError, crossings, logic_levels
+from khurail.measure import READ_AHEAD, MeasureError, crossings, eye_opening, logic_levels
 
 
 def bit_errors(received, expected):
@@ -17,17 +17,6 @@ def bit_errors(received, expected):
     if received.shape != expected.shape or received.size == 0:
         raise MeasureError("received and expected bits differ in number, or are none")
     return int(np.count_nonzero(received != expected))
-
-
-def eye_opening(samples, bits):
-    """Lowest lit sample less the highest dark sample (negative when closed)."""
-    samples = np.asarray(samples, dtype=float)
-    bits = np.asarray(bits)
-    ones = samples[bits == 1]
-    zeros = samples[bits == 0]
-    if ones.size == 0 or zeros.size == 0:
-        raise MeasureError("the eye needs both lit and dark bits")
-    return float(ones.min() - zeros.max())
 
 
 def average_power(time, current, vdd, start, stop):

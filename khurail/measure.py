@@ -1,4 +1,4 @@
-"""Edges and logic levels shared by the chain and comparator measurements."""
+"""Edges, logic levels and the eye opening shared by the chain, comparator and model measurements."""
 
 import numpy as np
 
@@ -33,3 +33,14 @@ def logic_levels(values, vdd):
     levels[values > LOGIC_HIGH * vdd] = 1
     levels[values < LOGIC_LOW * vdd] = 0
     return levels
+
+
+def eye_opening(samples, bits):
+    """Lowest lit sample less the highest dark sample (negative when closed)."""
+    samples = np.asarray(samples, dtype=float)
+    bits = np.asarray(bits)
+    ones = samples[bits == 1]
+    zeros = samples[bits == 0]
+    if ones.size == 0 or zeros.size == 0:
+        raise MeasureError("the eye needs both lit and dark bits")
+    return float(ones.min() - zeros.max())

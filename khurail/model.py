@@ -115,17 +115,6 @@ def pwl_response(model, points, time):
     return output
 
 
-def eye_opening(samples, bits):
-    """Lowest lit sample less the highest dark sample (negative when closed)."""
-    samples = np.asarray(samples, dtype=float)
-    bits = np.asarray(bits)
-    ones = samples[bits == 1]
-    zeros = samples[bits == 0]
-    if ones.size == 0 or zeros.size == 0:
-        raise MeasureError("the eye needs both lit and dark bits")
-    return float(ones.min() - zeros.max())
-
-
 def eye_error_pct(model_eye, simulated_eye):
     """Difference from the transistor eye, over its magnitude; a closed (negative) eye compares too."""
     if simulated_eye == 0:

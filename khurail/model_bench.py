@@ -10,7 +10,7 @@ import sys
 import numpy as np
 
 from khurail import comparator_noise, model, overdrive, stimulus, threshold, waves
-from khurail.measure import MeasureError, crossings
+from khurail.measure import MeasureError, crossings, eye_opening
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = {
@@ -84,7 +84,7 @@ def output_noise(path, stop):
 
 def eyes(response, instants, bits):
     """Eye opening of a sampled response at each named set of instants."""
-    return {name: model.eye_opening(response(times), bits) for name, times in instants.items()}
+    return {name: eye_opening(response(times), bits) for name, times in instants.items()}
 
 
 def chain_instants(table, vdd, count):

@@ -4,7 +4,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from khurail import model, model_bench, stimulus, waves
+from khurail import measure, model, model_bench, stimulus, waves
 from khurail.measure import MeasureError
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -63,7 +63,7 @@ def test_eye_of_a_known_step_response():
     points = stimulus.pwl_points(bits, unit=unit, edge=1e-16, high=50e-6)
     into = 0.3e-9
     instants = unit * np.arange(2, len(bits)) + into
-    eye = model.eye_opening(model.pwl_response(tia, points, instants), bits[2:])
+    eye = measure.eye_opening(model.pwl_response(tia, points, instants), bits[2:])
     settled = 2000.0 * 50e-6
     assert eye == pytest.approx(settled * (2 * butterworth_step(into, wn) - 1), rel=1e-4)
 
@@ -74,8 +74,8 @@ def test_slow_poles_close_the_eye_more():
     instants = stimulus.sampling_instants(len(bits))[16:] - 1.9e-9
     fast = model.TwoPole(zt0=3000.0, wn=2 * math.pi * 1.4e9, q=0.6)
     slow = model.TwoPole(zt0=3000.0, wn=fast.wn / 3, q=0.6)
-    eye_fast = model.eye_opening(model.pwl_response(fast, points, instants), bits[16:])
-    eye_slow = model.eye_opening(model.pwl_response(slow, points, instants), bits[16:])
+    eye_fast = measure.eye_opening(model.pwl_response(fast, points, instants), bits[16:])
+    eye_slow = measure.eye_opening(model.pwl_response(slow, points, instants), bits[16:])
     assert eye_slow < 0.5 * eye_fast
 
 
