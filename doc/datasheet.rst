@@ -36,7 +36,7 @@ Pins
      - function and levels
    * - ``pd_in``
      - input
-     - Photodiode cathode (anode on ``vss``). Light pulls current out of the pin. Designed for 200 fF of photodiode and 0 to 50 uA. The pin rests at the inverter trip point, 0.85 V at tt.
+     - Photodiode cathode (anode on ``vss``). Light pulls current out of the pin. Designed for 200 fF of photodiode and 0 to 50 uA. The pin rests near the inverter trip point, 0.85 V at tt with 50 uA (operating point of the ``chain`` run, schematic TIA).
    * - ``clk``
      - input
      - 250 MHz, 50% duty, rail to rail, driven here through 200 ohm with 100 ps edges. The comparator evaluates while ``clk`` is high. The rising edge must sit at the centre of the eye at ``tia_out``, 2.3 ns after the start of the bit in every bench.
@@ -576,7 +576,7 @@ Layout
 
 .. image:: comparator_layout.png
 
-The comparator is drawn by ``layout/comparator.py`` in gdstk: 37.1 um by 38.6 um (1431 um2) with 245 fF of extracted wiring. Its input pairs are common-centroid with end dummies, the side devices are mirrored about the vertical axis, and the clocks run on the axis. ``signoff/comparator.toml`` signs it off as a block (DRC, LVS, extraction and its delay row), and ``make frontend-drc`` runs the kit's front-end rules over it.
+The comparator is drawn by ``layout/comparator.py`` in gdstk: 37.1 um by 38.6 um (1431 um2) with 245 fF of wiring in the Magic extraction of ``signoff run signoff/comparator.toml``. Its input pairs are common-centroid with end dummies, the side devices are mirrored about the vertical axis, and the clocks run on the axis. ``signoff/comparator.toml`` signs it off as a block (DRC, LVS, extraction and its delay row), and ``make frontend-drc`` runs the kit's front-end rules over it.
 
 Planted faults
 --------------
