@@ -30,7 +30,7 @@ signoff:
 	done
 
 stimulus:
-	$(PYTHON) -m khurail.stimulus bench/prbs7_50ua.inc
+	$(PYTHON) -m khurail.stimulus bench
 
 tables:
 	$(PYTHON) sizing/gmid.py

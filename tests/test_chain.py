@@ -132,6 +132,18 @@ def test_main_fails_without_input(tmp_path, monkeypatch):
         chain.main([str(tmp_path / "chain.txt")])
 
 
-def test_committed_stimulus_matches_generator():
-    committed = open("bench/prbs7_50ua.inc").read()
-    assert committed == stimulus.include_text(stimulus.pwl_points(stimulus.chain_bits()))
+@pytest.mark.parametrize("name", sorted(stimulus.INCLUDES))
+def test_committed_stimulus_matches_generator(name):
+    committed = open(f"bench/{name}").read()
+    assert committed == stimulus.include_for(name)
+
+
+def test_includes_at_both_rates_and_levels():
+    fast = stimulus.chain_points(500, 10e-6)
+    slow = stimulus.chain_points(250, 50e-6)
+    assert len(fast) == len(slow)
+    assert fast[-1][0] == pytest.approx(270 * 2e-9)
+    assert slow[-1][0] == pytest.approx(270 * 4e-9)
+    assert max(current for _, current in fast) == pytest.approx(10e-6)
+    assert max(current for _, current in slow) == pytest.approx(50e-6)
+    assert stimulus.sampling_instants(2, 500) == pytest.approx([1.3e-9, 3.3e-9])
