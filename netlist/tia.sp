@@ -2,12 +2,12 @@
 .subckt tia in gate out vdd vss
 
 * INVERTER
-xn out gate vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9 $ gm/ID 5.6 at 78 uA/um, VGS 0.87 V (gmid.py, tt): 1.84 mA
-xp out gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ L=0.35 least allowed; 31 uA/um at VSG 0.94 V (gmid.py, tt) puts Vm at 0.86 V
+xn out gate vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16 $ 80 uA/um: 0.72 mA at tt, A of 6.6 at ff_hot (tia_inverter.py)
+xp out gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ L=0.35 least allowed; W puts Vm at 0.86 V at tt and 0.71 V at sf_cold, above the DAC's 0.7 V
 
 * FEEDBACK
-xrf out in vss sky130_fd_pr__res_high_po w=1.41 l=15 $ 3.73 kohm at tt; 3.35 kohm with A of 6.7 keeps 69.3 dBohm at ff_hot
-xcf out in sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9 fF, 16 fF with Cgd, for 67 deg at ss, 1.62 V, -40 C, res and cap low
+xrf out in vss sky130_fd_pr__res_high_po w=1.41 l=26 $ 6.27 kohm at tt; 5.16 kohm at ss, res low, -40 C keeps 73.3 dBohm
+xcf out in sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9 fF, 12 fF with Cgd, for 59 deg at ss, 1.62 V, -40 C, res and cap low; 485 MHz at ff, res and cap high
 
 * WIRE LOADS
 cw_gate gate vss 3f
