@@ -8,7 +8,7 @@ setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 # main job: the whole slice at tt
-chain: setup
+chain: setup layout
 	signoff sim signoff/khurail.toml chain --corner tt
 
 layout: setup

@@ -9,8 +9,8 @@ vdd vdd 0 {vdd}
 cpd pd_in 0 200f
 
 * CLOCK
-* Full rate, 50% duty. The rising edge sits at the centre of the eye at tia_out, 0.3 ns after the bit centre.
-vclk clk_source 0 pulse(0 {vdd} 1.25n 100p 100p 0.9n 2n)
+* Full rate, 50% duty. The rising edge sits at the centre of the eye at tia_out, 0.4 ns after the bit centre.
+vclk clk_source 0 pulse(0 {vdd} 1.35n 100p 100p 0.9n 2n)
 rclk clk_source clk 200
 
 * REFERENCE CURRENT

@@ -92,9 +92,9 @@ foreach millivolts 3 5 10 20 50 100
     let input = $offset + polarity * $millivolts * 1e-3
     alter vdiff_p dc = input / 2
     alter vdiff_n dc = input / 2
-    save v(clk) v(inp_src) v(inn_src) v(s_n) v(r_n) v(data) v(data_n) v(vdd)
+    save v(clk) v(inp_src) v(inn_src) v(s_n) v(r_n) v(data) v(data_n) v(vdd) v(xlatch.q) v(xlatch.qb)
     tran 5p 5.95n 0 10p
-    wrdata overdrive_{$millivolts}mv_{$side}.txt v(clk) v(inp_src) v(inn_src) v(s_n) v(r_n) v(data) v(data_n) v(vdd)
+    wrdata overdrive_{$millivolts}mv_{$side}.txt v(clk) v(inp_src) v(inn_src) v(s_n) v(r_n) v(data) v(data_n) v(vdd) v(xlatch.q) v(xlatch.qb)
     let polarity = -1
   end
 end

@@ -17,6 +17,9 @@ CORNERS = ["tt", "ss_cold", "ff_hot"]
 
 SOURCES = {
     "chain": "transistors, extracted comparator",
+    "chain500": "transistors, extracted comparator",
+    "chain_small": "transistors, extracted comparator",
+    "chain_small500": "transistors, extracted comparator",
     "comparator": "extracted comparator",
     "offset": "extracted comparator",
     "comparator_sweep": "extracted comparator",
@@ -29,6 +32,7 @@ SOURCES = {
 MODEL_SOURCES = {
     "threshold_error_ua": "transistors, extracted comparator",
     "sensitivity_uapp": "model",
+    "sensitivity_500_uapp": "model",
 }
 
 

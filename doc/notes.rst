@@ -109,3 +109,29 @@ Threshold error with no mismatch at ss_cold
 -------------------------------------------
 
 The slice's threshold with no mismatch sits 0.44 uA low at ss_cold, about 1.6 mV at the slicer, while the ``offset`` bench gives -0.01 mV there. At an operating point of ``bench/threshold.sp`` with 25 uA the TIA outputs differ by only 0.32 mV, so the rest comes from the decision inside the slice, where the common mode is about 0.885 V and the inputs are driven by the TIAs rather than through 300 ohm at vdd/2. It is well inside the trim range and is carried by the model as part of each die's threshold error.
+
+TIA re-sized for both rates
+---------------------------
+
+The first TIA took 1.84 mA at tt for a bandwidth of 868 MHz or more, nearly five times what 250 Mb/s needs, and left no room in the power limit for a post-amplifier. We scaled the inverter down by about 2.6 (nfet_01v8_lvt W=9, pfet_01v8_lvt W=24) and lengthened Rf to 26 um (6.27 kohm at tt), keeping ``cf``. The smaller gates also take about 100 fF off the input, so the bandwidth fell by less than Rf grew. ``sizing/tia_inverter.py`` prints the operating point and the design targets at the corners and the worst crossings. The same cell with a narrower Rf (0.69 um by 12.7 um) gave the same figures to within 0.3 dB and 40 MHz and was not kept, and a 0.60 mA variant (W=7.5 and 20) left only 3 degrees over the 55 degree target at ``ss_cold_rclow`` (``signoff sim`` of ``tia_ac``, ``tia_loop`` and ``tia_noise`` at the corners and crossings, schematic TIA, extracted comparator).
+
+Early instant on the eye's crossing
+-----------------------------------
+
+After the re-size the early-eye rows still compared the eyes 0.4 ns into the bit. There the transistor eye at tt was only 8% open (22.9 mV of 280 mV at 250 Mb/s), so the relative error measured the timing of the eye's crossing and read 35.4, 27.5 and 18.9% at tt, ss_cold and ff_hot, although the fitted Zt(s) followed the AC response to within 0.6 ps of group delay at tt and the model eye was within 4% one step later. The early instant now sits 0.5 ns into the bit at both rates, where the tt eye is about half open again (47% at 250 Mb/s and 49% at 500 Mb/s), as the early-eye row was placed for the first TIA. Figures from ``signoff sim signoff/khurail.toml model --samples 0`` at each corner with the eye read offline at 0.1 ns steps from its chain records (schematic TIA, extracted comparator).
+
+Kickback in the early eye at 500 Mb/s
+-------------------------------------
+
+At ss_cold and 500 Mb/s the transistor eye early in the bit is much smaller than the model's, while the settled eyes agree within 2.5%. The comparator decides about 0.95 ns after the rising edge there and the clock falls at 1.0 ns, so both kicks land 0.35 to 0.4 ns into the next bit, and the re-sized TIA, with about 2.4 kohm at its output at ss_cold, settles them slowly. After a dark decision the slicer input sits about 44 mV below the model at that instant. The model leaves kickback out. Three attempts were recorded, all with the ``model`` bench's runs at ss_cold (schematic TIA, extracted comparator):
+
+* early instant 0.4 ns (0.2 UI) into the bit: model -25.9 mV against -79.7 mV on transistors, 67.5%;
+* 0.5 ns into the bit, where the tt eye is half open: 94.3 mV against 56.6 mV, 66.6%;
+* 0.5 ns into the bit with Zt(s) fitted to the clock-low response, since that instant falls after the clock's falling edge: 142.3 mV, 151%.
+
+The row ``model_early_eye_500`` stays on the pending list with 66.6% at ss_cold. It is met at tt and ff_hot. The limiting post-amplifier, which keeps the comparator's kickback off the TIA outputs, is the fix.
+
+Clock phase at 500 Mb/s
+-----------------------
+
+The 500 Mb/s clock first rose 1.25 ns into the bit, the centre of the eye on the first TIA. On the re-sized TIA the centre of the open span of the folded eye moved to 1.38 to 1.40 ns at tt, so the clock source now starts at 1.35 ns (mid-swing at 1.40 ns). At 250 Mb/s the centre moved from 2.30 to 2.38 ns, but the transistor eye at tt changes by under 0.4% over the 0.4 ns before the edge (280.4 mV at the edge), so the clock was left at 2.25 ns (mid-swing 2.30 ns).

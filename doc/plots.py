@@ -121,44 +121,49 @@ def fold(time, values, edges, offsets):
 
 
 def eye_plot(run, output):
-    unit = stimulus.UNIT_INTERVAL
-    offsets = np.linspace(-unit / 2, unit / 2, 161)
+    rates = {250: ("chain", model_bench.EYE_FILE, ""), 500: ("chain500", model_bench.EYE_FILE_500, "_500")}
     colours = {"sim": "tab:blue", "model": "tab:orange"}
-    fig, axes = plt.subplots(1, len(CORNERS), figsize=(12, 4), dpi=DPI, sharey=True)
-    for axis, corner in zip(axes, CORNERS):
-        folder = run / "model" / corner
-        edges = counted_edges(folder / "chain" / "chain.txt")
-        eye = waves.read(folder / model_bench.EYE_FILE)
+    fig, axes = plt.subplots(len(rates), len(CORNERS), figsize=(12, 7.5), dpi=DPI, sharey=True)
+    for row, (rate, (chain, eye_file, suffix)) in enumerate(rates.items()):
+        unit = stimulus.RATES[rate].unit
+        offsets = np.linspace(-unit / 2, unit / 2, 161)
+        lead = model_bench.early_lead(rate)
+        for axis, corner in zip(axes[row], CORNERS):
+            folder = run / "model" / corner
+            edges = counted_edges(folder / chain / "chain.txt")
+            eye = waves.read(folder / eye_file)
 
-        # The model's output is Zt0 times the photocurrent, so it is drawn less its value at the
-        # DAC's nominal threshold, where tia_out - ref_out is zero.
-        fit = model_bench.tia_fit(folder / "tia" / "model_main.txt", "main_high")
-        traces = {"sim": eye["sim"], "model": eye["model"] - fit.zt0 * THRESHOLD}
+            # The model's output is Zt0 times the photocurrent, so it is drawn less its value at the
+            # DAC's nominal threshold, where tia_out - ref_out is zero.
+            fit = model_bench.tia_fit(folder / "tia" / "model_main.txt", "main_high")
+            traces = {"sim": eye["sim"], "model": eye["model"] - fit.zt0 * THRESHOLD}
 
-        for name, values in traces.items():
-            folded = fold(eye.time, values, edges, offsets)
-            axis.plot(offsets * 1e9, folded.T * 1e3, color=colours[name], lw=0.5, alpha=0.25)
-        axis.axvline(0, color="k", lw=1.0)
-        axis.axvline(-model_bench.EARLY_LEAD * 1e9, color="k", lw=1.0, ls=":")
-        axis.axhline(0, color="grey", lw=0.5)
-        log = folder / "command.log"
-        summary = [f"{label} {read_figure(log, name + '_sim_mv'):.0f} / {read_figure(log, name + '_model_mv'):.0f} mV"
-                   for label, name in (("eye", "eye"), ("early", "early_eye"))]
-        axis.set_title(f"{corner}: " + ", ".join(summary), fontsize=9)
-        axis.set_xlim(offsets[0] * 1e9, offsets[-1] * 1e9)
+            for name, values in traces.items():
+                folded = fold(eye.time, values, edges, offsets)
+                axis.plot(offsets * 1e9, folded.T * 1e3, color=colours[name], lw=0.5, alpha=0.25)
+            axis.axvline(0, color="k", lw=1.0)
+            axis.axvline(-lead * 1e9, color="k", lw=1.0, ls=":")
+            axis.axhline(0, color="grey", lw=0.5)
+            log = folder / "command.log"
+            summary = [f"{label} {read_figure(log, name + suffix + '_sim_mv'):.0f} / "
+                       f"{read_figure(log, name + suffix + '_model_mv'):.0f} mV"
+                       for label, name in (("eye", "eye"), ("early", "early_eye"))]
+            axis.set_title(f"{corner}, {rate} Mb/s: " + ", ".join(summary), fontsize=9)
+            axis.set_xlim(offsets[0] * 1e9, offsets[-1] * 1e9)
+            axis.grid(True, lw=0.3, alpha=0.5)
+        axes[row][0].set_ylabel("tia_out - ref_out (mV)")
+    for axis in axes[-1]:
         axis.set_xlabel("time from rising clock edge (ns)")
-        axis.grid(True, lw=0.3, alpha=0.5)
-    axes[0].set_ylabel("tia_out - ref_out (mV)")
     handles = [
         Line2D([], [], color=colours["sim"], lw=1.5, label="transistors, extracted comparator"),
         Line2D([], [], color=colours["model"], lw=1.5, label=f"two-pole model, less Zt0 x {THRESHOLD * 1e6:.0f} uA"),
         Line2D([], [], color="k", lw=1.0, label="sampling instant"),
-        Line2D([], [], color="k", lw=1.0, ls=":", label=f"early instant, {model_bench.EARLY_LEAD * 1e9:.1f} ns before"),
+        Line2D([], [], color="k", lw=1.0, ls=":", label=f"early instant, {model_bench.EARLY_INTO_BIT * 1e9:.1f} ns into the bit"),
     ]
     fig.legend(handles=handles, loc="lower center", ncol=4, fontsize=8, frameon=False)
-    fig.suptitle(f"Slicer input eye, PRBS7 50 uA pp, {stimulus.COUNTED_BITS} bits, tt / ss_cold / ff_hot: "
+    fig.suptitle(f"Slicer input eye, PRBS7 50 uA pp, {stimulus.COUNTED_BITS} bits, tt / ss_cold / ff_hot at 250 and 500 Mb/s: "
                  "transistor chain against the model (openings: transistors / model)", fontsize=10)
-    fig.tight_layout(rect=(0, 0.06, 1, 1), w_pad=2.5)
+    fig.tight_layout(rect=(0, 0.04, 1, 1), w_pad=2.5)
     fig.savefig(output)
     plt.close(fig)
 
@@ -168,29 +173,32 @@ def eye_plot(run, output):
 def delay_plot(run, output):
     fig, axis = plt.subplots(figsize=(6, 4), dpi=DPI)
     handles = []
+    clocks = {250: ("overdrive", "delay", "o", "-"), 500: ("overdrive500", "delay_500", "s", "--")}
     for corner in CORNERS:
         folder = run / "model" / corner
-        _, decisions = overdrive.read_decisions(folder / "overdrive")
-        overdrives, delays = overdrive.worse_sides(decisions)
-        t0, tau = model.fit_delay(overdrives, delays)
+        for clock, (bench, prefix, marker, style) in clocks.items():
+            _, decisions = overdrive.read_decisions(folder / bench, overdrive.CLOCKS[clock])
+            overdrives, delays = overdrive.worse_sides(decisions)
+            t0, tau = model.fit_delay(overdrives, delays)
 
-        # The fit must be the one the run printed, or the folder is not that run's.
-        for name, value in (("delay_t0_ns", t0 * 1e9), ("delay_tau_ps", tau * 1e12)):
-            printed = read_figure(folder / "command.log", name)
-            if abs(printed - value) > FIT_TOLERANCE * abs(value):
-                raise PlotError(f"{folder}: {name} is {value:.6g} from the overdrive runs, {printed:.6g} in its log")
+            # The fit must be the one the run printed, or the folder is not that run's.
+            for name, value in ((f"{prefix}_t0_ns", t0 * 1e9), (f"{prefix}_tau_ps", tau * 1e12)):
+                printed = read_figure(folder / "command.log", name)
+                if abs(printed - value) > FIT_TOLERANCE * abs(value):
+                    raise PlotError(f"{folder}: {name} is {value:.6g} from the overdrive runs, {printed:.6g} in its log")
 
-        colour = COLOURS[corner]
-        line = np.geomspace(overdrives[0], overdrives[-1], 100)
-        axis.semilogx(overdrives * 1e3, delays * 1e9, "o", color=colour, ms=5)
-        axis.semilogx(line * 1e3, (t0 + tau * np.log(model.DELAY_REFERENCE / line)) * 1e9, color=colour, lw=1.2)
-        handles.append(Line2D([], [], color=colour, marker="o", ms=5, lw=1.2,
-                              label=f"{corner}: t0 {t0 * 1e9:.3f} ns, tau {tau * 1e12:.1f} ps"))
+            colour = COLOURS[corner]
+            line = np.geomspace(overdrives[0], overdrives[-1], 100)
+            axis.semilogx(overdrives * 1e3, delays * 1e9, marker, color=colour, ms=5, mfc="none" if clock == 500 else colour)
+            axis.semilogx(line * 1e3, (t0 + tau * np.log(model.DELAY_REFERENCE / line)) * 1e9, color=colour, lw=1.2, ls=style)
+            handles.append(Line2D([], [], color=colour, marker=marker, ms=5, lw=1.2, ls=style,
+                                  mfc="none" if clock == 500 else colour,
+                                  label=f"{corner}, {clock} MHz: t0 {t0 * 1e9:.3f} ns, tau {tau * 1e12:.1f} ps"))
     axis.set_xticks([3, 5, 10, 20, 50, 100], labels=["3", "5", "10", "20", "50", "100"])
     axis.grid(True, which="both", lw=0.3, alpha=0.5)
     axis.set_xlabel("overdrive beyond the offset (mV)")
     axis.set_ylabel("clock to output delay (ns)")
-    axis.set_title("Comparator delay, worse sign, tt / ss_cold / ff_hot\n"
+    axis.set_title("Comparator delay, worse sign, tt / ss_cold / ff_hot, 250 and 500 MHz clock\n"
                    "extracted comparator (points); t0 + tau ln(10 mV / Vod) (lines)", fontsize=10)
     axis.legend(handles=handles, fontsize=8, loc="upper right")
     fig.tight_layout()

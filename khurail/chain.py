@@ -1,5 +1,6 @@
 """Chain measurements: bit errors at the fixed read alignment, eye opening and supply power."""
 
+import argparse
 import os
 import pathlib
 import sys
@@ -8,6 +9,8 @@ import numpy as np
 
 from khurail import stimulus, waves
 from khurail.measure import READ_AHEAD, MeasureError, crossings, eye_opening, logic_levels
+
+PERIOD_TOLERANCE = 0.05  # of the bit time
 
 
 def bit_errors(received, expected):
@@ -31,7 +34,15 @@ def average_power(time, current, vdd, start, stop):
     return float(vdd * np.trapezoid(values, grid) / (stop - start))
 
 
-def measure(table, vdd, bits, settling):
+def check_period(edges, unit):
+    """Every clock period must equal the bit time of the rate being measured."""
+    periods = np.diff(edges)
+    worst = np.max(np.abs(periods - unit)) if periods.size else np.inf
+    if worst > PERIOD_TOLERANCE * unit:
+        raise MeasureError(f"clock period is off the {unit * 1e9:g} ns bit by up to {worst * 1e9:.3f} ns")
+
+
+def measure(table, vdd, bits, settling, unit=stimulus.UNIT_INTERVAL):
     """Errors, bits, eye (V) and power (W) of one chain run.
 
     Bit k is sampled at rising clock edge k and read at `data` just before edge k + 1,
@@ -39,6 +50,7 @@ def measure(table, vdd, bits, settling):
     edges = crossings(table.time, table["v(clk)"], vdd / 2)
     if edges.size < len(bits) + 1:
         raise MeasureError(f"{edges.size} rising clock edges for {len(bits)} bits")
+    check_period(edges[: len(bits) + 1], unit)
     counted = np.arange(settling, len(bits))
     expected = np.asarray(bits)[counted]
     received = logic_levels(table.at("v(data)", edges[counted + 1] - READ_AHEAD), vdd)
@@ -53,13 +65,17 @@ def measure(table, vdd, bits, settling):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--rate", type=int, choices=sorted(stimulus.RATES), default=250, help="Mb/s")
+    parser.add_argument("path", type=pathlib.Path, nargs="?", help="chain.txt in $SIGNOFF_DIR when left out")
+    args = parser.parse_args(argv)
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    path = pathlib.Path(argv[0]) if argv else folder / "chain.txt"
+    path = args.path or folder / "chain.txt"
     if "SIGNOFF_VDD" not in os.environ:
         raise SystemExit("SIGNOFF_VDD is not set")
     vdd = float(os.environ["SIGNOFF_VDD"])
-    result = measure(waves.read(path), vdd, stimulus.chain_bits(), stimulus.SETTLING_BITS)
+    unit = stimulus.RATES[args.rate].unit
+    result = measure(waves.read(path), vdd, stimulus.chain_bits(), stimulus.SETTLING_BITS, unit)
     print(f"errors = {result['errors']}")
     print(f"bits = {result['bits']}")
     print(f"eye_mv = {result['eye'] * 1e3:.3f}")

@@ -16,6 +16,10 @@ DELAY_REFERENCE = 10e-3  # V1 of the delay fit: t0 is the delay at 10 mV
 SIGNAL_GRID = np.arange(0.05e-6, 100e-6, 0.01e-6)
 
 
+class NotReached(MeasureError):
+    """No signal level of the grid meets the target."""
+
+
 # TIA
 
 @dataclass
@@ -135,6 +139,43 @@ def fit_delay(overdrive, delay, reference=DELAY_REFERENCE):
     return float(t0), float(tau)
 
 
+@dataclass
+class DecisionWindow:
+    """A decision counts when t(Vod) = t0 + tau ln(V1/Vod) <= min(T_window - t_set, T_shown).
+
+    T_window runs from the rising clock edge to the comparator's reset pulling the called-for
+    output back through vdd/2, and t_set from that output's fall through vdd/2 to the latch's q
+    and qb crossing: a latch that has crossed finishes the flip on its own feedback. The
+    pre-amplifier resets as soon as the clock falls, well before the output is released, so no
+    decision later than T_shown, the slowest one that the bench saw set the latch, is credited."""
+
+    t0: float  # s
+    tau: float  # s
+    window: float  # T_window, s
+    latch_set: float  # t_set, s
+    latest: float = math.inf  # T_shown, s
+
+    def __post_init__(self):
+        if self.tau <= 0:
+            raise MeasureError(f"a delay slope of {self.tau * 1e12:.3g} ps does not grow as the overdrive falls")
+        if self.latch_set < 0 or self.latch_set >= self.window:
+            raise MeasureError(f"a latch set time of {self.latch_set * 1e9:.3g} ns leaves nothing of "
+                               f"a {self.window * 1e9:.3g} ns window")
+
+    def delay(self, overdrive):
+        return self.t0 + self.tau * math.log(DELAY_REFERENCE / overdrive)
+
+    def available(self):
+        return min(self.window - self.latch_set, self.latest)
+
+    def least_overdrive(self):
+        """Vmin = V1 exp(-(min(T_window - t_set, T_shown) - t0) / tau)."""
+        return DELAY_REFERENCE * math.exp(-(self.available() - self.t0) / self.tau)
+
+    def in_time(self, overdrive):
+        return overdrive > 0 and self.delay(overdrive) <= self.available()
+
+
 # THRESHOLD AND TRIM
 
 def trim(threshold_error, signal_pp, lsb=LSB):
@@ -163,16 +204,36 @@ def q_factor(signal_pp, eye_fraction, threshold_error, noise_rms, lsb=LSB):
     return (eye_fraction * signal_pp / 2 - abs(residual)) / noise_rms
 
 
-def sensitivity(eye_fraction, threshold_error, noise_rms, lsb=LSB, grid=SIGNAL_GRID):
+def slicer_overdrive(signal_pp, eye_fraction, threshold_error, noise_rms, zt0, lsb=LSB):
+    """Vod = (eye_fraction Ipp / 2 - |residual| - Q_TARGET In) Zt0, the worse level's overdrive at the slicer.
+
+    The noise is subtracted. The bits that err at the target ratio are those that noise has pushed
+    Q_TARGET sigma towards the threshold, and these are also the slowest decisions: a level meets
+    the ratio with both limits only if P(In > margin - Vmin / Zt0) stays at the target."""
+    code, residual = trim(threshold_error, signal_pp, lsb)
+    return (eye_fraction * signal_pp / 2 - abs(residual) - Q_TARGET * noise_rms) * zt0
+
+
+def sensitivity(eye_fraction, threshold_error, noise_rms, lsb=LSB, grid=SIGNAL_GRID, zt0=None, window=None):
     """The least photocurrent (pp) above which every level of the grid reaches Q_TARGET.
 
     The trim steps make Q jump with the signal, so a level that reaches Q_TARGET below a failing
-    one is not counted."""
+    one is not counted. With a DecisionWindow (and the transimpedance zt0), a level whose slicer
+    overdrive needs longer than the window to decide fails as well."""
     if not 0 < eye_fraction <= 1.5:
         raise MeasureError(f"eye fraction {eye_fraction} is not a plausible share of the signal")
-    reached = np.array([q_factor(level, eye_fraction, threshold_error, noise_rms, lsb) >= Q_TARGET
-                        for level in grid])
+    if window is not None and not (zt0 and zt0 > 0):
+        raise MeasureError("a decision window needs the transimpedance")
+
+    def reaches(level):
+        if q_factor(level, eye_fraction, threshold_error, noise_rms, lsb) < Q_TARGET:
+            return False
+        if window is None:
+            return True
+        return window.in_time(slicer_overdrive(level, eye_fraction, threshold_error, noise_rms, zt0, lsb))
+
+    reached = np.array([reaches(level) for level in grid])
     if not reached[-1]:
-        raise MeasureError("Q stays below its target up to the top of the grid")
+        raise NotReached(f"no level up to {grid[-1] * 1e6:.4g} uA pp meets the target")
     failing = np.nonzero(~reached)[0]
     return float(grid[0] if failing.size == 0 else grid[failing[-1] + 1])

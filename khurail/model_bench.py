@@ -19,10 +19,13 @@ DECKS = {
     "comparator_noise": "bench/comparator_noise.sp",
     "overdrive": "bench/overdrive.sp",
     "chain": "bench/chain.sp",
+    "overdrive500": "bench/overdrive500.sp",
+    "chain500": "bench/chain500.sp",
 }
-EARLY_LEAD = 1.9e-9  # early instant, 0.4 ns into the bit: the transistor eye at tt is 57% open there
+EARLY_INTO_BIT = 0.5e-9  # early instant: the transistor eye at tt is about half open there at both rates
 FIT_DROP_DB = 10.0
 EYE_FILE = "model_eye.txt"
+EYE_FILE_500 = "model_eye_500.txt"
 NGSPICE_ERRORS = re.compile(r"^\s*(error|fatal)|simulation\(s\) aborted|timestep too small", re.IGNORECASE)
 
 
@@ -87,6 +90,15 @@ def eyes(response, instants, bits):
     return {name: eye_opening(response(times), bits) for name, times in instants.items()}
 
 
+def early_lead(rate):
+    """How long before the chain bench's rising clock edge the early instant falls."""
+    setting = stimulus.RATES[rate]
+    into_bit = setting.clock_delay + stimulus.CLOCK_EDGE / 2
+    if not EARLY_INTO_BIT < into_bit < setting.unit:
+        raise MeasureError(f"the clock edge at {rate} Mb/s is not inside its bit after the early instant")
+    return into_bit - EARLY_INTO_BIT
+
+
 def chain_instants(table, vdd, count):
     """Rising clock edges of the transistor chain, one for each bit."""
     edges = crossings(table.time, table["v(clk)"], vdd / 2)
@@ -101,6 +113,95 @@ def write_eye(path, table, start, response):
     time = table.time[inside]
     rows = np.column_stack([time, table["diff"][inside], response(time)])
     np.savetxt(path, rows, fmt="%.7e", header="time sim model", comments="")
+
+
+def pole_figures(tia, name):
+    """Both poles of a two-pole fit in MHz (s / 2 pi), the one with the smaller magnitude first."""
+    poles = sorted(tia.poles(), key=lambda pole: (abs(pole), -np.imag(pole)))
+    results = {}
+    for index, pole in enumerate(poles, start=1):
+        pole = complex(pole) / (2 * math.pi) * 1e-6
+        results[f"pole{index}_{name}_mhz"] = abs(pole)
+        results[f"pole{index}_{name}_re_mhz"] = pole.real
+        results[f"pole{index}_{name}_im_mhz"] = pole.imag
+    return results
+
+
+# COMPARATOR
+
+def overdrive_runs(name, folder, header, netlist, clock):
+    outputs = [overdrive.TRIAL_FILE] + [overdrive.wave_file(millivolts, side)
+                                        for millivolts in overdrive.OVERDRIVES_MV for side in overdrive.SIDES]
+    work = run_deck(name, folder, header, netlist, outputs)
+    return overdrive.read_decisions(work, clock)
+
+
+# 500 MB/S
+
+def figures_500(folder, header, netlist, vdd, main_tia, threshold_error, noise_current):
+    """Eyes against the transistor chain, the comparator's delay fit and the sensitivity at 500 Mb/s."""
+    results = {}
+    bits = np.asarray(stimulus.chain_bits())
+    counted = np.arange(stimulus.SETTLING_BITS, bits.size)
+    points = stimulus.chain_points(500)
+
+    # EYES
+    def model_response(times):
+        return model.pwl_response(main_tia, points, times)
+
+    work = run_deck("chain500", folder, header, netlist, ["chain.txt"])
+    table = waves.read(work / "chain.txt")
+    edges = chain_instants(table, vdd, bits.size)
+    instants = {"eye_500": edges[counted], "early_eye_500": edges[counted] - early_lead(500)}
+    predicted = eyes(model_response, instants, bits[counted])
+    simulated = eyes(lambda times: table.at("diff", times), instants, bits[counted])
+    for name in instants:
+        results[f"{name}_model_mv"] = predicted[name] * 1e3
+        results[f"{name}_sim_mv"] = simulated[name] * 1e3
+        results[f"{name}_error_pct"] = model.eye_error_pct(predicted[name], simulated[name])
+    results.update(pole_figures(main_tia, "main"))
+    write_eye(folder / EYE_FILE_500, table, edges[counted[0]], model_response)
+
+    # DELAY, WINDOW AND LATCH AT 500 MHZ
+    _, decisions = overdrive_runs("overdrive500", folder, header, netlist, overdrive.CLOCKS[500])
+    t0, tau = model.fit_delay(*overdrive.worse_sides(decisions))
+    window = model.DecisionWindow(t0=t0, tau=tau, window=overdrive.evaluation_window(decisions),
+                                  latch_set=overdrive.latch_set_time(decisions),
+                                  latest=overdrive.latest_decision(decisions))
+    results["delay_500_t0_ns"] = t0 * 1e9
+    results["delay_500_tau_ps"] = tau * 1e12
+    results["window_500_ns"] = window.window * 1e9
+    results["latch_set_ns"] = window.latch_set * 1e9
+    results["latest_decision_500_ns"] = window.latest * 1e9
+    results["least_overdrive_500_mv"] = window.least_overdrive() * 1e3
+
+    # SENSITIVITY AFTER TRIM
+    # The comparator's noise band is 1/(2 Tint), set by its integration and not by the clock
+    # period, so the noise of the 250 Mb/s figures holds at 500 Mb/s.
+    eye_fraction = predicted["eye_500"] / (main_tia.zt0 * stimulus.LIT_CURRENT)
+    results.update(sensitivity_500(eye_fraction, threshold_error, noise_current, main_tia.zt0, window))
+    return results
+
+
+def sensitivity_500(eye_fraction, threshold_error, noise_current, zt0, window):
+    """Sensitivity in the decision window, with its trim and the largest overdrive that the grid reaches.
+
+    Where no level of the grid is decided in time, the sensitivity is left out, so that its row
+    reads as not measured and fails, and the reason goes to the log."""
+    largest = max(model.slicer_overdrive(level, eye_fraction, threshold_error, noise_current, zt0)
+                  for level in model.SIGNAL_GRID)
+    results = {"largest_overdrive_500_mv": largest * 1e3}
+    try:
+        level = model.sensitivity(eye_fraction, threshold_error, noise_current, zt0=zt0, window=window)
+    except model.NotReached as error:
+        print(f"model: at 500 Mb/s {error}: the largest slicer overdrive is {largest * 1e3:.4g} mV, "
+              f"and a decision in time needs {window.least_overdrive() * 1e3:.4g} mV", file=sys.stderr)
+        return results
+    code, residual = model.trim(threshold_error, level)
+    results["sensitivity_500_uapp"] = level * 1e6
+    results["trim_code_500"] = code
+    results["residual_500_ua"] = residual * 1e6
+    return results
 
 
 # MAIN
@@ -156,7 +257,7 @@ def figures(folder, header, netlist, vdd, nominal):
         edges = chain_instants(table, vdd, bits.size)
     else:
         edges = stimulus.sampling_instants(bits.size)
-    instants = {"eye": edges[counted], "early_eye": edges[counted] - EARLY_LEAD}
+    instants = {"eye": edges[counted], "early_eye": edges[counted] - early_lead(250)}
     predicted = eyes(model_response, instants, bits[counted])
     for name, value in predicted.items():
         results[f"{name}_model_mv"] = value * 1e3
@@ -178,14 +279,16 @@ def figures(folder, header, netlist, vdd, nominal):
 
     # DELAY AGAINST OVERDRIVE
     if nominal:
-        outputs = [overdrive.TRIAL_FILE] + [overdrive.wave_file(millivolts, side)
-                                            for millivolts in overdrive.OVERDRIVES_MV for side in overdrive.SIDES]
-        work = run_deck("overdrive", folder, header, netlist, outputs)
-        offset, decisions = overdrive.read_decisions(work)
+        offset, decisions = overdrive_runs("overdrive", folder, header, netlist, overdrive.CLOCKS[250])
         t0, tau = model.fit_delay(*overdrive.worse_sides(decisions))
         results["comparator_offset_mv"] = offset * 1e3
         results["delay_t0_ns"] = t0 * 1e9
         results["delay_tau_ps"] = tau * 1e12
+
+    # 500 MB/S
+    # The die with no mismatch only: thirty dies of the 500 Mb/s chain would cost too much.
+    if nominal:
+        results.update(figures_500(folder, header, netlist, vdd, main_tia, threshold_error, noise_current))
     return results
 
 

@@ -27,7 +27,7 @@ class Rate:
 # The clock's rising edge sits at the centre of the eye at tia_out, past the bit centre by the TIA's delay.
 RATES = {
     250: Rate(unit=4e-9, clock_delay=2.25e-9),
-    500: Rate(unit=2e-9, clock_delay=1.25e-9),
+    500: Rate(unit=2e-9, clock_delay=1.35e-9),
 }
 UNIT_INTERVAL = RATES[250].unit
 CLOCK_DELAY = RATES[250].clock_delay

@@ -19,6 +19,7 @@ OUT = ROOT / "build" / "crossings"
 DOC = ROOT / "doc" / "crossings.rst"
 
 BLOCK_BENCHES = ["tia_ac", "tia_loop", "tia_noise", "bias", "dac", "comparator_sweep"]
+CHAIN_BENCHES = ["chain", "chain500", "chain_small500"]
 OFFSET_CORNERS = ["tt", "ss_cold"]
 OFFSET_SAMPLES = 300
 
@@ -29,7 +30,7 @@ JOBS = 3
 CORES = 4
 OFFSET_CORES = 2
 
-MINUTES = {"chain": 30, "offset": 60}
+MINUTES = {"offset": 60} | {bench: 30 for bench in CHAIN_BENCHES}
 BLOCK_MINUTES = 15
 
 # Chain choice
@@ -91,8 +92,13 @@ class Run:
         return " ".join(self.argv)
 
     @property
-    def failed_rows(self):
+    def missed_rows(self):
         return [row for row in self.rows if not row["status"].startswith(("met", "measured"))]
+
+    @property
+    def failed_rows(self):
+        """Missed rows that bind here: signoff sim prints a row limited to named corners at any corner."""
+        return [row for row in self.missed_rows if binds(row["name"], self.corner)]
 
 
 def execute(run, cores):
@@ -143,7 +149,7 @@ def read(run):
         run.faults.append(f"signoff sim exited {run.code}: {last_line(run.text)}")
     if not run.groups and not run.faults:
         run.faults.append(f"no figures printed: {last_line(run.text)}")
-    if run.code == 1 and not run.failed_rows and not run.faults:
+    if run.code == 1 and not run.missed_rows and not run.faults:
         run.faults.append("signoff sim exited 1 with no missed row printed")
 
 
@@ -187,6 +193,17 @@ def load(path):
 def crossing_corners():
     own = tomllib.loads((ROOT / CONFIG).read_text())
     return own["corner"]
+
+
+def binds(name, corner):
+    rows = {row["name"]: row for row in load(CONFIG).get("spec", [])}
+    if name not in rows:
+        raise KeyError(f"signoff sim printed row {name}, which the configuration does not hold")
+    return corner in rows[name].get("corners", [corner])
+
+
+def limited_rows():
+    return {row["name"] for row in load(CONFIG).get("spec", []) if "corners" in row}
 
 
 def spec_rows():
@@ -319,7 +336,9 @@ def rst(runs, corners, chosen, started, seconds):
     out.append(f"Comparator netlist: **{', '.join(netlists)}**. Run by ``{command}`` "
                f"on {started:%Y-%m-%d %H:%M} UTC in {seconds / 60:.1f} min. "
                "Each figure is as ``signoff sim`` printed it, and a row that is not met "
-               "carries signoff's verdict beside the figure. The runs are in ``build/crossings/runs/CORNER.BENCH/``, and "
+               "carries signoff's verdict beside the figure. A row limited to named corners "
+               f"({', '.join(sorted(limited_rows()))}) is not judged at a crossing that it does not name. "
+               "The runs are in ``build/crossings/runs/CORNER.BENCH/``, and "
                "every figure and row verdict is in ``build/crossings/crossings.csv``.")
     out.append("")
 
@@ -336,10 +355,11 @@ def rst(runs, corners, chosen, started, seconds):
 
     heading("Chain")
     if chosen:
-        out.append("The chain ran at " + " and ".join(f"``{corner}`` ({why})" for corner, why in chosen)
-                   + f". Each column is ``signoff sim {CONFIG} chain --corner CORNER -j 1{flags}``.")
+        out.append("The chains ran at " + " and ".join(f"``{corner}`` ({why})" for corner, why in chosen)
+                   + f". Each column is ``signoff sim {CONFIG} BENCH --corner CORNER -j 1{flags}``.")
         out.append("")
-        out.append(figure_table(by_key, "chain", [corner for corner, _ in chosen], rows))
+        for bench in CHAIN_BENCHES:
+            out.extend([f"``{bench}``", "", figure_table(by_key, bench, [corner for corner, _ in chosen], rows)])
     else:
         out.extend(["The chain did not run: no crossing gave the figures that choose it.", ""])
 
@@ -407,7 +427,7 @@ def main():
         offsets = [pool.submit(execute, run, cores) for run in first]
         done = list(pool.map(lambda run: execute(run, cores), blocks))
         chosen = choose({(run.corner, run.bench): run for run in done}, names)
-        chains = [pool.submit(execute, Run("chain", corner), cores) for corner, _ in chosen]
+        chains = [pool.submit(execute, Run(bench, corner), cores) for corner, _ in chosen for bench in CHAIN_BENCHES]
         offsets += [pool.submit(execute, run, cores) for run in last]
         chains = [future.result() for future in chains]
         offsets = [future.result() for future in offsets]

@@ -8,20 +8,26 @@ UI = 4e-9
 STEP = 20e-12
 
 
-def synthetic_chain(bits, latency=1, invert=False, eye=0.1, current=2e-3, phase=0.5):
-    """Clock edges mid-bit, data showing bit k from shortly after edge k + latency - 1."""
+def synthetic_chain(bits, latency=1, invert=False, eye=0.1, current=2e-3, phase=0.5, unit=UI, diff_at=None, flipped=()):
+    """Clock edges mid-bit, data showing bit k from shortly after edge k + latency - 1.
+
+    diff_at maps a bit to its own slicer input level; flipped lists bits shown inverted at data."""
     count = len(bits) + 2
-    time = np.arange(0, count * UI, STEP)
-    position = time / UI
+    time = np.arange(0, count * unit, STEP)
+    position = time / unit
     clk = np.where((position - phase) % 1.0 < 0.5, VDD, 0.0)
     clk[position < phase] = 0.0
     index = np.clip(np.floor(position).astype(int), 0, len(bits) - 1)
     level = np.asarray(bits)[index]
     diff = np.where(level == 1, eye / 2, -eye / 2)
+    for bit, value in (diff_at or {}).items():
+        diff[index == bit] = value
     shown = np.floor(position - phase - 0.2).astype(int) - (latency - 1)
     data_bits = np.where((shown >= 0) & (shown < len(bits)), np.asarray(bits)[np.clip(shown, 0, len(bits) - 1)], 0)
     if invert:
         data_bits = 1 - data_bits
+    for bit in flipped:
+        data_bits = np.where(shown == bit, 1 - data_bits, data_bits)
     data = data_bits * VDD
     supply = np.full(time.shape, current)
     return waves.Waves(["time", "v(clk)", "v(data)", "diff", "supply"], np.column_stack([time, clk, data, diff, supply]))
@@ -116,6 +122,82 @@ def test_measure_needs_enough_clock_edges():
         chain.measure(synthetic_chain(BITS[:30]), VDD, BITS, 16)
 
 
+# 500 MB/S
+
+FAST = 2e-9
+
+
+def write_chain(path, table):
+    header = " ".join(table.names)
+    np.savetxt(path, table.table, fmt="%.9e", header=header, comments="")
+
+
+def test_measure_500_known_answer():
+    bits = prbs.prbs7(40)
+    record = synthetic_chain(bits, unit=FAST, eye=0.2, current=3e-3, flipped=(20, 33))
+    result = chain.measure(record, VDD, bits, 16, unit=FAST)
+    assert result["errors"] == 2
+    assert result["bits"] == 24
+    assert result["eye"] == pytest.approx(0.2)
+    assert result["power"] == pytest.approx(5.4e-3)
+
+
+def test_measure_500_read_one_clock_late_fails_transitions():
+    bits = prbs.prbs7(40)
+    result = chain.measure(synthetic_chain(bits, unit=FAST, latency=2), VDD, bits, 16, unit=FAST)
+    assert result["errors"] == sum(bits[k] != bits[k - 1] for k in range(16, 40))
+
+
+@pytest.mark.parametrize("levels", [
+    {19: 0.03, 37: 0.07, 17: -0.04, 38: -0.01},
+    {19: 0.07, 37: 0.03, 17: -0.01, 38: -0.04},
+])
+def test_measure_500_eye_is_the_worst_counted_bits(levels):
+    bits = prbs.prbs7(40)
+    assert [bits[k] for k in (19, 37, 17, 38, 3)] == [1, 1, 0, 0, 1]
+    settling = {3: -0.5}  # lit but still settling, so not counted
+    record = synthetic_chain(bits, unit=FAST, diff_at={**levels, **settling})
+    assert chain.measure(record, VDD, bits, 16, unit=FAST)["eye"] == pytest.approx(0.04)
+
+
+def test_measure_500_needs_enough_clock_edges():
+    bits = prbs.prbs7(40)
+    with pytest.raises(chain.MeasureError):
+        chain.measure(synthetic_chain(bits[:30], unit=FAST), VDD, bits, 16, unit=FAST)
+
+
+def test_record_at_the_wrong_rate_fails():
+    bits = prbs.prbs7(40)
+    with pytest.raises(chain.MeasureError):
+        chain.measure(synthetic_chain(bits, unit=UI), VDD, bits, 16, unit=FAST)
+    with pytest.raises(chain.MeasureError):
+        chain.measure(synthetic_chain(bits, unit=FAST), VDD, bits, 16, unit=UI)
+
+
+@pytest.mark.parametrize("moved", [2, 17])
+def test_one_clock_period_off_fails_wherever_it_is(moved):
+    edges = FAST * np.arange(20)
+    edges[moved] += 0.04e-9
+    chain.check_period(edges, FAST)
+    edges[moved] += 0.1e-9
+    with pytest.raises(chain.MeasureError):
+        chain.check_period(edges, FAST)
+    with pytest.raises(chain.MeasureError):
+        chain.check_period(edges[:1], FAST)
+
+
+def test_main_reads_at_the_rate_it_is_given(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    bits = stimulus.chain_bits()
+    path = tmp_path / "chain.txt"
+    write_chain(path, synthetic_chain(bits, unit=FAST, flipped=(100,)))
+    assert chain.main(["--rate", "500", str(path)]) == 0
+    printed = capsys.readouterr().out.split("\n")
+    assert printed[:4] == ["errors = 1", "bits = 254", "eye_mv = 100.000", "power_mw = 3.6000"]
+    with pytest.raises(chain.MeasureError):
+        chain.main([str(path)])
+
+
 def test_garbled_and_incomplete_files_fail(tmp_path):
     with pytest.raises(waves.WaveError):
         waves.read("tests/cases/chain_garbled.txt")
@@ -146,4 +228,4 @@ def test_includes_at_both_rates_and_levels():
     assert slow[-1][0] == pytest.approx(270 * 4e-9)
     assert max(current for _, current in fast) == pytest.approx(10e-6)
     assert max(current for _, current in slow) == pytest.approx(50e-6)
-    assert stimulus.sampling_instants(2, 500) == pytest.approx([1.3e-9, 3.3e-9])
+    assert stimulus.sampling_instants(2, 500) == pytest.approx([1.4e-9, 3.4e-9])

@@ -4,7 +4,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from khurail import measure, model, model_bench, stimulus, waves
+from khurail import measure, model, model_bench, overdrive, stimulus, waves
 from khurail.measure import MeasureError
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -111,6 +111,89 @@ def test_delay_fit_returns_known_t0_and_tau():
         model.fit_delay([-3e-3, 5e-3, 10e-3], [1e-9, 1e-9, 1e-9])
 
 
+# DECISION TIME
+# t0 = 0.6 ns, tau = 0.1 ns and a 1.0 ns window less a 0.2 ns latch set time leave 0.8 ns: the
+# least overdrive is 10 mV e^-2 = 1.353 mV, and 10 mV e^-1 = 3.679 mV with tau doubled or with
+# the window cut to 0.9 ns.
+WINDOW = model.DecisionWindow(t0=0.6e-9, tau=0.1e-9, window=1.0e-9, latch_set=0.2e-9)
+SLOW_WINDOW = model.DecisionWindow(t0=0.6e-9, tau=0.2e-9, window=1.0e-9, latch_set=0.2e-9)
+SHORT_WINDOW = model.DecisionWindow(t0=0.6e-9, tau=0.1e-9, window=0.9e-9, latch_set=0.2e-9)
+
+
+def test_slowest_decision_shown_bounds_the_window():
+    # 0.7 ns shown against 0.8 ns of window less set time: 10 mV e^-1; a later one leaves e^-2
+    shown = model.DecisionWindow(t0=0.6e-9, tau=0.1e-9, window=1.0e-9, latch_set=0.2e-9, latest=0.7e-9)
+    assert shown.least_overdrive() == pytest.approx(10e-3 * math.exp(-1), rel=1e-9)
+    later = model.DecisionWindow(t0=0.6e-9, tau=0.1e-9, window=1.0e-9, latch_set=0.2e-9, latest=0.9e-9)
+    assert later.least_overdrive() == pytest.approx(10e-3 * math.exp(-2), rel=1e-9)
+    assert not shown.in_time(2e-3) and later.in_time(2e-3)
+
+
+def test_decision_window_has_a_known_least_overdrive():
+    assert WINDOW.least_overdrive() == pytest.approx(10e-3 * math.exp(-2), rel=1e-9)
+    assert SLOW_WINDOW.least_overdrive() == pytest.approx(10e-3 * math.exp(-1), rel=1e-9)
+    assert SHORT_WINDOW.least_overdrive() == pytest.approx(10e-3 * math.exp(-1), rel=1e-9)
+    assert WINDOW.delay(10e-3) == pytest.approx(0.6e-9)
+    assert WINDOW.delay(10e-3 * math.exp(-2)) == pytest.approx(0.8e-9)
+
+
+def test_overdrive_that_needs_longer_than_the_window_fails():
+    assert WINDOW.in_time(1.5e-3)
+    assert not WINDOW.in_time(1.2e-3)
+    assert not SLOW_WINDOW.in_time(1.5e-3)
+    assert SLOW_WINDOW.in_time(4e-3)
+    assert not WINDOW.in_time(0.0)
+    assert not WINDOW.in_time(-1e-3)
+
+
+def test_decision_window_refuses_implausible_parameters():
+    with pytest.raises(MeasureError):
+        model.DecisionWindow(t0=0.6e-9, tau=-0.1e-9, window=1e-9, latch_set=0.2e-9)
+    with pytest.raises(MeasureError):
+        model.DecisionWindow(t0=0.6e-9, tau=0.1e-9, window=1e-9, latch_set=1.2e-9)
+    with pytest.raises(MeasureError):
+        model.DecisionWindow(t0=0.6e-9, tau=0.1e-9, window=0.15e-9, latch_set=0.2e-9)
+
+
+def test_slicer_overdrive_subtracts_the_residual_and_the_noise():
+    # 20 uA pp on a centred die: code 4 leaves 0, so (0.9 * 10 uA - 7.03 * 0.2 uA) * 2 kohm.
+    overdrive = model.slicer_overdrive(20e-6, 0.9, 0.0, 0.2e-6, 2000.0)
+    assert overdrive == pytest.approx((9e-6 - model.Q_TARGET * 0.2e-6) * 2000.0)
+    # 21 uA pp: code 4 leaves 0.5 uA
+    overdrive = model.slicer_overdrive(21e-6, 0.9, 0.0, 0.2e-6, 2000.0)
+    assert overdrive == pytest.approx((9.45e-6 - 0.5e-6 - model.Q_TARGET * 0.2e-6) * 2000.0)
+
+
+def test_sensitivity_with_a_decision_window():
+    # Centred die, 1 uA rms, whole eye, 1 kohm: a level needs y - |residual| >= 7.03 uA + 1.353 uA.
+    # Code 3 gives no more than 7.5 uA, so the last failing levels lie below y = 9.192 uA (code 4).
+    level = model.sensitivity(1.0, 0.0, 1e-6, zt0=1000.0, window=WINDOW)
+    assert level == pytest.approx(18.383e-6, abs=0.011e-6)
+    # Tau doubled: 10.709 uA is more than code 4's 10 uA, so code 5 must reach it, from y = 11.605 uA.
+    level = model.sensitivity(1.0, 0.0, 1e-6, zt0=1000.0, window=SLOW_WINDOW)
+    assert level == pytest.approx(23.209e-6, abs=0.011e-6)
+    # A window 0.1 ns shorter needs the same 3.679 mV as the doubled tau.
+    level = model.sensitivity(1.0, 0.0, 1e-6, zt0=1000.0, window=SHORT_WINDOW)
+    assert level == pytest.approx(23.209e-6, abs=0.011e-6)
+    # With an ample window, Q alone decides.
+    ample = model.DecisionWindow(t0=0.3e-9, tau=0.03e-9, window=1.0e-9, latch_set=0.2e-9)
+    assert model.sensitivity(1.0, 0.0, 1e-6, zt0=1000.0, window=ample) == model.sensitivity(1.0, 0.0, 1e-6)
+    with pytest.raises(MeasureError):
+        model.sensitivity(1.0, 0.0, 1e-6, window=WINDOW)
+
+
+def test_500_mbps_sensitivity_is_left_out_where_no_level_decides_in_time(capsys):
+    figures = model_bench.sensitivity_500(1.0, 0.0, 1e-6, 1000.0, WINDOW)
+    assert figures["sensitivity_500_uapp"] == pytest.approx(18.383, abs=0.011)
+    assert figures["trim_code_500"] == 4
+    # 2 ns at 10 mV: the least overdrive is 10 mV e^12, beyond any level of the grid.
+    late = model.DecisionWindow(t0=2e-9, tau=0.1e-9, window=1.0e-9, latch_set=0.2e-9)
+    figures = model_bench.sensitivity_500(1.0, 0.0, 1e-6, 1000.0, late)
+    assert "sensitivity_500_uapp" not in figures
+    assert figures["largest_overdrive_500_mv"] < late.least_overdrive() * 1e3
+    assert "decision in time" in capsys.readouterr().err
+
+
 # THRESHOLD AND SENSITIVITY
 
 def test_q_of_7_03_is_a_bit_error_ratio_of_1e_12():
@@ -186,11 +269,117 @@ def test_failed_simulation_fails(tmp_path, monkeypatch):
         model_bench.run_deck("broken", tmp_path, header, header, ["out.txt"])
 
 
-def test_sampling_instants_follow_the_chain_bench_clock():
-    deck = (pathlib.Path(__file__).parent.parent / "bench" / "chain.sp").read_text()
+def test_early_instant_is_0_5_ns_into_the_bit():
+    assert model_bench.early_lead(250) == pytest.approx(1.8e-9)
+    for rate in (250, 500):
+        unit = stimulus.RATES[rate].unit
+        early = stimulus.sampling_instants(4, rate) - model_bench.early_lead(rate)
+        assert early == pytest.approx(unit * np.arange(4) + 0.5e-9)
+
+
+def test_clock_edge_outside_its_bit_fails(monkeypatch):
+    monkeypatch.setitem(stimulus.RATES, 500, stimulus.Rate(unit=2e-9, clock_delay=2.25e-9))
+    with pytest.raises(MeasureError):
+        model_bench.early_lead(500)
+    monkeypatch.setitem(stimulus.RATES, 500, stimulus.Rate(unit=2e-9, clock_delay=0.2e-9))
+    with pytest.raises(MeasureError):
+        model_bench.early_lead(500)
+
+
+def test_500_mbps_sampling_instants_follow_the_bench_clock():
+    deck = (pathlib.Path(__file__).parent.parent / "bench" / "chain500.sp").read_text()
     line = next(line for line in deck.splitlines() if line.startswith("vclk "))
     fields = line.split("pulse(")[1].rstrip(")").split()
-    assert float(fields[2].rstrip("n")) * 1e-9 == pytest.approx(stimulus.CLOCK_DELAY)
+    assert float(fields[2].rstrip("n")) * 1e-9 == pytest.approx(stimulus.RATES[500].clock_delay)
+    assert float(fields[6].rstrip("n")) * 1e-9 == pytest.approx(stimulus.RATES[500].unit)
+
+
+@pytest.mark.parametrize("case", ["chain_garbled.txt", "chain_no_diff.txt", None])
+def test_missing_or_garbled_500_mbps_chain_fails(tmp_path, monkeypatch, case):
+    def run_deck(name, folder, header, netlist, outputs):
+        assert name == "chain500"
+        if case:
+            (tmp_path / "chain.txt").write_text((CASES / case).read_text())
+        return tmp_path
+
+    monkeypatch.setattr(model_bench, "run_deck", run_deck)
+    tia = model.TwoPole(zt0=3000.0, wn=2 * math.pi * 1.4e9, q=0.6)
+    with pytest.raises((waves.WaveError, MeasureError)):
+        model_bench.figures_500(tmp_path, "/h", "/c", 1.8, tia, 0.0, 0.2e-6)
+
+
+def test_500_mbps_chain_with_too_few_clock_edges_fails(tmp_path, monkeypatch):
+    time = np.arange(0, 20e-9, 10e-12)
+    clock = np.where((time % 2e-9) > 1.3e-9, 1.8, 0.0)
+    rows = np.column_stack([time, clock, clock, 0.1 * clock, np.full(time.shape, 1e-3)])
+    np.savetxt(tmp_path / "chain.txt", rows, header="time v(clk) v(data) diff supply", comments="")
+    monkeypatch.setattr(model_bench, "run_deck", lambda *arguments: tmp_path)
+    tia = model.TwoPole(zt0=3000.0, wn=2 * math.pi * 1.4e9, q=0.6)
+    with pytest.raises(MeasureError, match="rising clock edges"):
+        model_bench.figures_500(tmp_path, "/h", "/c", 1.8, tia, 0.0, 0.2e-6)
+
+
+def test_500_mbps_window_from_the_release_and_the_slowest_decision(tmp_path, monkeypatch):
+    # Releases of 1.1 and 1.2 ns and a 0.2 ns set time leave 0.9 ns, but the slowest decision shown
+    # is the 3 mV one at 0.6 ns + 0.1 ns ln(10/3), so the least overdrive is 3 mV and not 10 mV e^-3.
+    tia = model.TwoPole(zt0=3000.0, wn=2 * math.pi * 1.4e9, q=0.6)
+    bits = np.asarray(stimulus.chain_bits())
+    time = np.arange(0, bits.size * 2e-9 + 2e-9, 10e-12)
+    edges = stimulus.sampling_instants(bits.size, 500)
+    clock = np.where(((time - edges[0] + 1e-9) % 2e-9) < 1e-9, 0.0, 1.8)
+    diff = model.pwl_response(tia, stimulus.chain_points(500), time)
+    rows = np.column_stack([time, clock, diff])
+    np.savetxt(tmp_path / "chain.txt", rows, header="time v(clk) diff", comments="")
+
+    decisions = []
+    for millivolts in overdrive.OVERDRIVES_MV:
+        for sign in (1, -1):
+            delay = 0.6e-9 + 0.1e-9 * math.log(10 / millivolts)
+            release = 1.1e-9 if (millivolts, sign) == (20, -1) else 1.2e-9
+            decisions.append(overdrive.Decision(overdrive=sign * millivolts * 1e-3, delay=delay,
+                                                release=release, latch_set=0.2e-9))
+    monkeypatch.setattr(model_bench, "run_deck", lambda *arguments: tmp_path)
+    monkeypatch.setattr(model_bench, "overdrive_runs", lambda *arguments: (0.0, decisions))
+    figures = model_bench.figures_500(tmp_path, "/h", "/c", 1.8, tia, 0.0, 0.2e-6)
+    assert figures["window_500_ns"] == pytest.approx(1.1, abs=1e-9)
+    assert figures["latch_set_ns"] == pytest.approx(0.2, abs=1e-9)
+    assert figures["latest_decision_500_ns"] == pytest.approx(0.6 + 0.1 * math.log(10 / 3), rel=1e-9)
+    assert figures["least_overdrive_500_mv"] == pytest.approx(3.0, rel=1e-6)
+
+
+def test_poles_of_a_known_fit():
+    # Q = 1: a complex pair at fn (-1/2 +- j sqrt(3)/2)
+    poles = model_bench.pole_figures(model.TwoPole(zt0=1000.0, wn=2 * math.pi * 1e9, q=1.0), "main")
+    assert poles["pole1_main_mhz"] == pytest.approx(1000.0)
+    assert poles["pole1_main_re_mhz"] == pytest.approx(-500.0)
+    assert poles["pole1_main_im_mhz"] == pytest.approx(500.0 * math.sqrt(3))
+    assert poles["pole2_main_im_mhz"] == pytest.approx(-500.0 * math.sqrt(3))
+    # Q = 0.4: real poles at fn (-1.25 +- 0.75), the slower first
+    poles = model_bench.pole_figures(model.TwoPole(zt0=1000.0, wn=2 * math.pi * 1e9, q=0.4), "main")
+    assert poles["pole1_main_re_mhz"] == pytest.approx(-500.0)
+    assert poles["pole2_main_re_mhz"] == pytest.approx(-2000.0)
+    assert poles["pole1_main_mhz"] == pytest.approx(500.0)
+    assert poles["pole2_main_im_mhz"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("name, rate", [
+    ("chain.sp", 250),
+    ("chain_small.sp", 250),
+    ("chain500.sp", 500),
+    ("chain_small500.sp", 500),
+])
+def test_sampling_instants_follow_the_chain_bench_clock(name, rate):
+    deck = (pathlib.Path(__file__).parent.parent / "bench" / name).read_text()
+    line = next(line for line in deck.splitlines() if line.startswith("vclk "))
+    fields = line.split("pulse(")[1].rstrip(")").split()
+    setting = stimulus.RATES[rate]
+    assert float(fields[2].rstrip("n")) * 1e-9 == pytest.approx(setting.clock_delay)
     assert float(fields[3].rstrip("p")) * 1e-12 == pytest.approx(stimulus.CLOCK_EDGE)
-    instants = stimulus.sampling_instants(3)
-    assert instants == pytest.approx([2.3e-9, 6.3e-9, 10.3e-9])
+    assert float(fields[4].rstrip("p")) * 1e-12 == pytest.approx(stimulus.CLOCK_EDGE)
+    assert float(fields[6].rstrip("n")) * 1e-9 == pytest.approx(setting.unit)
+    assert ".include $ROOT/bench/prbs7_" in deck and (rate == 500) == ("_500.inc" in deck)
+
+
+def test_sampling_instants_at_both_rates():
+    assert stimulus.sampling_instants(3) == pytest.approx([2.3e-9, 6.3e-9, 10.3e-9])
+    assert stimulus.sampling_instants(3, 500) == pytest.approx([1.4e-9, 3.4e-9, 5.4e-9])
