@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the slice was read against the specification before design work, with hand calculation and no simulation, and a second reading added DR13. A review of the landed slice then added DR14 to DR23, which are all fixed below. Each finding gives its fix and the bench or run that covers it. Benches are in ``bench/`` and run in CI through ``signoff``, and a run outside CI is named as a make target or script. Unless a row says otherwise, a figure below comes from the ``signoff run signoff/khurail.toml`` that CI makes, with the comparator extracted.
+The plan of the slice was read against the specification before design work, with hand calculation and no simulation, and a second reading added DR13. A review of the landed slice then added DR14 to DR23, which are all fixed below. A review of the plan beyond the specification (the TIA re-sized for 250 and 500 Mb/s, a limiting post-amplifier, power-down and start-up) added DR24 to DR30. Those on parts that are not built yet say so. Each finding gives its fix and the bench or run that covers it. Benches are in ``bench/`` and run in CI through ``signoff``, and a run outside CI is named as a make target or script. Unless a row says otherwise, a figure below comes from the ``signoff run signoff/khurail.toml`` that CI makes, with the comparator extracted.
 
 .. list-table::
    :header-rows: 1
@@ -127,3 +127,38 @@ The plan of the slice was read against the specification before design work, wit
      - ``.noise`` has no meaningful operating point for the dynamic comparator, since with the clock high the pre-amplifier outputs sit at the rails and with it low the tails are off.
      - ``bench/comparator_noise.sp`` reads Tint from a transient at zero input, holds o1p, o1n, o2p and o2n of a second instance at their mid-integration levels with the tails on, and integrates the input-referred ``.noise`` to 1/(2 Tint). Labelled an estimate.
      - The ``model`` bench prints ``noise_comparator_uv``: 135, 136 and 180 uV rms at tt, ss_cold and ff_hot (estimate). ``tests/test_comparator_noise.py``.
+   * - DR24
+     - serious
+     - A wake-up within 200 ns cannot be met once the bias has been off, because ``ncas`` charges from the 2.5 uA level branch into 1 pF and ``nbias`` recovers through 21 kohm and 2 pF. A supply ramp of the first slice gave its first correct bit 0.44 us after the ramp.
+     - In power-down the reference, level and DAC paths open while the filter capacitors float. For a restart from 0 V the level branch runs at about 10 uA, with ``xcncas`` near 0.25 pF and ``xcnbias`` near 0.5 pF.
+     - Not built yet. The slice has no power-down pin.
+   * - DR25
+     - serious
+     - With Zt near 7 kohm the post-amplifier's input common mode at ss_cold runs from about 0.79 V to 1.14 V, where a single tailed pair starves or turns off.
+     - Complementary nfet_01v8_lvt and pfet_01v8_lvt input pairs, each with a tail of its own, each sized for the gain alone.
+     - Not built yet. The re-sized TIA gives 73.3 dBohm or more at every corner and crossing (``tia_gain_design``, ``make crossings``), which sets that range.
+   * - DR26
+     - serious
+     - Once the post-amplifier clips, the locked eye row compares clip levels, so a TIA model 30% low in Zt and the planted Rf fault pass.
+     - The model carries the post-amplifier as a fitted DC transfer curve and a pole, and compares the eye at the TIA outputs and at a small signal too.
+     - Not built yet. Without the post-amplifier the slicer input is ``tia_out - ref_out``, and ``fault_rf_four_times.patch`` (Rf 104 um for 26 um) is still caught, by ``model_early_eye`` at 42.2% at ss_cold.
+   * - DR27
+     - serious
+     - The post-amplifier needs about 0.6 mA at tt for 12 dB into the comparator at ff_hot, which did not fit in the power limit beside the first TIAs' 1.84 mA each.
+     - The TIA is re-sized to 0.72 mA at tt (nfet_01v8_lvt W=9, pfet_01v8_lvt W=24, Rf 6.27 kohm), and its bandwidth and phase margin are judged against the 500 Mb/s targets.
+     - ``tia_current`` 0.719 mA at tt. ``power_design`` 3.09 mW at tt against 5.0 mW, which leaves 1.9 mW for the post-amplifier's 1.1 mW. ``power_corners`` 5.78 mW at ff_hot. The post-amplifier itself is not built yet.
+   * - DR28
+     - moderate
+     - At 500 MHz the output latch's least-width reset devices get 1.0 ns instead of 2.0 ns, so decisions, offset and the delay fit measured at 250 MHz may not hold.
+     - The model bench runs the overdrive bench at a 500 MHz clock (``bench/overdrive500.sp``) and takes the 500 Mb/s delay fit, the SR latch's set time and the window until reset from it. The chains run at 500 Mb/s at 50 and 10 uA pp.
+     - ``model`` bench: 500 MHz fit t0 0.611, 0.952 and 0.492 ns and tau 38, 80 and 37 ps at tt, ss_cold and ff_hot, equal to the 250 MHz fit within 1 ps. Rows ``prbs7_500`` and ``prbs7_small_500`` with no error at every corner and at the crossings ``ss_cold_rclow`` and ``ss_hot`` (``make crossings``). ``sensitivity_500``: 3.94, 3.46 and 4.30 uA pp.
+   * - DR29
+     - moderate
+     - With the ideal 10 uA bench reference, power-down either keeps 10 uA flowing or drives ``iref`` to tens of volts.
+     - Power-down current is measured with the reference through a bench resistor to vdd.
+     - Not built yet. The slice has no power-down pin.
+   * - DR30
+     - minor
+     - Thirty dies of the model at 500 Mb/s would add about 38 CPU-minutes.
+     - The 500 Mb/s model rows run on the die with no mismatch. CI is held to 200 CPU-minutes, measured on a clean clone.
+     - ``.ci/run`` on a clean clone: CPU_FIGURE.
