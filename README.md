@@ -1,11 +1,11 @@
 # Khurail
 
-Khurail is a 250 Mb/s optical receiver slice on the SKY130 1.8 V devices. Photocurrent from a 200 fF photodiode enters at `pd_in`, and a retimed NRZ bit leaves at `data`. It must decode 50 uA peak-to-peak with no errors from 1.62 V to 1.98 V and from -40 C to 105 C.
+Khurail is an optical receiver slice on the SKY130 1.8 V devices, for 250 Mb/s and 500 Mb/s. Photocurrent from a 200 fF photodiode enters at `pd_in`, and a retimed NRZ bit leaves at `data`. It must decode 50 uA peak-to-peak with no errors from 1.62 V to 1.98 V and from -40 C to 105 C. The specification sets this at 250 Mb/s, and the project's own rows add 500 Mb/s and 10 uA pp.
 
-A shunt-feedback inverter TIA turns the photocurrent into a voltage. A matched dummy TIA, whose input is pulled down by a 4-bit current DAC, sets the threshold at mid-eye. A thyristor-based dynamic comparator decides between the two outputs. Its complementary input pairs (nfet_01v8_lvt and pfet_01v8) fire cross-coupled thyristors wherever the common mode sits between the rails, so no level shifter is needed at low supply and cold. A NAND SR latch holds each decision for a clock. The comparator follows "A 0.6 V rail-to-rail regenerative comparator with a thyristor-based latch" (section on the proposed comparator).
+A shunt-feedback inverter TIA turns the photocurrent into a voltage. It takes 0.72 mA at tt, sized for both rates (`sizing/tia_inverter.py`). A matched dummy TIA, the same cell, whose input is pulled down by a 4-bit current DAC, sets the threshold at mid-eye. A thyristor-based dynamic comparator decides between the two outputs. Its complementary input pairs (nfet_01v8_lvt and pfet_01v8) fire cross-coupled thyristors wherever the common mode sits between the rails, so no level shifter is needed at low supply and cold. A NAND SR latch holds each decision for a clock. The comparator follows "A 0.6 V rail-to-rail regenerative comparator with a thyristor-based latch" (section on the proposed comparator).
 
 ```
-          bench PD (200 fF)                                    bench clk (250 MHz)
+          bench PD (200 fF)                            bench clk (250 or 500 MHz)
                |                                                     |
  pd_in ---+--[tia: main]---- tia_out ----> inp +------------+  s_n  +----------+
           |                                    | comparator |------>| sr_latch |--> data
@@ -23,57 +23,75 @@ A shunt-feedback inverter TIA turns the photocurrent into a voltage. A matched d
 
 ## Results
 
-The comparator is drawn (`layout/comparator.py`), and every bench of `signoff/khurail.toml` simulates its Magic extraction, capacitance only. The TIAs, DAC, bias and SR latch are simulated from their netlists, with junction areas on every device and estimated wire loads. The "source" column says which. All figures come from one `signoff run signoff/khurail.toml` (the run that `make test` and CI make), and the last column names the bench. The eye and the power at ss_cold and ff_hot are printed by the same run's `chain` post step, although only the power at tt has a limit. The TIA noise figures are estimates from `.noise`, because ngspice has no periodic noise analysis. signoff's own table (`spec/table.md`) labels every row of this configuration "on the schematic", but the decks of the run include the extracted comparator, and its note lists only tia, dac, bias and sr_latch as simulated from SPICE.
+The comparator is drawn (`layout/comparator.py`), and every bench of `signoff/khurail.toml` simulates its Magic extraction, capacitance only. The TIAs, DAC, bias and SR latch are simulated from their netlists, with junction areas on every device and estimated wire loads. The "source" column says which. All figures come from one `signoff run signoff/khurail.toml` (the run that `make test` and CI make), and the last column names the bench. It ends SIGNOFF OPEN: 41 of 42 spec items pass, and the one open item, `model_early_eye_500` at ss_cold, is on the pending list (below). A limit marked "own" is the project's, in `signoff/khurail.toml`, and the others are the specification's, locked in `signoff/khurail.limits.toml`. The own targets for the TIA and the power are set for 500 Mb/s and for the post-amplifier's share of the power. The TIA noise figures are estimates from `.noise`, because ngspice has no periodic noise analysis. signoff's own table (`spec/table.md`) labels every row of this configuration "on the schematic", but the decks of the run include the extracted comparator, and its note lists only tia, dac, bias and sr_latch as simulated from SPICE.
+
+The slice on transistors, PRBS7 over 254 counted bits after 16 of settling. The clock's rising edge sits at mid-eye, 2.30 ns into the bit at 250 Mb/s and 1.40 ns at 500 Mb/s. The eye and power are printed at every corner by each chain bench's post step, also where the row judges tt only.
 
 | figure | limit | tt | ss_cold | ff_hot | source | run |
 |---|---|---|---|---|---|---|
-| PRBS7 errors over 254 bits, DAC code 10 | 0 | 0 | 0 | 0 | extracted comparator | `chain` |
-| eye at the slicer input (mV) | none | 168.6 | 188.9 | 145.4 | extracted comparator | `chain` |
-| supply power (mW) | 8.5 at tt | 7.14 | 2.12 | 14.20 | extracted comparator | `chain` |
-| TIA transimpedance (dBohm) | 66 min | 70.56 | 71.54 | 69.28 | schematic TIA, extracted comparator as load | `tia_ac` |
-| TIA bandwidth (MHz) | 180 min | 1028 | 1141 | 868 | schematic TIA, extracted comparator as load | `tia_ac` |
-| TIA supply current (mA) | none | 1.844 | 0.533 | 3.413 | schematic | `tia_ac` |
-| main loop phase margin (deg) | 45 min | 82.0 | 72.1 | 89.3 | schematic TIA, extracted comparator as load | `tia_loop` |
-| dummy loop phase margin (deg) | 45 min | 83.0 | 73.4 | 90.1 | schematic TIA, extracted comparator as load | `tia_loop` |
-| TIA input noise, estimate (nA rms) | 200 max | 77.0 | 75.3 | 84.3 | schematic TIA, extracted comparator as load | `tia_noise` |
-| dummy input noise at code 10, estimate (nA rms) | none | 121.5 | 117.1 | 129.1 | schematic TIA, extracted comparator as load | `tia_noise` |
+| errors at 250 Mb/s, 50 uA pp, DAC code 10 | 0 | 0 | 0 | 0 | extracted comparator | `chain` |
+| errors at 500 Mb/s, 50 uA pp, code 10 | 0 | 0 | 0 | 0 | extracted comparator | `chain500` |
+| errors at 250 Mb/s, 10 uA pp, code 2 | 0 | 0 | 0 | 0 | extracted comparator | `chain_small` |
+| errors at 500 Mb/s, 10 uA pp, code 2 | 0 | 0 | 0 | 0 | extracted comparator | `chain_small500` |
+| bits compared, each chain | 254 min (own at 500 Mb/s and 10 uA pp) | 254 | 254 | 254 | extracted comparator | all four |
+| eye at 250 / 500 Mb/s, 50 uA pp (mV) | none | 280.4 / 271.5 | 310.2 / 320.4 | 242.8 / 238.0 | extracted comparator | `chain`, `chain500` |
+| eye at 250 / 500 Mb/s, 10 uA pp (mV) | none | 56.4 / 53.6 | 62.4 / 61.9 | 49.2 / 47.7 | extracted comparator | `chain_small`, `chain_small500` |
+| supply power at 250 Mb/s (mW) | 8.5 at tt; own: 5.0 at tt, 8.5 at every corner | 3.09 | 1.13 | 5.78 | extracted comparator | `chain` |
+| supply power at 500 Mb/s (mW) | own: 5.5 at tt | 3.55 | 1.48 | 6.40 | extracted comparator | `chain500` |
+| supply power at 10 uA pp, 250 / 500 Mb/s (mW) | none | 3.12 / 3.58 | 1.14 / 1.48 | 5.85 / 6.48 | extracted comparator | `chain_small`, `chain_small500` |
+
+The eye is the lowest lit sample less the highest dark sample of `tia_out - ref_out` at the rising clock edges.
+
+The blocks. Each delay is read on the output that the input's sign calls for, and a wrong or missing decision counts as a whole 4 ns period.
+
+| figure | limit | tt | ss_cold | ff_hot | source | run |
+|---|---|---|---|---|---|---|
+| TIA supply current (mA) | own: 0.8 at tt | 0.719 | 0.226 | 1.288 | schematic | `tia_ac` |
+| TIA transimpedance (dBohm) | 66 min; own: 72 min | 74.99 | 75.91 | 73.75 | schematic TIA, extracted comparator as load | `tia_ac` |
+| TIA bandwidth (MHz) | 180 min; own: 360 min | 821 | 757 | 742 | schematic TIA, extracted comparator as load | `tia_ac` |
+| main loop phase margin (deg) | 45 min | 72.8 | 65.1 | 80.6 | schematic TIA, extracted comparator as load | `tia_loop` |
+| dummy loop phase margin (deg) | 45 min | 74.5 | 67.2 | 81.8 | schematic TIA, extracted comparator as load | `tia_loop` |
+| TIA input noise, estimate (nA rms) | 200 max; own: 100 max | 67.4 | 65.7 | 72.8 | schematic TIA, extracted comparator as load | `tia_noise` |
 | comparator wrong decisions at `data` | 0 | 0 | 0 | 0 | extracted | `comparator` |
 | delay at 10 mV, CM 0.2 V (ns) | 2.0 max | 0.674 | 0.936 | 0.599 | extracted | `comparator` |
 | delay at 10 mV, CM vdd/2 (ns) | 2.0 max | 0.600 | 0.945 | 0.485 | extracted | `comparator` |
 | delay at 10 mV, CM vdd-0.2 V (ns) | 2.0 max | 0.602 | 0.910 | 0.509 | extracted | `comparator` |
-| worst delay, CM 0.2 V to vdd-0.2 V in 50 mV steps (ns) | 2.0 max | 0.674 | 1.204 | 0.599 | extracted | `comparator_sweep` |
+| worst delay, CM 0.2 V to vdd-0.2 V in 50 mV steps (ns) | own: 2.0 max | 0.674 | 1.204 | 0.599 | extracted | `comparator_sweep` |
 | comparator offset sigma, 30 samples (mV) | 8 max | 3.99 | 3.88 | not required | extracted | `offset` |
-| comparator offset with no mismatch (mV) | -2 to 2 | 0.13 | -0.01 | 0.30 | extracted | `offset` |
+| comparator offset with no mismatch (mV) | own: -2 to 2 | 0.13 | -0.01 | 0.30 | extracted | `offset` |
+| `iref` headroom (V) | own: 0.3 min | 0.998 | 0.778 | 1.218 | schematic | `bias` |
+| smallest saturation margin, codes 0, 10, 15 (mV) | own: 0 min | 94.1 | 93.3 | 79.2 | schematic | `bias` |
 
-The eye is the lowest lit sample less the highest dark sample of `tia_out - ref_out` at the rising clock edges. Each delay is read on the output that the input's sign calls for, and a wrong or missing decision counts as a whole 4 ns period. The bias rows are the design's own: `iref` must sit 0.3 V or more below vdd, so that an on-chip source can deliver the reference, and every DAC and mirror device must stay saturated with the DAC output at 0.7 V.
+The bias rows: `iref` must sit 0.3 V or more below vdd, so that an on-chip source can deliver the reference, and every DAC and mirror device must stay saturated with the DAC output at 0.7 V.
 
-| figure | limit | tt | ss_cold | ff_hot | source | run |
-|---|---|---|---|---|---|---|
-| `iref` headroom (V) | 0.3 min | 0.998 | 0.778 | 1.218 | schematic | `bias` |
-| smallest saturation margin, codes 0, 10, 15 (mV) | 0 min | 94.1 | 93.3 | 79.2 | schematic | `bias` |
-| DAC step (uA) | none | 2.492 | 2.491 | 2.491 | schematic | `bias` |
-
-The model of the chain (`khurail/model.py`, run by the `model` command bench) takes its parameters from block simulations at the same corner and mismatch sample: a two-pole fit of each TIA's AC response, `.noise` estimates of both TIAs and of the comparator's pre-amplifier, the slice's threshold found on transistors, and the trim code that best centres it. Its eye is compared with the transistor chain's at the clock edge and 0.4 ns into the bit, where the TIA's poles set it.
+The model of the chain (`khurail/model.py`, run by the `model` command bench) takes its parameters from block simulations at the same corner and mismatch sample: a two-pole fit of each TIA's AC response, `.noise` estimates of both TIAs and of the comparator's pre-amplifier, the slice's threshold found on transistors, the trim code that best centres it, and the comparator's delay against overdrive at a 250 MHz and a 500 MHz clock. Its eye is compared with the transistor chain's at the clock edge and 0.5 ns into the bit, where the TIA's poles set it; the fitted poles are printed beside the 500 Mb/s eyes. At 500 Mb/s a level also counts as an error where the comparator, at the overdrive left after noise, would decide later than the window until reset less the SR latch's set time (2.8 to 3.1 mV needed, from `bench/overdrive500.sp`).
 
 | figure | limit | tt | ss_cold | ff_hot | source | run |
 |---|---|---|---|---|---|---|
-| eye at the clock edge, model against transistors (%) | 15 max | 0.06 | 0.10 | 0.12 | model, extracted comparator | `model` |
-| eye 0.4 ns into the bit, model against transistors (%) | 15 max | 2.4 | 5.2 | 1.5 | model, extracted comparator | `model` |
-| threshold error sigma, 30 samples (uA) | 2.5 max | 1.39 | 1.28 | 2.13 | transistors, extracted comparator | `model` |
-| DAC largest DNL, worst of 30 samples (LSB) | 0.5 max | 0.090 | 0.103 | 0.079 | schematic | `dac` |
-| DAC largest INL, worst of 30 samples (LSB) | 1 max | 0.052 | 0.063 | 0.050 | schematic | `dac` |
-| sensitivity after trim, die with no mismatch (uA pp) | 20 max, stretch | 3.71 | 2.96 | 4.16 | model | `model` |
-| sensitivity after trim, worst of 30 dies (uA pp) | 20 max, stretch | 5.09 | 4.26 | 5.67 | model | `model` |
+| eye at the clock edge, 250 Mb/s, model against transistors (%) | 15 max | 0.10 | 0.33 | 0.28 | model, extracted comparator | `model` |
+| eye 0.5 ns into the bit, 250 Mb/s (%) | own: 15 max | 4.0 | 14.6 | 1.8 | model, extracted comparator | `model` |
+| eye at the clock edge, 500 Mb/s (%) | own: 15 max | 3.4 | 2.5 | 2.3 | model, extracted comparator | `model` |
+| eye 0.5 ns (0.25 UI) into the bit, 500 Mb/s (%) | own: 15 max | 3.9 | **66.6, not met** | 3.7 | model, extracted comparator | `model` |
+| threshold error sigma, 30 samples (uA) | own: 2.5 max | 1.10 | 0.96 | 1.48 | transistors, extracted comparator | `model` |
+| DAC largest DNL, worst of 30 samples (LSB) | own: 0.5 max | 0.090 | 0.103 | 0.079 | schematic | `dac` |
+| DAC largest INL, worst of 30 samples (LSB) | own: 1 max | 0.052 | 0.063 | 0.050 | schematic | `dac` |
+| sensitivity after trim, 250 Mb/s, die with no mismatch (uA pp) | 20 max, stretch | 3.43 | 2.97 | 3.72 | model | `model` |
+| sensitivity after trim, 250 Mb/s, worst of 30 dies (uA pp) | own: 20 max, stretch | 4.55 | 4.05 | 4.85 | model | `model` |
+| sensitivity after trim, 500 Mb/s, die with no mismatch (uA pp) | own: 10 max | 3.94 | 3.46 | 4.30 | model | `model` |
 
-`doc/datasheet.rst` gives every row at every corner with its margin, the power at every corner, the distributions, the DAC linearity, the delay against overdrive and the model's parameters. Its row table is generated from the run by `make datasheet`.
+The transistor eye at 500 Mb/s and ss_cold, 0.5 ns into the bit, is 56.6 mV against the model's 94.3 mV. The decision there ends about 0.95 ns after the edge and the clock falls at 1.0 ns, so the comparator's kicks land early in the next bit, and the model leaves kickback out. The settled eyes agree within 3.5%. Three attempts are recorded in `doc/notes.rst`, and the limiting post-amplifier, which is not built yet, is the planned fix.
+
+`doc/datasheet.rst` gives every row at every corner with its margin, the power at every corner at both rates, the distributions, the DAC linearity, the delay against overdrive at both clocks and the model's parameters and poles. Its row table is generated from the run by `make datasheet`.
 
 The comparator is also signed off as a block in `signoff/comparator.toml` (kind analog): zero DRC errors in KLayout and Magic, an LVS match in netgen, and a delay at 10 mV and mid-supply of 0.600, 0.945 and 0.485 ns at tt, ss_cold and ff_hot on its extraction, which ends SIGNOFF PASS. The cell is 37.1 um by 38.6 um (1431 um2) with 245 fF of extracted wiring. The kit's front-end rules, which signoff's DRC leaves out, are checked by `make frontend-drc` (0 markers).
 
-The crossings of the corners (res and cap against the process, hot at low supply, cold at high supply, sf and fs at 1.62 V and -40 C) are run by `make crossings` outside CI and recorded in `doc/crossings.rst`. Design failures and their fixes are in `doc/notes.rst`, and the design review with the run that covers each finding is in `doc/design_review.rst`.
+The crossings of the corners (res and cap against the process, hot at low supply, cold at high supply, sf and fs at 1.62 V and -40 C) are run by `make crossings` outside CI and recorded in `doc/crossings.rst`: every row that runs there is met at all nine crossings, the main loop's phase margin is 59.2 degrees at its worst (`ss_cold_rclow`, against the project's 55) and the bandwidth 485 MHz at its lowest (`ff_hot_rchigh`). Design failures and their fixes are in `doc/notes.rst`, and the design review with the run that covers each finding is in `doc/design_review.rst`.
 
-Three planted faults guard the design. `tests/cases/fault_dac_cascode_gate.patch` wires the DAC unit's cascode gate to `nbias`, and the `bias_cascode_margin` row catches it. `tests/cases/fault_rf_four_times.patch` draws the TIA feedback resistor four times long, which compresses the lit level at ss_cold where the model cannot follow, and the `model_early_eye` row catches it at 19.1%. `tests/cases/fault_o1p_route_short.patch` stops an `o1p` route of the pfet pair short of its last two drain strips, and LVS in `signoff/comparator.toml` catches it.
+Three planted faults guard the design. `tests/cases/fault_dac_cascode_gate.patch` wires the DAC unit's cascode gate to `nbias`, and the `bias_cascode_margin` row catches it (-147 mV at ff_hot). `tests/cases/fault_rf_four_times.patch` draws the TIA feedback resistor four times long (104 um for 26 um), and the `model_early_eye` row catches it at 42.2% at ss_cold. `tests/cases/fault_o1p_route_short.patch` stops an `o1p` route of the pfet pair short of its last two drain strips, and LVS in `signoff/comparator.toml` catches it.
 
-`signoff/pending`, which CI prints, holds one row: signoff's DRC leaves out the kit's front-end rules, and `make frontend-drc` stands in.
+`signoff/pending`, which CI prints, holds three rows: `model_early_eye_500` with its best figure and reason; the limiting post-amplifier, not built yet; and signoff's DRC, which leaves out the kit's front-end rules, so that `make frontend-drc` stands in. Power-down and start-up are not built yet either; design review rows DR24, DR25, DR26 and DR29 are on those parts and say so.
+
+CI (`.ci/run`) on a clean clone took CPU_README of user and system time, against a budget of 200 CPU-minutes.
 
 ## Plots
 
@@ -81,13 +99,15 @@ The plots come from the run folders of the last `signoff run signoff/khurail.tom
 
 ![Slicer input eye, transistors and model](doc/eye_model.png)
 
-The eye is `tia_out - ref_out` over the 254 counted bits of the model bench's chain run at each corner, with the extracted comparator, folded about each rising clock edge, beside the model's prediction. The bumps just after the edge are the comparator's kickback, which the model leaves out and which settles long before the next edge.
+The eye is `tia_out - ref_out` over the 254 counted bits of the model bench's chain runs at each corner and at 250 Mb/s (above) and 500 Mb/s (below), with the extracted comparator, folded about each rising clock edge, beside the model's prediction. The dotted line is the early instant, 0.5 ns into the bit. The bumps after the edge are the comparator's kickback, which the model leaves out. At 250 Mb/s it settles long before the next bit's early instant. At 500 Mb/s and ss_cold it reaches into the next bit and closes the early eye (57 mV against the model's 94 mV).
 
 ![TIA transimpedance](doc/tia_zt.png)
 
 The main TIA's transimpedance with the 200 fF photodiode and the comparator input as load (clock high) at tt, ss_cold and ff_hot, from the model bench's AC runs (schematic TIA, extracted comparator), with the fitted two-pole response dashed.
 
 ![Comparator delay against overdrive](doc/delay_overdrive.png)
+
+The comparator's delay against overdrive beyond its offset, worse sign, at a 250 MHz and a 500 MHz clock (the model bench's overdrive runs, extracted comparator), with the fit t0 + tau ln(10 mV / Vod) that the model uses at each rate. The two clocks give the same delays to within 0.3 ps.
 
 ![Offset and threshold distributions](doc/offset_threshold.png)
 
@@ -106,15 +126,19 @@ The project needs these on the machine:
 
 ## Use
 
-The main job runs the whole slice at tt and prints the errors, the bits compared, the power and the eye:
+The main job draws the comparator, whose extraction the benches simulate, then runs the whole slice at 250 Mb/s at tt and prints the errors, the bits compared, the power and the eye:
 
     make chain
+
+The same slice at 500 Mb/s, after `make chain` (or `make layout`) has drawn the comparator:
+
+    signoff sim signoff/khurail.toml chain500 --corner tt
 
 The tests draw the comparator, run the front-end DRC on it, run pytest on the measurement code and then `signoff run`, whole, on each configuration in `signoff/`:
 
     make test
 
-Both targets install the pinned Python packages first. `make layout` writes `build/gds/comparator.gds`, `make frontend-drc` checks it against the kit's front-end rules, `make datasheet` writes the datasheet's row table from the last signoff run, `make tables` sweeps the gm/ID, TIA and delay tables out of the kit into `build/tables/`, and `make crossings` runs the block benches, two chains and the 300-sample offsets at the crossing corners of `crossings/khurail.toml`.
+Both targets install the pinned Python packages first. `make layout` writes `build/gds/comparator.gds`, `make frontend-drc` checks it against the kit's front-end rules, `make datasheet` writes the datasheet's row table from the last signoff run, `make tables` sweeps the gm/ID, TIA and delay tables out of the kit into `build/tables/`, and `make crossings` runs the block benches, three chains and the 300-sample offsets at the crossing corners of `crossings/khurail.toml`.
 
 ## Layout of the repository
 
@@ -130,7 +154,7 @@ Both targets install the pinned Python packages first. `make layout` writes `bui
 | `tests/` | pytest on the measurements and the front-end DRC; planted faults in `tests/cases/` |
 | `doc/` | datasheet, design review, design notes, crossings and plots |
 
-`bench/prbs7_50ua.inc` is generated by `python3 -m khurail.stimulus` (`make stimulus`), and a test checks that it matches.
+The PRBS7 photocurrents in `bench/` (`prbs7_50ua.inc` and `prbs7_10ua.inc` at 250 Mb/s, `prbs7_50ua_500.inc` and `prbs7_10ua_500.inc` at 500 Mb/s) are generated by `python3 -m khurail.stimulus bench` (`make stimulus`), and a test checks that they match.
 
 ## Logic
 
