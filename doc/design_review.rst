@@ -161,4 +161,4 @@ The plan of the slice was read against the specification before design work, wit
      - minor
      - Thirty dies of the model at 500 Mb/s would add about 38 CPU-minutes.
      - The 500 Mb/s model rows run on the die with no mismatch. CI is held to 200 CPU-minutes, measured on a clean clone.
-     - ``.ci/run`` on a clean clone: CPU_FIGURE.
+     - ``.ci/run`` on a clean clone with an empty HOME: 74.3 CPU-minutes of user and system time (72 min 19 s user, 2 min 1 s system) in 12 min 43 s of wall time. The longest benches, by the summed times of their run folders in ``build/signoff/khurail``: ``model`` 42.1 min over 93 runs (three nominal runs of about 2.4 min and 90 mismatch samples), ``offset`` 8.3 min over 126 runs, and the planted Rf fault's three ``model`` runs 7.9 min.

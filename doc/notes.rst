@@ -123,7 +123,7 @@ After the re-size the early-eye rows still compared the eyes 0.4 ns into the bit
 Kickback in the early eye at 500 Mb/s
 -------------------------------------
 
-At ss_cold and 500 Mb/s the transistor eye early in the bit is much smaller than the model's, while the settled eyes agree within 2.5%. The comparator decides about 0.95 ns after the rising edge there and the clock falls at 1.0 ns, so both kicks land 0.35 to 0.4 ns into the next bit, and the re-sized TIA, with about 2.4 kohm at its output at ss_cold, settles them slowly. After a dark decision the slicer input sits about 44 mV below the model at that instant. The model leaves kickback out. Three attempts were recorded, all with the ``model`` bench's runs at ss_cold (schematic TIA, extracted comparator):
+At ss_cold and 500 Mb/s the transistor eye early in the bit is much smaller than the model's, while the settled eyes differ by 2.5% (320.4 mV on transistors, 312.3 mV in the model). The comparator decides about 0.95 ns after the rising edge there and the clock falls at 1.0 ns, so both kicks land 0.35 to 0.4 ns into the next bit, and the re-sized TIA, with about 2.4 kohm at its output at ss_cold, settles them slowly. After a dark decision the slicer input sits about 44 mV below the model at that instant. The model leaves kickback out. Three attempts were recorded, all with the ``model`` bench's runs at ss_cold (schematic TIA, extracted comparator):
 
 * early instant 0.4 ns (0.2 UI) into the bit: model -25.9 mV against -79.7 mV on transistors, 67.5%;
 * 0.5 ns into the bit, where the tt eye is half open: 94.3 mV against 56.6 mV, 66.6%;

@@ -79,7 +79,7 @@ The model of the chain (`khurail/model.py`, run by the `model` command bench) ta
 | sensitivity after trim, 250 Mb/s, worst of 30 dies (uA pp) | own: 20 max, stretch | 4.55 | 4.05 | 4.85 | model | `model` |
 | sensitivity after trim, 500 Mb/s, die with no mismatch (uA pp) | own: 10 max | 3.94 | 3.46 | 4.30 | model | `model` |
 
-The transistor eye at 500 Mb/s and ss_cold, 0.5 ns into the bit, is 56.6 mV against the model's 94.3 mV. The decision there ends about 0.95 ns after the edge and the clock falls at 1.0 ns, so the comparator's kicks land early in the next bit, and the model leaves kickback out. The settled eyes agree within 3.5%. Three attempts are recorded in `doc/notes.rst`, and the limiting post-amplifier, which is not built yet, is the planned fix.
+The transistor eye at 500 Mb/s and ss_cold, 0.5 ns into the bit, is 56.6 mV against the model's 94.3 mV. The decision there ends about 0.95 ns after the edge and the clock falls at 1.0 ns, so the comparator's kicks land early in the next bit, and the model leaves kickback out. The settled eyes at 500 Mb/s differ by 3.4% or less. Three attempts are recorded in `doc/notes.rst`, and the limiting post-amplifier, which is not built yet, is the planned fix.
 
 `doc/datasheet.rst` gives every row at every corner with its margin, the power at every corner at both rates, the distributions, the DAC linearity, the delay against overdrive at both clocks and the model's parameters and poles. Its row table is generated from the run by `make datasheet`.
 
@@ -91,7 +91,7 @@ Three planted faults guard the design. `tests/cases/fault_dac_cascode_gate.patch
 
 `signoff/pending`, which CI prints, holds three rows: `model_early_eye_500` with its best figure and reason; the limiting post-amplifier, not built yet; and signoff's DRC, which leaves out the kit's front-end rules, so that `make frontend-drc` stands in. Power-down and start-up are not built yet either; design review rows DR24, DR25, DR26 and DR29 are on those parts and say so.
 
-CI (`.ci/run`) on a clean clone took CPU_README of user and system time, against a budget of 200 CPU-minutes.
+CI (`.ci/run`) on a clean clone with an empty HOME took 74.3 CPU-minutes of user and system time in 12 min 43 s of wall time, against the project's budget of 200 CPU-minutes. The `model` bench takes the most, 42.1 min over its 93 runs.
 
 ## Plots
 
