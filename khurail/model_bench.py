@@ -115,6 +115,36 @@ def write_eye(path, table, start, response):
     np.savetxt(path, rows, fmt="%.7e", header="time sim model", comments="")
 
 
+def chain_eyes(rate, deck, eye_file, folder, header, netlist, vdd, tia, with_chain=True):
+    """Model eyes at a chain's clock edges and at the early instant, and with the transistor chain
+    run, its eyes at the same instants, the differences and the plot file. Figure names carry the
+    rate (eye, early_eye at 250 Mb/s; eye_500, early_eye_500 at 500 Mb/s). Returns the figures and
+    the model's settled eye in V."""
+    suffix = "" if rate == 250 else f"_{rate}"
+    bits = np.asarray(stimulus.chain_bits())
+    counted = np.arange(stimulus.SETTLING_BITS, bits.size)
+    points = stimulus.chain_points(rate)
+
+    def model_response(times):
+        return model.pwl_response(tia, points, times)
+
+    if with_chain:
+        table = waves.read(run_deck(deck, folder, header, netlist, ["chain.txt"]) / "chain.txt")
+        edges = chain_instants(table, vdd, bits.size)
+    else:
+        edges = stimulus.sampling_instants(bits.size, rate)
+    instants = {f"eye{suffix}": edges[counted], f"early_eye{suffix}": edges[counted] - early_lead(rate)}
+    predicted = eyes(model_response, instants, bits[counted])
+    results = {f"{name}_model_mv": value * 1e3 for name, value in predicted.items()}
+    if with_chain:
+        simulated = eyes(lambda times: table.at("diff", times), instants, bits[counted])
+        for name, value in simulated.items():
+            results[f"{name}_sim_mv"] = value * 1e3
+            results[f"{name}_error_pct"] = model.eye_error_pct(predicted[name], value)
+        write_eye(folder / eye_file, table, edges[counted[0]], model_response)
+    return results, predicted[f"eye{suffix}"]
+
+
 def pole_figures(tia, name):
     """Both poles of a two-pole fit in MHz (s / 2 pi), the one with the smaller magnitude first."""
     poles = sorted(tia.poles(), key=lambda pole: (abs(pole), -np.imag(pole)))
@@ -140,27 +170,9 @@ def overdrive_runs(name, folder, header, netlist, clock):
 
 def figures_500(folder, header, netlist, vdd, main_tia, threshold_error, noise_current):
     """Eyes against the transistor chain, the comparator's delay fit and the sensitivity at 500 Mb/s."""
-    results = {}
-    bits = np.asarray(stimulus.chain_bits())
-    counted = np.arange(stimulus.SETTLING_BITS, bits.size)
-    points = stimulus.chain_points(500)
-
     # EYES
-    def model_response(times):
-        return model.pwl_response(main_tia, points, times)
-
-    work = run_deck("chain500", folder, header, netlist, ["chain.txt"])
-    table = waves.read(work / "chain.txt")
-    edges = chain_instants(table, vdd, bits.size)
-    instants = {"eye_500": edges[counted], "early_eye_500": edges[counted] - early_lead(500)}
-    predicted = eyes(model_response, instants, bits[counted])
-    simulated = eyes(lambda times: table.at("diff", times), instants, bits[counted])
-    for name in instants:
-        results[f"{name}_model_mv"] = predicted[name] * 1e3
-        results[f"{name}_sim_mv"] = simulated[name] * 1e3
-        results[f"{name}_error_pct"] = model.eye_error_pct(predicted[name], simulated[name])
+    results, settled_eye = chain_eyes(500, "chain500", EYE_FILE_500, folder, header, netlist, vdd, main_tia)
     results.update(pole_figures(main_tia, "main"))
-    write_eye(folder / EYE_FILE_500, table, edges[counted[0]], model_response)
 
     # DELAY, WINDOW AND LATCH AT 500 MHZ
     _, decisions = overdrive_runs("overdrive500", folder, header, netlist, overdrive.CLOCKS[500])
@@ -178,7 +190,7 @@ def figures_500(folder, header, netlist, vdd, main_tia, threshold_error, noise_c
     # SENSITIVITY AFTER TRIM
     # The comparator's noise band is 1/(2 Tint), set by its integration and not by the clock
     # period, so the noise of the 250 Mb/s figures holds at 500 Mb/s.
-    eye_fraction = predicted["eye_500"] / (main_tia.zt0 * stimulus.LIT_CURRENT)
+    eye_fraction = settled_eye / (main_tia.zt0 * stimulus.LIT_CURRENT)
     results.update(sensitivity_500(eye_fraction, threshold_error, noise_current, main_tia.zt0, window))
     return results
 
@@ -208,9 +220,6 @@ def sensitivity_500(eye_fraction, threshold_error, noise_current, zt0, window):
 
 def figures(folder, header, netlist, vdd, nominal):
     results = {}
-    bits = np.asarray(stimulus.chain_bits())
-    counted = np.arange(stimulus.SETTLING_BITS, bits.size)
-    points = stimulus.pwl_points(list(bits))
 
     # TIA
     tia = run_deck("tia", folder, header, netlist, ["model_main.txt", "model_dummy.txt",
@@ -248,28 +257,13 @@ def figures(folder, header, netlist, vdd, nominal):
     results["threshold_error_ua"] = threshold_error * 1e6
 
     # EYES
-    def model_response(times):
-        return model.pwl_response(main_tia, points, times)
-
-    if nominal:
-        work = run_deck("chain", folder, header, netlist, ["chain.txt"])
-        table = waves.read(work / "chain.txt")
-        edges = chain_instants(table, vdd, bits.size)
-    else:
-        edges = stimulus.sampling_instants(bits.size)
-    instants = {"eye": edges[counted], "early_eye": edges[counted] - early_lead(250)}
-    predicted = eyes(model_response, instants, bits[counted])
-    for name, value in predicted.items():
-        results[f"{name}_model_mv"] = value * 1e3
-    if nominal:
-        simulated = eyes(lambda times: table.at("diff", times), instants, bits[counted])
-        for name, value in simulated.items():
-            results[f"{name}_sim_mv"] = value * 1e3
-            results[f"{name}_error_pct"] = model.eye_error_pct(predicted[name], value)
-        write_eye(folder / EYE_FILE, table, edges[counted[0]], model_response)
+    # Only the die with no mismatch runs the transistor chain; the others take the bench's clock instants.
+    eye_figures, settled_eye = chain_eyes(250, "chain", EYE_FILE, folder, header, netlist, vdd, main_tia,
+                                          with_chain=nominal)
+    results.update(eye_figures)
 
     # SENSITIVITY AFTER TRIM
-    eye_fraction = predicted["eye"] / (main_tia.zt0 * stimulus.LIT_CURRENT)
+    eye_fraction = settled_eye / (main_tia.zt0 * stimulus.LIT_CURRENT)
     noise_current = noise_total / main_tia.zt0
     level = model.sensitivity(eye_fraction, threshold_error, noise_current)
     code, residual = model.trim(threshold_error, level)
