@@ -781,7 +781,7 @@ Not met, not built
 ------------------
 
 * ``model_early_eye_500`` is not met at ss_cold: 66.6% against 15% (3.9% at tt and 3.7% at ff_hot), because the model leaves out the comparator's kickback, which at 500 Mb/s lands early in the next bit. It stays on ``signoff/pending`` with that figure after three recorded attempts (``doc/notes.rst``). The limiting post-amplifier, which keeps the kickback off the TIA outputs, is the planned fix. Every other row of the specification and of the project is met, the stretch sensitivity rows among them.
-* The limiting post-amplifier, power-down and start-up, named as later work, are not built yet, and ``signoff/pending`` lists the post-amplifier.
+* The limiting post-amplifier, power-down and start-up, and the drawn front end, named as later work, are not built yet, and ``signoff/pending`` lists each of them.
 * signoff's DRC leaves out the kit's front-end rules, so ``signoff/pending`` keeps a 'tool:' row, and ``make frontend-drc`` stands in (0 markers).
 * Only the comparator is drawn. The TIAs, DAC, bias and SR latch are simulated from their netlists with estimated wire loads.
 * The slice has no logic. The DAC code comes from static pins, the clock and reference current come from the bench, and the only sequential element is the transistor-level SR latch, so there is no logic bench, flow, slack or logic fault to judge.

@@ -135,3 +135,8 @@ Clock phase at 500 Mb/s
 -----------------------
 
 The 500 Mb/s clock first rose 1.25 ns into the bit, the centre of the eye on the first TIA. On the re-sized TIA the centre of the open span of the folded eye moved to 1.38 to 1.40 ns at tt, so the clock source now starts at 1.35 ns (mid-swing at 1.40 ns). At 250 Mb/s the centre moved from 2.30 to 2.38 ns, but the transistor eye at tt changes by under 0.4% over the 0.4 ns before the edge (280.4 mV at the edge), so the clock was left at 2.25 ns (mid-swing 2.30 ns).
+
+Main job on a fresh clone
+-------------------------
+
+On a fresh clone with an empty HOME, ``make chain`` ran ``signoff sim`` before any GDS existed, and every row read "layout of comparator: there is no file build/gds/comparator.gds", because the comparator's extraction is part of every bench and only ``make test`` drew it. ``make chain`` now depends on ``make layout``, and ``.ci/run`` runs ``make chain`` exactly as the README gives it, before ``make test``, so that a main job that needs something not yet built fails CI. In the clean-clone ``.ci/run`` it drew the comparator and ran the chain at tt with no error.

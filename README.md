@@ -89,7 +89,7 @@ The crossings of the corners (res and cap against the process, hot at low supply
 
 Three planted faults guard the design. `tests/cases/fault_dac_cascode_gate.patch` wires the DAC unit's cascode gate to `nbias`, and the `bias_cascode_margin` row catches it (-147 mV at ff_hot). `tests/cases/fault_rf_four_times.patch` draws the TIA feedback resistor four times long (104 um for 26 um), and the `model_early_eye` row catches it at 42.2% at ss_cold. `tests/cases/fault_o1p_route_short.patch` stops an `o1p` route of the pfet pair short of its last two drain strips, and LVS in `signoff/comparator.toml` catches it.
 
-`signoff/pending`, which CI prints, holds three rows: `model_early_eye_500` with its best figure and reason; the limiting post-amplifier, not built yet; and signoff's DRC, which leaves out the kit's front-end rules, so that `make frontend-drc` stands in. Power-down and start-up are not built yet either; design review rows DR24, DR25, DR26 and DR29 are on those parts and say so.
+`signoff/pending`, which CI prints, holds five rows: `model_early_eye_500` with its best figure and reason; three parts not built yet (the limiting post-amplifier, power-down and start-up, and the drawn front end); and signoff's DRC, which leaves out the kit's front-end rules, so that `make frontend-drc` stands in. Design review rows DR24, DR25, DR26 and DR29 are on the parts not built yet and say so.
 
 CI (`.ci/run`) on a clean clone with an empty HOME took 74.3 CPU-minutes of user and system time in 12 min 43 s of wall time, against the project's budget of 200 CPU-minutes. The `model` bench takes the most, 42.1 min over its 93 runs.
 
