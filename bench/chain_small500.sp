@@ -26,10 +26,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(clk) v(data) v(x1.tia_out) v(x1.ref_out) i(vdd)
+save v(clk) v(data) v(x1.tia_out) v(x1.ref_out) v(x1.xfront.lim_p) v(x1.xfront.lim_n) i(vdd)
 tran 10p 542n 0 25p
 let diff = v(x1.tia_out) - v(x1.ref_out)
+let lim = v(x1.xfront.lim_p) - v(x1.xfront.lim_n)
 let supply = -i(vdd)
-wrdata chain.txt v(clk) v(data) diff supply
+wrdata chain.txt v(clk) v(data) diff lim supply
 .endc
 .end

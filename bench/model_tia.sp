@@ -42,7 +42,11 @@ let main_low_re = real(v(out_low))
 let main_low_im = imag(v(out_low))
 let main_high_re = real(v(out_high))
 let main_high_im = imag(v(out_high))
-wrdata model_main.txt main_low_re main_low_im main_high_re main_high_im
+* The post-amplifier couples each input to the other through its shared tails, so the dummy's output
+* moves with the main TIA's signal; the difference is what the post-amplifier amplifies.
+let diff_high_re = real(v(out_high) - v(ref_high))
+let diff_high_im = imag(v(out_high) - v(ref_high))
+wrdata model_main.txt main_low_re main_low_im main_high_re main_high_im diff_high_re diff_high_im
 
 alter @ipd_low[acmag] = 0
 alter @ipd_high[acmag] = 0

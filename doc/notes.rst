@@ -140,3 +140,27 @@ Main job on a fresh clone
 -------------------------
 
 On a fresh clone with an empty HOME, ``make chain`` ran ``signoff sim`` before any GDS existed, and every row read "layout of comparator: there is no file build/gds/comparator.gds", because the comparator's extraction is part of every bench and only ``make test`` drew it. ``make chain`` now depends on ``make layout``, and ``.ci/run`` runs ``make chain`` exactly as the README gives it, before ``make test``, so that a main job that needs something not yet built fails CI. In the clean-clone ``.ci/run`` it drew the comparator and ran the chain at tt with no error.
+
+Limiting post-amplifier
+-----------------------
+
+The post-amplifier took six designs. Each was run with ``signoff sim signoff/khurail.toml limamp`` at tt, ss_cold and ff_hot (schematic post-amplifier, extracted comparator in evaluation as load).
+
+1. Separate nfet and pfet pairs, each with its own tail and its own Thevenin load to a divider. The output common mode wandered from 0.7 to 1.0 V over the corners and input common modes, into the comparator's slow region at ss_cold, and the divider alone drew 0.6 mA.
+2. Both pairs stacked on one current, with the output common mode set by an inverter. The two tails' currents differ by about 70 uA across the corners, and with no feedback that difference pulled the common mode to 0.27 V.
+3. Stacked pairs with common-mode feedback into the nfet tail and keeper pairs that carry a tail's current past a pair with no headroom, at 0.35 mA. Gain 10 to 13 dB; the hand sizing had read the pairs' gm twice too high, from strong-inversion equations for devices in weak inversion.
+4. The same at 0.5 to 0.55 mA with wider pairs: gain 11.9, 11.1 and 8.3 dB at tt, ss_cold and ff_hot, but the nfet tail's margin was -31 mV at ss_cold and the common-mode loop had 4 degrees of phase margin. A 2 pF pole capacitor and a 40 uA feedback pair raised it to 32 to 35 degrees. A feedback pair in strong inversion lost the common mode (1.28 V).
+5. The nfet tail's diode widened to W = 4 for a lower VDSAT, and the pole capacitor made 4 pF: the tail margin is 3.5 mV at tt and 0.06 mV at ss_cold, and the common-mode phase margin 35.7 to 40.1 degrees. Gain and bandwidth did not move: 11.90, 11.09 and 8.40 dB, 667, 685 and 706 MHz.
+6. With design 5 in the slice, the locked ``model_eye`` row missed at ss_cold: 15.95% (transistor eye 831.7 mV at the slicer input, model 964.4 mV). The slicer input's clipped levels at the clock edge spread from 405 to 524 mV for light and from -414 to -523 mV for dark, with the bit pattern. Each bit moves the post-amplifier's input common mode by half the TIA swing (0.872 V dark, 1.028 V lit), the nfet tail's node follows it (0.17 to 0.31 V, where the tail has almost no margin at ss_cold), and the output common mode wandered from 0.835 to 1.015 V, too fast for the slow common-mode loop to hold and too slow to settle within a bit. The clipped level is larger where the output common mode is lower (correlation -0.92 for light bits and 0.87 for dark ones). We read the tail's changing current as the cause, without a separate run to show it. In runs of the chain deck alone at ss_cold, 8 pF and 16 pF of MIM at the centre tap brought the wander down to 0.856 to 0.986 V and 0.868 to 0.973 V and the transistor eye up to 856 and 884 mV, and the ``limamp`` bench gave 49.7 and 64.0 degrees of common-mode phase margin. The design adds about 7 pF of nfet_01v8_lvt gate (W = 240, L = 4) beside the 4 pF MIM, where it fits under it: common-mode phase margin 56.5, 55.5 and 60.2 degrees at tt, ss_cold and ff_hot, and ``model_eye`` 5.4, 8.8 and 3.2% (``signoff sim signoff/khurail.toml limamp`` and ``model --samples 0`` at each corner on a copy with the change). Gain and bandwidth are unchanged.
+
+The gain falls most at ff_hot, where the resistors are at their low corner and the load is smaller, and where the pairs, near weak inversion, give less gm for their current at 105 C. A larger gain at the same current needs larger loads, which takes the bandwidth at tt and ss_cold further below 700 MHz, and more current is outside the 0.6 mA budget. The gain and bandwidth rows stay on the pending list with these figures. The pfet tail's margin reads the sentinel 1e4 mV: over the sweep the pfet pair never carries the larger gm, so no point is taken for it.
+
+Model's TIA fit with the post-amplifier as load
+-----------------------------------------------
+
+With the post-amplifier in the path, the model's TIA was first fitted to the main TIA's response alone, as before, and the model's early eye at ``tia_out - ref_out`` missed by 63% at tt. The main and dummy TIAs now share the post-amplifier's input pairs and tails, so a photocurrent step moves ``ref_out`` too. The two-pole fit is now taken on the difference ``tia_out - ref_out`` (``diff_high`` in ``bench/model_tia.sp``), and the TIA early eye at tt is within 4.6% (``signoff sim signoff/khurail.toml model --samples 0``, schematic TIA and post-amplifier, extracted comparator).
+
+Early instant of the TIA difference
+-----------------------------------
+
+With the post-amplifier's input pairs on the TIA outputs, the TIA difference opens later: at 0.5 ns into the bit the transistor eye of ``tia_out - ref_out`` at tt was 73.4 mV of 281 mV, and at ss_cold 21.7 mV of 310 mV, right at its crossing, where the model's 16.8 mV put ``model_tia_early_eye`` at 22.9% for an absolute difference of 4.9 mV. As for the first early instant, the TIA difference is now compared where its tt eye is about half open again, 0.6 ns into the bit: 163.4 mV at tt, and 2.2, 3.5 and 0.3% at tt, ss_cold and ff_hot. The slicer input, which follows through the post-amplifier, keeps 0.5 ns: at 0.6 ns its eye crosses zero at ff_hot (-10.9 mV). Figures from ``signoff sim signoff/khurail.toml model --samples 0`` at each corner with the eyes read offline at 0.1 ns steps from the chain and eye records (schematic TIA and post-amplifier, extracted comparator).

@@ -43,7 +43,8 @@ def check_period(edges, unit):
 
 
 def measure(table, vdd, bits, settling, unit=stimulus.UNIT_INTERVAL):
-    """Errors, bits, eye (V) and power (W) of one chain run.
+    """Errors, bits, eyes (V) and power (W) of one chain run: the eye of the TIA difference
+    (tia_out - ref_out) and of the slicer input (lim_p - lim_n), both at the clock edges.
 
     Bit k is sampled at rising clock edge k and read at `data` just before edge k + 1,
     so the latency is fixed at one clock and no alignment is searched."""
@@ -55,11 +56,13 @@ def measure(table, vdd, bits, settling, unit=stimulus.UNIT_INTERVAL):
     expected = np.asarray(bits)[counted]
     received = logic_levels(table.at("v(data)", edges[counted + 1] - READ_AHEAD), vdd)
     eye = eye_opening(table.at("diff", edges[counted]), expected)
+    lim_eye = eye_opening(table.at("lim", edges[counted]), expected)
     power = average_power(table.time, table["supply"], vdd, edges[settling], edges[len(bits)])
     return {
         "errors": bit_errors(received, expected),
         "bits": int(counted.size),
         "eye": eye,
+        "lim_eye": lim_eye,
         "power": power,
     }
 
@@ -79,6 +82,7 @@ def main(argv=None):
     print(f"errors = {result['errors']}")
     print(f"bits = {result['bits']}")
     print(f"eye_mv = {result['eye'] * 1e3:.3f}")
+    print(f"lim_eye_mv = {result['lim_eye'] * 1e3:.3f}")
     print(f"power_mw = {result['power'] * 1e3:.4f}")
     return 0
 

@@ -214,12 +214,14 @@ def slicer_overdrive(signal_pp, eye_fraction, threshold_error, noise_rms, zt0, l
     return (eye_fraction * signal_pp / 2 - abs(residual) - Q_TARGET * noise_rms) * zt0
 
 
-def sensitivity(eye_fraction, threshold_error, noise_rms, lsb=LSB, grid=SIGNAL_GRID, zt0=None, window=None):
+def sensitivity(eye_fraction, threshold_error, noise_rms, lsb=LSB, grid=SIGNAL_GRID, zt0=None, window=None,
+                transfer=None):
     """The least photocurrent (pp) above which every level of the grid reaches Q_TARGET.
 
     The trim steps make Q jump with the signal, so a level that reaches Q_TARGET below a failing
     one is not counted. With a DecisionWindow (and the transimpedance zt0), a level whose slicer
-    overdrive needs longer than the window to decide fails as well."""
+    overdrive needs longer than the window to decide fails as well. The overdrive is taken at the
+    post-amplifier's input; transfer, where given, carries it to the comparator's input."""
     if not 0 < eye_fraction <= 1.5:
         raise MeasureError(f"eye fraction {eye_fraction} is not a plausible share of the signal")
     if window is not None and not (zt0 and zt0 > 0):
@@ -230,10 +232,126 @@ def sensitivity(eye_fraction, threshold_error, noise_rms, lsb=LSB, grid=SIGNAL_G
             return False
         if window is None:
             return True
-        return window.in_time(slicer_overdrive(level, eye_fraction, threshold_error, noise_rms, zt0, lsb))
+        overdrive = slicer_overdrive(level, eye_fraction, threshold_error, noise_rms, zt0, lsb)
+        return window.in_time(transfer(overdrive) if transfer else overdrive)
 
     reached = np.array([reaches(level) for level in grid])
     if not reached[-1]:
         raise NotReached(f"no level up to {grid[-1] * 1e6:.4g} uA pp meets the target")
     failing = np.nonzero(~reached)[0]
     return float(grid[0] if failing.size == 0 else grid[failing[-1] + 1])
+
+
+# POST-AMPLIFIER
+
+def fit_one_pole(frequency, response):
+    """Least-squares fit of A0 and wp to H(s) = A0 / (1 + s/wp), each point weighted by |H|.
+
+    1/H = b0 + b1 s is linear in b0 and b1; returns (A0, wp in rad/s)."""
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if frequency.size < 3 or frequency.shape != response.shape:
+        raise MeasureError("a one-pole fit needs three or more points of the response")
+    scale = 2 * math.pi * frequency.max()
+    s = 2j * math.pi * frequency / scale
+    weight = np.abs(response)
+    target = weight / response
+    columns = np.stack([weight, weight * s], axis=1)
+    rows = np.concatenate([columns.real, columns.imag])
+    values = np.concatenate([target.real, target.imag])
+    (b0, b1), *_ = np.linalg.lstsq(rows, values, rcond=None)
+    b1 /= scale
+    if b0 <= 0 or b1 <= 0:
+        raise MeasureError("the response does not fit a stable one-pole gain")
+    return 1 / b0, b0 / b1
+
+
+@dataclass
+class LimitingStage:
+    """lim(t) = P(f(x(t))): the post-amplifier's DC transfer curve f, from a sweep at the same corner,
+    followed by one pole P(s) = 1 / (1 + s/wp) of unit DC gain.
+
+    x is the TIA difference tia_out - ref_out and lim is lim_p - lim_n, both in V. Outside the swept
+    inputs f holds its end values, as a limiter does."""
+
+    inputs: np.ndarray  # x of the sweep, V, rising
+    outputs: np.ndarray  # f(x), V
+    pole: float  # wp, rad/s
+
+    def __post_init__(self):
+        self.inputs = np.asarray(self.inputs, dtype=float)
+        self.outputs = np.asarray(self.outputs, dtype=float)
+        if self.inputs.ndim != 1 or self.inputs.size < 3 or self.inputs.shape != self.outputs.shape:
+            raise MeasureError("the transfer curve needs three or more (input, output) points")
+        if not (np.all(np.isfinite(self.inputs)) and np.all(np.isfinite(self.outputs))):
+            raise MeasureError("the transfer curve holds a value that is not finite")
+        if np.any(np.diff(self.inputs) <= 0):
+            raise MeasureError("the transfer curve's inputs do not rise")
+        if self.outputs[-1] <= self.outputs[0]:
+            raise MeasureError("the transfer curve does not rise from its first input to its last")
+        if not (math.isfinite(self.pole) and self.pole > 0):
+            raise MeasureError(f"a pole of {self.pole:.3g} rad/s is not a stable pole")
+
+    def curve(self, x):
+        return np.interp(x, self.inputs, self.outputs)
+
+    def gain(self, x, step=1e-3):
+        """Small-signal gain df/dx at x, from the curve over x +- step."""
+        return float((self.curve(x + step) - self.curve(x - step)) / (2 * step))
+
+    def overdrive(self, anchor, x):
+        """The smaller output step of the two for an input step of x either way from anchor."""
+        if x <= 0:
+            return self.gain(anchor) * x
+        centre = float(self.curve(anchor))
+        return float(min(self.curve(anchor + x) - centre, centre - self.curve(anchor - x)))
+
+    def respond(self, time, x):
+        """P(s) driven by f(x), x sampled on a rising time grid and linear between samples; the
+        output starts settled at f(x[0])."""
+        time = np.asarray(time, dtype=float)
+        drive = self.curve(np.asarray(x, dtype=float))
+        if time.ndim != 1 or time.size < 2 or time.shape != drive.shape or np.any(np.diff(time) <= 0):
+            raise MeasureError("the post-amplifier needs a rising time grid and one input a point")
+        step = np.diff(time)
+        decay = np.exp(-step * self.pole)
+        # Exact for a drive linear over each step: y1 = a y0 + u1 - a u0 - (u1 - u0)(1 - a)/(wp dt)
+        lag = (1 - decay) / (self.pole * step)
+        output = np.empty_like(drive)
+        output[0] = drive[0]
+        for index in range(1, drive.size):
+            a = decay[index - 1]
+            change = drive[index] - drive[index - 1]
+            output[index] = a * output[index - 1] + drive[index] - a * drive[index - 1] - change * lag[index - 1]
+        return output
+
+
+def input_referred_noise(tia_noise, post_amplifier_noise, comparator_noise, gain):
+    """Noise at the post-amplifier's input, V rms: the TIAs' and the post-amplifier's own, and the
+    comparator's divided by the post-amplifier's gain, added as powers."""
+    if gain <= 0:
+        raise MeasureError(f"a post-amplifier gain of {gain:.3g} does not pass the signal")
+    parts = list(tia_noise) + [post_amplifier_noise, comparator_noise / gain]
+    if any(part < 0 for part in parts):
+        raise MeasureError("a noise part is negative")
+    return math.sqrt(sum(part**2 for part in parts))
+
+
+def slicer_response(tia, stage, points, anchor_current, anchor_input, stop, step=5e-12):
+    """The comparator's input for a piecewise-linear photocurrent: the two-pole TIA, placed on the
+    post-amplifier's transfer curve so that anchor_current gives anchor_input, then the stage.
+
+    Returns a function of time, from a grid of the given step from 0 to stop."""
+    if not stop > step > 0:
+        raise MeasureError("the slicer response needs a positive step shorter than its span")
+    grid = np.arange(0.0, stop + step, step)
+    tia_difference = anchor_input + pwl_response(tia, points, grid) - tia.zt0 * anchor_current
+    output = stage.respond(grid, tia_difference)
+
+    def response(times):
+        times = np.asarray(times, dtype=float)
+        if times.size and (times.min() < grid[0] or times.max() > grid[-1]):
+            raise MeasureError("an instant lies outside the slicer response's span")
+        return np.interp(times, grid, output)
+
+    return response

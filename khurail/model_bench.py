@@ -6,6 +6,7 @@ import pathlib
 import re
 import subprocess
 import sys
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -21,9 +22,17 @@ DECKS = {
     "chain": "bench/chain.sp",
     "overdrive500": "bench/overdrive500.sp",
     "chain500": "bench/chain500.sp",
+    "limamp": "bench/model_limamp.sp",
+    "chain_small": "bench/chain_small.sp",
 }
-EARLY_INTO_BIT = 0.5e-9  # early instant: the transistor eye at tt is about half open there at both rates
+# Early instants, each where the transistor eye at tt is about half open at both rates: the TIA
+# difference opens sooner than the slicer input, which follows it through the post-amplifier.
+EARLY_INTO_BIT = 0.5e-9  # slicer input, lim_p - lim_n
+TIA_EARLY_INTO_BIT = 0.6e-9  # TIA difference, tia_out - ref_out; at 0.5 ns it crossed zero at ss_cold
 FIT_DROP_DB = 10.0
+LIMAMP_FIT_DROP_DB = 6.0  # the post-amplifier's pole is fitted where it sets the response
+LIMAMP_FILES = ["model_limamp_dc10.txt", "model_limamp_dc2.txt", "model_limamp_ac.txt", "model_limamp_noise.txt"]
+THRESHOLD_CURRENT = {10: 25e-6, 2: 5e-6}  # the DAC's nominal current at the chains' codes
 EYE_FILE = "model_eye.txt"
 EYE_FILE_500 = "model_eye_500.txt"
 NGSPICE_ERRORS = re.compile(r"^\s*(error|fatal)|simulation\(s\) aborted|timestep too small", re.IGNORECASE)
@@ -83,6 +92,37 @@ def output_noise(path, stop):
     return model.integrated_rms(table.time, table["onoise_spectrum"], stop)
 
 
+# POST-AMPLIFIER
+
+@dataclass
+class Slicer:
+    """The post-amplifier at one DAC code: its curve and pole, and the TIA difference at the code's
+    nominal threshold current, where the model's TIA output is placed on the curve."""
+
+    stage: model.LimitingStage
+    anchor_current: float  # A
+    anchor_input: float  # V
+
+
+def limamp_response(path):
+    """A0 and wp (rad/s) of a one-pole fit to the post-amplifier's lim / tia ratio."""
+    table = waves.read(path, scale="frequency")
+    ratio = table["ratio_re"] + 1j * table["ratio_im"]
+    return model.fit_one_pole(*model.fit_band(table.time, ratio, LIMAMP_FIT_DROP_DB))
+
+
+def slicer_at(path, threshold_current, pole):
+    """The post-amplifier's DC transfer from a sweep of the main TIA's photocurrent."""
+    table = waves.read(path, scale="i-sweep")
+    current = table.time
+    if not current[0] <= threshold_current <= current[-1]:
+        raise MeasureError(f"{path}: the sweep does not reach {threshold_current * 1e6:g} uA")
+    order = np.argsort(table["tia"], kind="stable")
+    stage = model.LimitingStage(table["tia"][order], table["lim"][order], pole)
+    anchor = float(np.interp(threshold_current, current, table["tia"]))
+    return Slicer(stage=stage, anchor_current=threshold_current, anchor_input=anchor)
+
+
 # EYES
 
 def eyes(response, instants, bits):
@@ -90,13 +130,13 @@ def eyes(response, instants, bits):
     return {name: eye_opening(response(times), bits) for name, times in instants.items()}
 
 
-def early_lead(rate):
-    """How long before the chain bench's rising clock edge the early instant falls."""
+def early_lead(rate, early=EARLY_INTO_BIT):
+    """How long before the chain bench's rising clock edge an early instant, early into the bit, falls."""
     setting = stimulus.RATES[rate]
     into_bit = setting.clock_delay + stimulus.CLOCK_EDGE / 2
-    if not EARLY_INTO_BIT < into_bit < setting.unit:
+    if not early < into_bit < setting.unit:
         raise MeasureError(f"the clock edge at {rate} Mb/s is not inside its bit after the early instant")
-    return into_bit - EARLY_INTO_BIT
+    return into_bit - early
 
 
 def chain_instants(table, vdd, count):
@@ -107,25 +147,30 @@ def chain_instants(table, vdd, count):
     return edges[:count]
 
 
-def write_eye(path, table, start, response):
-    """Transistor and model slicer inputs over the counted bits, for the datasheet's eye plot."""
+def write_eye(path, table, start, slicer_response, tia_response):
+    """Transistor and model traces over the counted bits, for the datasheet's eye plot: the slicer
+    input (lim_p - lim_n) and the TIA difference (tia_out - ref_out)."""
     inside = table.time >= start
     time = table.time[inside]
-    rows = np.column_stack([time, table["diff"][inside], response(time)])
-    np.savetxt(path, rows, fmt="%.7e", header="time sim model", comments="")
+    rows = np.column_stack([time, table["lim"][inside], slicer_response(time),
+                            table["diff"][inside], tia_response(time)])
+    np.savetxt(path, rows, fmt="%.7e", header="time sim model sim_tia model_tia", comments="")
 
 
-def chain_eyes(rate, deck, eye_file, folder, header, netlist, vdd, tia, with_chain=True):
-    """Model eyes at a chain's clock edges and at the early instant, and with the transistor chain
-    run, its eyes at the same instants, the differences and the plot file. Figure names carry the
-    rate (eye, early_eye at 250 Mb/s; eye_500, early_eye_500 at 500 Mb/s). Returns the figures and
-    the model's settled eye in V."""
+def chain_eyes(rate, deck, folder, header, netlist, vdd, tia, slicer, lit=stimulus.LIT_CURRENT,
+               eye_file=None, prefix="", with_chain=True):
+    """Model eyes at a chain's clock edges and at each place's early instant, at the slicer input (through the
+    post-amplifier) and at the TIA difference, and with the transistor chain run, its eyes at the same
+    instants, the differences and, where eye_file is named, the plot file. Figure names carry the
+    prefix, the place (tia_ for the TIA difference) and the rate (eye, early_eye, tia_eye,
+    tia_early_eye at 250 Mb/s; eye_500 and so on at 500 Mb/s). Returns the figures and the model's
+    settled TIA eye in V."""
     suffix = "" if rate == 250 else f"_{rate}"
     bits = np.asarray(stimulus.chain_bits())
     counted = np.arange(stimulus.SETTLING_BITS, bits.size)
-    points = stimulus.chain_points(rate)
+    points = stimulus.chain_points(rate, lit)
 
-    def model_response(times):
+    def tia_response(times):
         return model.pwl_response(tia, points, times)
 
     if with_chain:
@@ -133,16 +178,30 @@ def chain_eyes(rate, deck, eye_file, folder, header, netlist, vdd, tia, with_cha
         edges = chain_instants(table, vdd, bits.size)
     else:
         edges = stimulus.sampling_instants(bits.size, rate)
-    instants = {f"eye{suffix}": edges[counted], f"early_eye{suffix}": edges[counted] - early_lead(rate)}
-    predicted = eyes(model_response, instants, bits[counted])
-    results = {f"{name}_model_mv": value * 1e3 for name, value in predicted.items()}
+
+    # Only the TIA's settled eye is needed where no transistor chain runs.
+    places = {"tia_": (tia_response, "diff", TIA_EARLY_INTO_BIT)}
     if with_chain:
-        simulated = eyes(lambda times: table.at("diff", times), instants, bits[counted])
-        for name, value in simulated.items():
-            results[f"{name}_sim_mv"] = value * 1e3
-            results[f"{name}_error_pct"] = model.eye_error_pct(predicted[name], value)
-        write_eye(folder / eye_file, table, edges[counted[0]], model_response)
-    return results, predicted[f"eye{suffix}"]
+        slicer_response = model.slicer_response(tia, slicer.stage, points, slicer.anchor_current,
+                                                slicer.anchor_input, max(points[-1][0], table.time[-1]))
+        places[""] = (slicer_response, "lim", EARLY_INTO_BIT)
+    results = {}
+    settled = None
+    for place, (response, column, early) in places.items():
+        instants = {"eye": edges[counted], "early_eye": edges[counted] - early_lead(rate, early)}
+        for instant, times in instants.items():
+            name = f"{prefix}{place}{instant}{suffix}"
+            predicted = eye_opening(response(times), bits[counted])
+            results[f"{name}_model_mv"] = predicted * 1e3
+            if place == "tia_" and instant == "eye":
+                settled = predicted
+            if with_chain:
+                simulated = eye_opening(table.at(column, times), bits[counted])
+                results[f"{name}_sim_mv"] = simulated * 1e3
+                results[f"{name}_error_pct"] = model.eye_error_pct(predicted, simulated)
+    if with_chain and eye_file:
+        write_eye(folder / eye_file, table, edges[counted[0]], slicer_response, tia_response)
+    return results, settled
 
 
 def pole_figures(tia, name):
@@ -168,11 +227,12 @@ def overdrive_runs(name, folder, header, netlist, clock):
 
 # 500 MB/S
 
-def figures_500(folder, header, netlist, vdd, main_tia, threshold_error, noise_current):
+def figures_500(folder, header, netlist, vdd, main_tia, slicer, threshold_error, noise_current):
     """Eyes against the transistor chain, the comparator's delay fit and the sensitivity at 500 Mb/s."""
     # EYES
-    results, settled_eye = chain_eyes(500, "chain500", EYE_FILE_500, folder, header, netlist, vdd, main_tia)
-    results.update(pole_figures(main_tia, "main"))
+    results, settled_eye = chain_eyes(500, "chain500", folder, header, netlist, vdd, main_tia, slicer,
+                                      eye_file=EYE_FILE_500)
+    results.update(pole_figures(main_tia, "diff"))
 
     # DELAY, WINDOW AND LATCH AT 500 MHZ
     _, decisions = overdrive_runs("overdrive500", folder, header, netlist, overdrive.CLOCKS[500])
@@ -191,20 +251,26 @@ def figures_500(folder, header, netlist, vdd, main_tia, threshold_error, noise_c
     # The comparator's noise band is 1/(2 Tint), set by its integration and not by the clock
     # period, so the noise of the 250 Mb/s figures holds at 500 Mb/s.
     eye_fraction = settled_eye / (main_tia.zt0 * stimulus.LIT_CURRENT)
-    results.update(sensitivity_500(eye_fraction, threshold_error, noise_current, main_tia.zt0, window))
+    results.update(sensitivity_500(eye_fraction, threshold_error, noise_current, main_tia.zt0, window, slicer))
     return results
 
 
-def sensitivity_500(eye_fraction, threshold_error, noise_current, zt0, window):
+def sensitivity_500(eye_fraction, threshold_error, noise_current, zt0, window, slicer):
     """Sensitivity in the decision window, with its trim and the largest overdrive that the grid reaches.
 
+    The overdrive at the post-amplifier's input is carried through its curve to the comparator's.
     Where no level of the grid is decided in time, the sensitivity is left out, so that its row
     reads as not measured and fails, and the reason goes to the log."""
-    largest = max(model.slicer_overdrive(level, eye_fraction, threshold_error, noise_current, zt0)
+
+    def transfer(overdrive):
+        return slicer.stage.overdrive(slicer.anchor_input, overdrive)
+
+    largest = max(transfer(model.slicer_overdrive(level, eye_fraction, threshold_error, noise_current, zt0))
                   for level in model.SIGNAL_GRID)
     results = {"largest_overdrive_500_mv": largest * 1e3}
     try:
-        level = model.sensitivity(eye_fraction, threshold_error, noise_current, zt0=zt0, window=window)
+        level = model.sensitivity(eye_fraction, threshold_error, noise_current, zt0=zt0, window=window,
+                                  transfer=transfer)
     except model.NotReached as error:
         print(f"model: at 500 Mb/s {error}: the largest slicer overdrive is {largest * 1e3:.4g} mV, "
               f"and a decision in time needs {window.least_overdrive() * 1e3:.4g} mV", file=sys.stderr)
@@ -224,13 +290,19 @@ def figures(folder, header, netlist, vdd, nominal):
     # TIA
     tia = run_deck("tia", folder, header, netlist, ["model_main.txt", "model_dummy.txt",
                                                       "model_noise_main_high.txt", "model_noise_dummy_high.txt"])
-    # The bit's edge passes while the comparator evaluates (the clock falls 0.3 ns into the bit), so
-    # the fit takes the clock-high response. The clock-low fit put the early eye 20% high at ss_cold.
-    main_tia = tia_fit(tia / "model_main.txt", "main_high")
+    # The fits take the clock-high response, as the comparator evaluates while the bit's edge passes.
+    # The eyes and the sensitivity take the fit of the difference tia_out - ref_out: the post-amplifier's
+    # shared tails move the dummy's output with the signal, and a fit of tia_out alone put the early
+    # eye at the TIA 63% high at tt.
+    main_tia = tia_fit(tia / "model_main.txt", "diff_high")
+    alone = tia_fit(tia / "model_main.txt", "main_high")
     dummy_tia = tia_fit(tia / "model_dummy.txt", "dummy_high")
-    results["zt0_main_dbohm"] = 20 * math.log10(main_tia.zt0)
-    results["fn_main_ghz"] = main_tia.wn / (2 * math.pi) * 1e-9
-    results["q_main"] = main_tia.q
+    results["zt0_main_dbohm"] = 20 * math.log10(alone.zt0)
+    results["fn_main_ghz"] = alone.wn / (2 * math.pi) * 1e-9
+    results["q_main"] = alone.q
+    results["zt0_diff_dbohm"] = 20 * math.log10(main_tia.zt0)
+    results["fn_diff_ghz"] = main_tia.wn / (2 * math.pi) * 1e-9
+    results["q_diff"] = main_tia.q
     results["zt0_dummy_dbohm"] = 20 * math.log10(dummy_tia.zt0)
     results["fn_dummy_ghz"] = dummy_tia.wn / (2 * math.pi) * 1e-9
     results["q_dummy"] = dummy_tia.q
@@ -243,12 +315,25 @@ def figures(folder, header, netlist, vdd, nominal):
     results["tint_ns"] = comparator["tint_ns"]
     results["noise_comparator_uv"] = comparator["vn_rms_uv"]
 
-    # NOISE AT THE SLICER
+    # POST-AMPLIFIER
+    limamp = run_deck("limamp", folder, header, netlist, LIMAMP_FILES)
+    limamp_gain, limamp_pole = limamp_response(limamp / "model_limamp_ac.txt")
+    slicer = slicer_at(limamp / "model_limamp_dc10.txt", THRESHOLD_CURRENT[10], limamp_pole)
+    results["limamp_gain_db"] = 20 * math.log10(limamp_gain)
+    results["limamp_pole_mhz"] = limamp_pole / (2 * math.pi) * 1e-6
+    results["limamp_curve_gain_db"] = 20 * math.log10(slicer.stage.gain(slicer.anchor_input))
+
+    # NOISE AT THE POST-AMPLIFIER'S INPUT
+    # The comparator's noise counts divided by the post-amplifier's gain, and the post-amplifier's own
+    # input noise adds; all in the comparator's noise band.
     noise_main = output_noise(tia / "model_noise_main_high.txt", bandwidth)
     noise_dummy = output_noise(tia / "model_noise_dummy_high.txt", bandwidth)
-    noise_total = math.sqrt(noise_main**2 + noise_dummy**2 + noise_comparator**2)
-    results["noise_main_na"] = noise_main / main_tia.zt0 * 1e9
+    table = waves.read(limamp / "model_limamp_noise.txt", scale="frequency")
+    noise_limamp = model.integrated_rms(table.time, table["inoise_spectrum"], bandwidth)
+    noise_total = model.input_referred_noise([noise_main, noise_dummy], noise_limamp, noise_comparator, limamp_gain)
+    results["noise_main_na"] = noise_main / alone.zt0 * 1e9
     results["noise_dummy_na"] = noise_dummy / dummy_tia.zt0 * 1e9
+    results["noise_limamp_uv"] = noise_limamp * 1e6
     results["noise_total_uv"] = noise_total * 1e6
 
     # THRESHOLD
@@ -258,9 +343,16 @@ def figures(folder, header, netlist, vdd, nominal):
 
     # EYES
     # Only the die with no mismatch runs the transistor chain; the others take the bench's clock instants.
-    eye_figures, settled_eye = chain_eyes(250, "chain", EYE_FILE, folder, header, netlist, vdd, main_tia,
-                                          with_chain=nominal)
+    eye_figures, settled_eye = chain_eyes(250, "chain", folder, header, netlist, vdd, main_tia, slicer,
+                                          eye_file=EYE_FILE, with_chain=nominal)
     results.update(eye_figures)
+
+    # SMALL SIGNAL AT CODE 2, WHERE THE POST-AMPLIFIER IS NEARLY LINEAR
+    if nominal:
+        small = slicer_at(limamp / "model_limamp_dc2.txt", THRESHOLD_CURRENT[2], limamp_pole)
+        small_figures, _ = chain_eyes(250, "chain_small", folder, header, netlist, vdd, main_tia, small,
+                                      lit=stimulus.SMALL_CURRENT, prefix="small_")
+        results.update(small_figures)
 
     # SENSITIVITY AFTER TRIM
     eye_fraction = settled_eye / (main_tia.zt0 * stimulus.LIT_CURRENT)
@@ -282,7 +374,7 @@ def figures(folder, header, netlist, vdd, nominal):
     # 500 MB/S
     # The die with no mismatch only: thirty dies of the 500 Mb/s chain would cost too much.
     if nominal:
-        results.update(figures_500(folder, header, netlist, vdd, main_tia, threshold_error, noise_current))
+        results.update(figures_500(folder, header, netlist, vdd, main_tia, slicer, threshold_error, noise_current))
     return results
 
 

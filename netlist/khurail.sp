@@ -1,4 +1,4 @@
-* Khurail receiver slice: main and dummy TIA, threshold DAC, bias, thyristor comparator and SR latch.
+* Khurail receiver slice: main and dummy TIA, threshold DAC, bias, limiting post-amplifier, thyristor comparator and SR latch.
 
 * FRONT END
 * Both TIA gates are ports, so that a bench can open either loop between in and gate. The main TIA
@@ -16,15 +16,20 @@ xcdum ref_in vss sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7 $ 169 fF at cap low, wit
 xdac ref_in d3 d2 d1 d0 nbias ncas vdd vss dac
 xbias iref nbias ncas vdd vss bias
 
+* POST-AMPLIFIER
+xlim tia_out ref_out lim_p lim_n lim_cm lim_cm nbias vdd vss limamp
+
 * DECISION
-xcomp tia_out ref_out clk s_n r_n vdd vss comparator
+xcomp lim_p lim_n clk s_n r_n vdd vss comparator
 xlatch s_n r_n data data_n vdd vss sr_latch
 
 * WIRE LOADS
 cw_pd_in pd_in vss 5f
 cw_ref_in ref_in vss 5f
-cw_tia_out tia_out vss 10f
-cw_ref_out ref_out vss 10f
+cw_tia_out tia_out vss 5f
+cw_ref_out ref_out vss 5f
+cw_lim_p lim_p vss 10f
+cw_lim_n lim_n vss 10f
 cw_s_n s_n vss 3f
 cw_r_n r_n vss 3f
 .ends front

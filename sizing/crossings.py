@@ -18,7 +18,7 @@ CONFIG = "crossings/khurail.toml"
 OUT = ROOT / "build" / "crossings"
 DOC = ROOT / "doc" / "crossings.rst"
 
-BLOCK_BENCHES = ["tia_ac", "tia_loop", "tia_noise", "bias", "dac", "comparator_sweep"]
+BLOCK_BENCHES = ["tia_ac", "tia_loop", "tia_noise", "bias", "dac", "limamp", "comparator_sweep"]
 CHAIN_BENCHES = ["chain", "chain500", "chain_small500"]
 OFFSET_CORNERS = ["tt", "ss_cold"]
 OFFSET_SAMPLES = 300

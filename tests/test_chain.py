@@ -11,7 +11,8 @@ STEP = 20e-12
 def synthetic_chain(bits, latency=1, invert=False, eye=0.1, current=2e-3, phase=0.5, unit=UI, diff_at=None, flipped=()):
     """Clock edges mid-bit, data showing bit k from shortly after edge k + latency - 1.
 
-    diff_at maps a bit to its own slicer input level; flipped lists bits shown inverted at data."""
+    diff_at maps a bit to its own TIA difference; the slicer input is three times the TIA difference,
+    less 0.2 V where the bit is 0. flipped lists bits shown inverted at data."""
     count = len(bits) + 2
     time = np.arange(0, count * unit, STEP)
     position = time / unit
@@ -30,7 +31,9 @@ def synthetic_chain(bits, latency=1, invert=False, eye=0.1, current=2e-3, phase=
         data_bits = np.where(shown == bit, 1 - data_bits, data_bits)
     data = data_bits * VDD
     supply = np.full(time.shape, current)
-    return waves.Waves(["time", "v(clk)", "v(data)", "diff", "supply"], np.column_stack([time, clk, data, diff, supply]))
+    lim = 3 * diff - np.where(level == 1, 0.0, 0.2)
+    return waves.Waves(["time", "v(clk)", "v(data)", "diff", "lim", "supply"],
+                       np.column_stack([time, clk, data, diff, lim, supply]))
 
 
 BITS = prbs.prbs7(60)
@@ -101,11 +104,19 @@ def test_average_power_known_value():
         chain.average_power(time, current, VDD, 0, 20e-9)
 
 
+def test_measure_without_the_slicer_input_fails():
+    table = synthetic_chain(BITS)
+    keep = [index for index, name in enumerate(table.names) if name != "lim"]
+    with pytest.raises(waves.WaveError):
+        chain.measure(waves.Waves([table.names[i] for i in keep], table.table[:, keep]), VDD, BITS, 16)
+
+
 def test_measure_clean_chain():
     result = chain.measure(synthetic_chain(BITS), VDD, BITS, 16)
     assert result["errors"] == 0
     assert result["bits"] == len(BITS) - 16
     assert result["eye"] == pytest.approx(0.1)
+    assert result["lim_eye"] == pytest.approx(0.5)
     assert result["power"] == pytest.approx(3.6e-3)
 
 
@@ -193,7 +204,8 @@ def test_main_reads_at_the_rate_it_is_given(tmp_path, monkeypatch, capsys):
     write_chain(path, synthetic_chain(bits, unit=FAST, flipped=(100,)))
     assert chain.main(["--rate", "500", str(path)]) == 0
     printed = capsys.readouterr().out.split("\n")
-    assert printed[:4] == ["errors = 1", "bits = 254", "eye_mv = 100.000", "power_mw = 3.6000"]
+    assert printed[:5] == ["errors = 1", "bits = 254", "eye_mv = 100.000", "lim_eye_mv = 500.000",
+                           "power_mw = 3.6000"]
     with pytest.raises(chain.MeasureError):
         chain.main([str(path)])
 

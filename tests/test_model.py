@@ -8,6 +8,9 @@ from khurail import measure, model, model_bench, overdrive, stimulus, waves
 from khurail.measure import MeasureError
 
 CASES = pathlib.Path(__file__).parent / "cases"
+# A post-amplifier of unit gain and a pole far above the signal: the slicer sees the TIA difference.
+LINEAR = model_bench.Slicer(stage=model.LimitingStage([-1.0, 0.0, 1.0], [-1.0, 0.0, 1.0], 2 * math.pi * 1e13),
+                            anchor_current=25e-6, anchor_input=0.0)
 
 
 def butterworth_step(t, wn):
@@ -183,12 +186,12 @@ def test_sensitivity_with_a_decision_window():
 
 
 def test_500_mbps_sensitivity_is_left_out_where_no_level_decides_in_time(capsys):
-    figures = model_bench.sensitivity_500(1.0, 0.0, 1e-6, 1000.0, WINDOW)
+    figures = model_bench.sensitivity_500(1.0, 0.0, 1e-6, 1000.0, WINDOW, LINEAR)
     assert figures["sensitivity_500_uapp"] == pytest.approx(18.383, abs=0.011)
     assert figures["trim_code_500"] == 4
     # 2 ns at 10 mV: the least overdrive is 10 mV e^12, beyond any level of the grid.
     late = model.DecisionWindow(t0=2e-9, tau=0.1e-9, window=1.0e-9, latch_set=0.2e-9)
-    figures = model_bench.sensitivity_500(1.0, 0.0, 1e-6, 1000.0, late)
+    figures = model_bench.sensitivity_500(1.0, 0.0, 1e-6, 1000.0, late, LINEAR)
     assert "sensitivity_500_uapp" not in figures
     assert figures["largest_overdrive_500_mv"] < late.least_overdrive() * 1e3
     assert "decision in time" in capsys.readouterr().err
@@ -269,12 +272,15 @@ def test_failed_simulation_fails(tmp_path, monkeypatch):
         model_bench.run_deck("broken", tmp_path, header, header, ["out.txt"])
 
 
-def test_early_instant_is_0_5_ns_into_the_bit():
+def test_early_instants_are_0_5_and_0_6_ns_into_the_bit():
     assert model_bench.early_lead(250) == pytest.approx(1.8e-9)
+    assert model_bench.early_lead(250, model_bench.TIA_EARLY_INTO_BIT) == pytest.approx(1.7e-9)
     for rate in (250, 500):
         unit = stimulus.RATES[rate].unit
-        early = stimulus.sampling_instants(4, rate) - model_bench.early_lead(rate)
-        assert early == pytest.approx(unit * np.arange(4) + 0.5e-9)
+        for lead, into in ((model_bench.early_lead(rate), 0.5e-9),
+                           (model_bench.early_lead(rate, model_bench.TIA_EARLY_INTO_BIT), 0.6e-9)):
+            early = stimulus.sampling_instants(4, rate) - lead
+            assert early == pytest.approx(unit * np.arange(4) + into)
 
 
 def test_clock_edge_outside_its_bit_fails(monkeypatch):
@@ -305,18 +311,18 @@ def test_missing_or_garbled_500_mbps_chain_fails(tmp_path, monkeypatch, case):
     monkeypatch.setattr(model_bench, "run_deck", run_deck)
     tia = model.TwoPole(zt0=3000.0, wn=2 * math.pi * 1.4e9, q=0.6)
     with pytest.raises((waves.WaveError, MeasureError)):
-        model_bench.figures_500(tmp_path, "/h", "/c", 1.8, tia, 0.0, 0.2e-6)
+        model_bench.figures_500(tmp_path, "/h", "/c", 1.8, tia, LINEAR, 0.0, 0.2e-6)
 
 
 def test_500_mbps_chain_with_too_few_clock_edges_fails(tmp_path, monkeypatch):
     time = np.arange(0, 20e-9, 10e-12)
     clock = np.where((time % 2e-9) > 1.3e-9, 1.8, 0.0)
-    rows = np.column_stack([time, clock, clock, 0.1 * clock, np.full(time.shape, 1e-3)])
-    np.savetxt(tmp_path / "chain.txt", rows, header="time v(clk) v(data) diff supply", comments="")
+    rows = np.column_stack([time, clock, clock, 0.1 * clock, 0.4 * clock, np.full(time.shape, 1e-3)])
+    np.savetxt(tmp_path / "chain.txt", rows, header="time v(clk) v(data) diff lim supply", comments="")
     monkeypatch.setattr(model_bench, "run_deck", lambda *arguments: tmp_path)
     tia = model.TwoPole(zt0=3000.0, wn=2 * math.pi * 1.4e9, q=0.6)
     with pytest.raises(MeasureError, match="rising clock edges"):
-        model_bench.figures_500(tmp_path, "/h", "/c", 1.8, tia, 0.0, 0.2e-6)
+        model_bench.figures_500(tmp_path, "/h", "/c", 1.8, tia, LINEAR, 0.0, 0.2e-6)
 
 
 def test_500_mbps_window_from_the_release_and_the_slowest_decision(tmp_path, monkeypatch):
@@ -327,9 +333,9 @@ def test_500_mbps_window_from_the_release_and_the_slowest_decision(tmp_path, mon
     time = np.arange(0, bits.size * 2e-9 + 2e-9, 10e-12)
     edges = stimulus.sampling_instants(bits.size, 500)
     clock = np.where(((time - edges[0] + 1e-9) % 2e-9) < 1e-9, 0.0, 1.8)
-    diff = model.pwl_response(tia, stimulus.chain_points(500), time)
-    rows = np.column_stack([time, clock, diff])
-    np.savetxt(tmp_path / "chain.txt", rows, header="time v(clk) diff", comments="")
+    diff = model.pwl_response(tia, stimulus.chain_points(500), time) - tia.zt0 * 25e-6
+    rows = np.column_stack([time, clock, diff, diff])
+    np.savetxt(tmp_path / "chain.txt", rows, header="time v(clk) diff lim", comments="")
 
     decisions = []
     for millivolts in overdrive.OVERDRIVES_MV:
@@ -340,7 +346,7 @@ def test_500_mbps_window_from_the_release_and_the_slowest_decision(tmp_path, mon
                                                 release=release, latch_set=0.2e-9))
     monkeypatch.setattr(model_bench, "run_deck", lambda *arguments: tmp_path)
     monkeypatch.setattr(model_bench, "overdrive_runs", lambda *arguments: (0.0, decisions))
-    figures = model_bench.figures_500(tmp_path, "/h", "/c", 1.8, tia, 0.0, 0.2e-6)
+    figures = model_bench.figures_500(tmp_path, "/h", "/c", 1.8, tia, LINEAR, 0.0, 0.2e-6)
     assert figures["window_500_ns"] == pytest.approx(1.1, abs=1e-9)
     assert figures["latch_set_ns"] == pytest.approx(0.2, abs=1e-9)
     assert figures["latest_decision_500_ns"] == pytest.approx(0.6 + 0.1 * math.log(10 / 3), rel=1e-9)
@@ -383,3 +389,121 @@ def test_sampling_instants_follow_the_chain_bench_clock(name, rate):
 def test_sampling_instants_at_both_rates():
     assert stimulus.sampling_instants(3) == pytest.approx([2.3e-9, 6.3e-9, 10.3e-9])
     assert stimulus.sampling_instants(3, 500) == pytest.approx([1.4e-9, 3.4e-9, 5.4e-9])
+
+
+# POST-AMPLIFIER
+
+def test_one_pole_fit_returns_known_gain_and_pole():
+    wp = 2 * math.pi * 700e6
+    frequency = np.logspace(6, 9.5, 120)
+    response = 4.0 / (1 + 2j * math.pi * frequency / wp)
+    gain, pole = model.fit_one_pole(frequency, response)
+    assert gain == pytest.approx(4.0, rel=1e-6)
+    assert pole == pytest.approx(wp, rel=1e-6)
+    with pytest.raises(MeasureError):
+        model.fit_one_pole(frequency, 4.0 * (1 + 2j * math.pi * frequency / wp))
+    with pytest.raises(MeasureError):
+        model.fit_one_pole(frequency[:2], response[:2])
+
+
+def test_stage_step_reaches_1_minus_1_over_e_in_one_time_constant():
+    wp = 2 * math.pi * 500e6
+    stage = model.LimitingStage([-1.0, 1.0, 2.0], [-2.0, 2.0, 4.0], wp)
+    time = np.arange(0, 3e-9, 1e-12)
+    x = np.where(time >= 1e-9, 0.1, 0.0)
+    output = stage.respond(time, x)
+    tau = 1 / wp
+    assert np.interp(1e-9 + tau, time, output) == pytest.approx(0.2 * (1 - math.exp(-1)), rel=5e-3)
+    assert np.interp(1e-9 + 3 * tau, time, output) == pytest.approx(0.2 * (1 - math.exp(-3)), rel=5e-3)
+    assert output[time < 1e-9 - 1e-12] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_stage_holds_its_limits_beyond_the_swept_inputs():
+    stage = model.LimitingStage([-0.1, -0.02, 0.02, 0.1], [-0.4, -0.3, 0.3, 0.4], 2 * math.pi * 1e9)
+    time = np.arange(0, 20e-9, 5e-12)
+    output = stage.respond(time, np.where(time >= 1e-9, 1.0, -1.0))
+    assert output[0] == pytest.approx(-0.4)
+    assert output[-1] == pytest.approx(0.4, rel=1e-6)
+    assert stage.gain(0.0) == pytest.approx(15.0)
+
+
+@pytest.mark.parametrize("outputs", [[-0.2, 0.0, 0.5], [-0.5, 0.0, 0.2]])
+def test_overdrive_is_the_smaller_step_either_way(outputs):
+    stage = model.LimitingStage([-1.0, 0.0, 1.0], outputs, 2 * math.pi * 1e9)
+    assert stage.overdrive(0.0, 1.0) == pytest.approx(0.2)
+    assert stage.overdrive(0.0, 0.5) == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("inputs, outputs, pole", [
+    ([0.0, 0.2, 0.1], [0.0, 0.1, 0.2], 1e9),
+    ([0.0, 0.1, 0.2], [0.0, float("nan"), 0.2], 1e9),
+    ([0.0, 0.1, 0.2], [0.2, 0.1, 0.0], 1e9),
+    ([0.0, 0.2], [0.0, 0.2], 1e9),
+    ([0.0, 0.1, 0.2], [0.0, 0.1, 0.2], -1e9),
+])
+def test_stage_refuses_a_garbled_curve_or_pole(inputs, outputs, pole):
+    with pytest.raises(MeasureError):
+        model.LimitingStage(inputs, outputs, pole)
+
+
+def test_input_referred_noise_divides_the_comparator_by_the_gain():
+    assert model.input_referred_noise([3e-6, 4e-6], 0.0, 10e-6, 2.0) == pytest.approx(math.sqrt(50) * 1e-6)
+    assert model.input_referred_noise([0.0], 1e-6, 10e-6, 10.0) == pytest.approx(math.sqrt(2) * 1e-6)
+    with pytest.raises(MeasureError):
+        model.input_referred_noise([1e-6], 1e-6, 1e-6, 0.0)
+    with pytest.raises(MeasureError):
+        model.input_referred_noise([-1e-6], 1e-6, 1e-6, 2.0)
+
+
+def write_sweep(path, current, tia, lim):
+    np.savetxt(path, np.column_stack([current, tia, lim]), header="i-sweep tia lim", comments="")
+
+
+def test_slicer_is_placed_at_the_threshold_current(tmp_path):
+    current = np.linspace(0, 50e-6, 51)
+    tia = 0.9 - 3000.0 * current
+    write_sweep(tmp_path / "dc.txt", current, tia, np.tanh(-(tia - 0.825) / 0.05) * -0.4)
+    slicer = model_bench.slicer_at(tmp_path / "dc.txt", 25e-6, 1e9)
+    assert slicer.anchor_input == pytest.approx(0.825)
+    assert slicer.stage.curve(0.825) == pytest.approx(0.0, abs=1e-12)
+    assert slicer.stage.gain(0.825) == pytest.approx(8.0, rel=0.01)
+
+
+def test_slicer_sweep_that_misses_the_threshold_or_is_garbled_fails(tmp_path):
+    current = np.linspace(0, 20e-6, 21)
+    write_sweep(tmp_path / "dc.txt", current, 0.9 - 3000.0 * current, -3000.0 * current)
+    with pytest.raises(MeasureError):
+        model_bench.slicer_at(tmp_path / "dc.txt", 25e-6, 1e9)
+    with pytest.raises(waves.WaveError):
+        model_bench.slicer_at(tmp_path / "missing.txt", 5e-6, 1e9)
+    with pytest.raises(waves.WaveError):
+        model_bench.slicer_at(CASES / "model_main_garbled.txt", 5e-6, 1e9)
+
+
+def synthetic_chain(path, tia, slicer, rate=250):
+    """A chain table whose TIA difference and slicer input are the given model's own."""
+    setting = stimulus.RATES[rate]
+    bits = stimulus.chain_bits()
+    points = stimulus.chain_points(rate)
+    time = np.arange(0, points[-1][0], 10e-12)
+    edges = stimulus.sampling_instants(len(bits), rate)
+    half = setting.unit / 2
+    clock = np.where(((time - edges[0] + half) % setting.unit) < half, 0.0, 1.8)
+    diff = model.pwl_response(tia, points, time) - tia.zt0 * slicer.anchor_current
+    lim = model.slicer_response(tia, slicer.stage, points, slicer.anchor_current, slicer.anchor_input,
+                                points[-1][0])(time)
+    np.savetxt(path / "chain.txt", np.column_stack([time, clock, diff, lim]),
+               header="time v(clk) diff lim", comments="")
+
+
+def test_tia_model_with_zt_30_pct_low_fails_the_tia_output_rows(tmp_path, monkeypatch):
+    true = model.TwoPole(zt0=5600.0, wn=2 * math.pi * 0.66e9, q=0.77)
+    synthetic_chain(tmp_path, true, LINEAR)
+    monkeypatch.setattr(model_bench, "run_deck", lambda *arguments: tmp_path)
+    figures, _ = model_bench.chain_eyes(250, "chain", tmp_path, "/h", "/c", 1.8, true, LINEAR)
+    for name in ("eye", "early_eye", "tia_eye", "tia_early_eye"):
+        assert figures[f"{name}_error_pct"] < 1.0
+    low = model.TwoPole(zt0=0.7 * true.zt0, wn=true.wn, q=true.q)
+    figures, _ = model_bench.chain_eyes(250, "chain", tmp_path, "/h", "/c", 1.8, low, LINEAR)
+    assert figures["tia_eye_error_pct"] > 15.0
+    assert figures["tia_early_eye_error_pct"] > 15.0
