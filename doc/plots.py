@@ -26,7 +26,6 @@ SAMPLES = 30
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 DPI = 100
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-THRESHOLD = model.CENTRE_CODE * model.LSB
 FIT_TOLERANCE = 1e-4  # relative, against the six digits that the run prints
 
 
@@ -132,11 +131,7 @@ def eye_plot(run, output):
             folder = run / "model" / corner
             edges = counted_edges(folder / chain / "chain.txt")
             eye = waves.read(folder / eye_file)
-
-            # The model's output is Zt0 times the photocurrent, so it is drawn less its value at the
-            # DAC's nominal threshold, where tia_out - ref_out is zero.
-            fit = model_bench.tia_fit(folder / "tia" / "model_main.txt", "main_high")
-            traces = {"sim": eye["sim"], "model": eye["model"] - fit.zt0 * THRESHOLD}
+            traces = {"sim": eye["sim"], "model": eye["model"]}
 
             for name, values in traces.items():
                 folded = fold(eye.time, values, edges, offsets)
@@ -151,12 +146,12 @@ def eye_plot(run, output):
             axis.set_title(f"{corner}, {rate} Mb/s: " + ", ".join(summary), fontsize=9)
             axis.set_xlim(offsets[0] * 1e9, offsets[-1] * 1e9)
             axis.grid(True, lw=0.3, alpha=0.5)
-        axes[row][0].set_ylabel("tia_out - ref_out (mV)")
+        axes[row][0].set_ylabel("lim_p - lim_n (mV)")
     for axis in axes[-1]:
         axis.set_xlabel("time from rising clock edge (ns)")
     handles = [
         Line2D([], [], color=colours["sim"], lw=1.5, label="transistors, extracted comparator"),
-        Line2D([], [], color=colours["model"], lw=1.5, label=f"two-pole model, less Zt0 x {THRESHOLD * 1e6:.0f} uA"),
+        Line2D([], [], color=colours["model"], lw=1.5, label="model: two-pole TIA, post-amplifier curve and pole"),
         Line2D([], [], color="k", lw=1.0, label="sampling instant"),
         Line2D([], [], color="k", lw=1.0, ls=":", label=f"early instant, {model_bench.EARLY_INTO_BIT * 1e9:.1f} ns into the bit"),
     ]
@@ -164,6 +159,50 @@ def eye_plot(run, output):
     fig.suptitle(f"Slicer input eye, PRBS7 50 uA pp, {stimulus.COUNTED_BITS} bits, tt / ss_cold / ff_hot at 250 and 500 Mb/s: "
                  "transistor chain against the model (openings: transistors / model)", fontsize=10)
     fig.tight_layout(rect=(0, 0.04, 1, 1), w_pad=2.5)
+    fig.savefig(output)
+    plt.close(fig)
+
+
+# POST-AMPLIFIER
+
+def limamp_plot(run, output):
+    """The post-amplifier's DC transfer at code 10, as the model carries it, and its response with
+    the one-pole fit."""
+    fig, (curve_axis, response_axis) = plt.subplots(1, 2, figsize=(11, 4), dpi=DPI)
+    for corner in CORNERS:
+        folder = run / "model" / corner / "limamp"
+        colour = COLOURS[corner]
+        slicer = model_bench.slicer_at(folder / "model_limamp_dc10.txt", model_bench.THRESHOLD_CURRENT[10], 1.0)
+        stage = slicer.stage
+        offset = stage.inputs - slicer.anchor_input
+        centre = float(stage.curve(slicer.anchor_input))
+        curve_axis.plot(offset * 1e3, (stage.outputs - centre) * 1e3, color=colour, lw=1.5,
+                        label=f"{corner}: {20 * math.log10(stage.gain(slicer.anchor_input)):.1f} dB at the threshold")
+
+        table = waves.read(folder / "model_limamp_ac.txt", scale="frequency")
+        ratio = table["ratio_re"] + 1j * table["ratio_im"]
+        gain, pole = model_bench.limamp_response(folder / "model_limamp_ac.txt")
+        fitted = gain / (1 + 1j * 2 * math.pi * table.time / pole)
+        response_axis.semilogx(table.time, 20 * np.log10(np.abs(ratio)), color=colour, lw=1.5, label=corner)
+        response_axis.semilogx(table.time, 20 * np.log10(np.abs(fitted)), color=colour, lw=1.2, ls="--",
+                               label=f"{corner} model: {pole / (2 * math.pi) * 1e-6:.0f} MHz")
+    curve_axis.set_xlim(-150, 150)
+    curve_axis.axhline(0, color="grey", lw=0.5)
+    curve_axis.axvline(0, color="grey", lw=0.5)
+    curve_axis.grid(True, lw=0.3, alpha=0.5)
+    curve_axis.set_xlabel("tia_out - ref_out from its value at 25 uA (mV)")
+    curve_axis.set_ylabel("lim_p - lim_n from its value at 25 uA (mV)")
+    curve_axis.set_title("DC transfer at code 10, main TIA swept 0 to 50 uA", fontsize=10)
+    curve_axis.legend(fontsize=8, loc="lower right")
+    response_axis.set_xlim(table.time[0], table.time[-1])
+    response_axis.grid(True, which="both", lw=0.3, alpha=0.5)
+    response_axis.set_xlabel("frequency (Hz)")
+    response_axis.set_ylabel("|lim / tia| (dB)")
+    response_axis.set_title("Small-signal response at 25 uA (solid); one-pole fit (dashed)", fontsize=10)
+    response_axis.legend(fontsize=8, loc="lower left")
+    fig.suptitle("Limiting post-amplifier on the slice's own TIAs, schematic, extracted comparator as load, "
+                 "tt / ss_cold / ff_hot", fontsize=10)
+    fig.tight_layout()
     fig.savefig(output)
     plt.close(fig)
 
@@ -252,6 +291,7 @@ def main():
     plots = {
         "tia_zt.png": tia_plot,
         "eye_model.png": eye_plot,
+        "limamp_curve.png": limamp_plot,
         "delay_overdrive.png": delay_plot,
         "offset_threshold.png": spread_plot,
     }
