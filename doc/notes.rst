@@ -164,3 +164,8 @@ Early instant of the TIA difference
 -----------------------------------
 
 With the post-amplifier's input pairs on the TIA outputs, the TIA difference opens later: at 0.5 ns into the bit the transistor eye of ``tia_out - ref_out`` at tt was 73.4 mV of 281 mV, and at ss_cold 21.7 mV of 310 mV, right at its crossing, where the model's 16.8 mV put ``model_tia_early_eye`` at 22.9% for an absolute difference of 4.9 mV. As for the first early instant, the TIA difference is now compared where its tt eye is about half open again, 0.6 ns into the bit: 163.4 mV at tt, and 2.2, 3.5 and 0.3% at tt, ss_cold and ff_hot. The slicer input, which follows through the post-amplifier, keeps 0.5 ns: at 0.6 ns its eye crosses zero at ff_hot (-10.9 mV). Figures from ``signoff sim signoff/khurail.toml model --samples 0`` at each corner with the eyes read offline at 0.1 ns steps from the chain and eye records (schematic TIA and post-amplifier, extracted comparator).
+
+CPU time of the post-amplifier's model runs
+-------------------------------------------
+
+The first clean-clone ``.ci/run`` with the post-amplifier took 374.7 CPU-minutes (54 min 38 s of wall time), against the budget of 200. By the times of its run folders, the model bench's post-amplifier deck took 265 minutes over its 93 runs, about 2.9 minutes each, in two DC sweeps of a deck that held three whole front ends. The same deck took about 10 s when run by hand, and 160 s with the ``.spiceinit`` that signoff writes for its runs, whose ``set ngbehavior=hsa`` alone made the difference (the deck run with each of its four settings in turn). The deck is now split: the DC transfer curves, which only the die with no mismatch uses for its eyes, run in ``bench/model_limamp_dc.sp`` on one front end whose code is changed between the sweeps (33 s with signoff's settings), and every die runs only the response and noise deck (about 2 s). The curves on the die with no mismatch came out the same as before at tt, to 1e-9.

@@ -172,7 +172,8 @@ def limamp_plot(run, output):
     for corner in CORNERS:
         folder = run / "model" / corner / "limamp"
         colour = COLOURS[corner]
-        slicer = model_bench.slicer_at(folder / "model_limamp_dc10.txt", model_bench.THRESHOLD_CURRENT[10], 1.0)
+        slicer = model_bench.slicer_at(run / "model" / corner / "limamp_dc" / "model_limamp_dc10.txt",
+                                       model_bench.THRESHOLD_CURRENT[10], 1.0)
         stage = slicer.stage
         offset = stage.inputs - slicer.anchor_input
         centre = float(stage.curve(slicer.anchor_input))

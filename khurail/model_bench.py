@@ -23,6 +23,7 @@ DECKS = {
     "overdrive500": "bench/overdrive500.sp",
     "chain500": "bench/chain500.sp",
     "limamp": "bench/model_limamp.sp",
+    "limamp_dc": "bench/model_limamp_dc.sp",
     "chain_small": "bench/chain_small.sp",
 }
 # Early instants, each where the transistor eye at tt is about half open at both rates: the TIA
@@ -31,7 +32,8 @@ EARLY_INTO_BIT = 0.5e-9  # slicer input, lim_p - lim_n
 TIA_EARLY_INTO_BIT = 0.6e-9  # TIA difference, tia_out - ref_out; at 0.5 ns it crossed zero at ss_cold
 FIT_DROP_DB = 10.0
 LIMAMP_FIT_DROP_DB = 6.0  # the post-amplifier's pole is fitted where it sets the response
-LIMAMP_FILES = ["model_limamp_dc10.txt", "model_limamp_dc2.txt", "model_limamp_ac.txt", "model_limamp_noise.txt"]
+LIMAMP_FILES = ["model_limamp_ac.txt", "model_limamp_noise.txt"]
+LIMAMP_DC_FILES = ["model_limamp_dc10.txt", "model_limamp_dc2.txt"]
 THRESHOLD_CURRENT = {10: 25e-6, 2: 5e-6}  # the DAC's nominal current at the chains' codes
 EYE_FILE = "model_eye.txt"
 EYE_FILE_500 = "model_eye_500.txt"
@@ -163,8 +165,10 @@ def chain_eyes(rate, deck, folder, header, netlist, vdd, tia, slicer, lit=stimul
     post-amplifier) and at the TIA difference, and with the transistor chain run, its eyes at the same
     instants, the differences and, where eye_file is named, the plot file. Figure names carry the
     prefix, the place (tia_ for the TIA difference) and the rate (eye, early_eye, tia_eye,
-    tia_early_eye at 250 Mb/s; eye_500 and so on at 500 Mb/s). Returns the figures and the model's
-    settled TIA eye in V."""
+    tia_early_eye at 250 Mb/s; eye_500 and so on at 500 Mb/s). The slicer may be None only where no
+    chain runs. Returns the figures and the model's settled TIA eye in V."""
+    if with_chain and slicer is None:
+        raise MeasureError("the slicer input's eye needs the post-amplifier's transfer curve")
     suffix = "" if rate == 250 else f"_{rate}"
     bits = np.asarray(stimulus.chain_bits())
     counted = np.arange(stimulus.SETTLING_BITS, bits.size)
@@ -316,12 +320,17 @@ def figures(folder, header, netlist, vdd, nominal):
     results["noise_comparator_uv"] = comparator["vn_rms_uv"]
 
     # POST-AMPLIFIER
+    # Its response and noise on every die, for the sensitivity; its DC transfer curve only where the
+    # transistor chains run and the model's eyes are compared, on the die with no mismatch.
     limamp = run_deck("limamp", folder, header, netlist, LIMAMP_FILES)
     limamp_gain, limamp_pole = limamp_response(limamp / "model_limamp_ac.txt")
-    slicer = slicer_at(limamp / "model_limamp_dc10.txt", THRESHOLD_CURRENT[10], limamp_pole)
     results["limamp_gain_db"] = 20 * math.log10(limamp_gain)
     results["limamp_pole_mhz"] = limamp_pole / (2 * math.pi) * 1e-6
-    results["limamp_curve_gain_db"] = 20 * math.log10(slicer.stage.gain(slicer.anchor_input))
+    slicer = None
+    if nominal:
+        curves = run_deck("limamp_dc", folder, header, netlist, LIMAMP_DC_FILES)
+        slicer = slicer_at(curves / "model_limamp_dc10.txt", THRESHOLD_CURRENT[10], limamp_pole)
+        results["limamp_curve_gain_db"] = 20 * math.log10(slicer.stage.gain(slicer.anchor_input))
 
     # NOISE AT THE POST-AMPLIFIER'S INPUT
     # The comparator's noise counts divided by the post-amplifier's gain, and the post-amplifier's own
@@ -349,7 +358,7 @@ def figures(folder, header, netlist, vdd, nominal):
 
     # SMALL SIGNAL AT CODE 2, WHERE THE POST-AMPLIFIER IS NEARLY LINEAR
     if nominal:
-        small = slicer_at(limamp / "model_limamp_dc2.txt", THRESHOLD_CURRENT[2], limamp_pole)
+        small = slicer_at(curves / "model_limamp_dc2.txt", THRESHOLD_CURRENT[2], limamp_pole)
         small_figures, _ = chain_eyes(250, "chain_small", folder, header, netlist, vdd, main_tia, small,
                                       lit=stimulus.SMALL_CURRENT, prefix="small_")
         results.update(small_figures)
