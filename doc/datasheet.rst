@@ -3,26 +3,26 @@ Khurail receiver slice datasheet
 
 Khurail is one slice of an optical receiver on the SKY130 1.8 V devices, for 250 Mb/s and 500 Mb/s. Photocurrent from a photodiode enters at ``pd_in``, and a retimed NRZ bit leaves at ``data`` one clock after the rising clock edge that samples it. The slice decodes a 50 uA peak-to-peak PRBS7 signal, and a 10 uA one, with no errors at both rates from 1.62 V to 1.98 V and from -40 C to 105 C.
 
-A shunt-feedback inverter TIA turns the photocurrent into a voltage at ``tia_out``. A matched dummy TIA, whose input is pulled down by a 4-bit current DAC, gives the threshold at ``ref_out``. A thyristor-based dynamic comparator decides between the two on each rising clock edge. Its complementary input pairs (nfet_01v8_lvt and pfet_01v8) fire the cross-coupled thyristors wherever the common mode sits between the rails, so no level shifter is needed at low supply and cold. A NAND SR latch holds each decision for a clock.
+A shunt-feedback inverter TIA turns the photocurrent into a voltage at ``tia_out``. A matched dummy TIA, whose input is pulled down by a 4-bit current DAC, gives the threshold at ``ref_out``. A limiting post-amplifier amplifies the difference of the two into ``lim_p`` and ``lim_n``, and a thyristor-based dynamic comparator decides between those on each rising clock edge. Its complementary input pairs (nfet_01v8_lvt and pfet_01v8) fire the cross-coupled thyristors wherever the common mode sits between the rails, so no level shifter is needed at low supply and cold. A NAND SR latch holds each decision for a clock.
 
 ::
 
-          photodiode                                     clk (250 or 500 MHz)
-               |                                                     |
- pd_in ---+--[tia: main]---- tia_out ----> inp +------------+  s_n  +----------+
-          |                                    | comparator |------>| sr_latch |--> data
-                                               | thyristor  |  r_n  |  NAND SR |--> data_n
-                                          inn  +------------+------>+----------+
-                                            ^
- ref_in --+--[tia: dummy]--- ref_out -------+
-          |
+          photodiode                                                            clk (250 or 500 MHz)
+               |                                                                               |
+ pd_in ---+--[tia: main]---- tia_out --> inp +----------+ outp -- lim_p --> inp +------------+  s_n  +----------+
+          |                                  |  limamp  |                       | comparator |------>| sr_latch |--> data
+                                             | nfet and |                       | thyristor  |  r_n  |  NAND SR |--> data_n
+                                        inn  | pfet     | outn -- lim_n --> inn +------------+------>+----------+
+                                         ^   | pairs    |
+ ref_in --+--[tia: dummy]--- ref_out ----+   +----------+
+          |                                       ^ nbias
          === cdum (MIM, stands in for the photodiode)
-          |
+          |                                       |
         [dac] <-- d3 d2 d1 d0 (static pins, 2.5 uA a step)
-          ^ nbias, ncas
-        [bias] <-- iref (10 uA)
+          ^ nbias, ncas                           |
+        [bias] <-- iref (10 uA) ------------------+
 
-The same cell, ``tia``, serves both TIAs, so their trip points and feedback resistors cancel in the difference. It was re-sized for both rates at 0.72 mA each at tt (``doc/notes.rst``). Every figure below names the run that made it and says whether it comes from the schematic, the extracted layout or the model. Only the comparator is drawn. In every run of ``signoff/khurail.toml`` the comparator is its Magic extraction (capacitance only), while the TIAs, DAC, bias and SR latch are their netlists with junction areas and estimated wire loads. signoff's own table labels every row of that configuration "on the schematic", although its decks include the extracted comparator.
+The same cell, ``tia``, serves both TIAs, so their trip points and feedback resistors cancel in the difference. It was re-sized for both rates at 0.72 mA each at tt (``doc/notes.rst``). Every figure below names the run that made it and says whether it comes from the schematic, the extracted layout or the model. Only the comparator is drawn. In every run of ``signoff/khurail.toml`` the comparator is its Magic extraction (capacitance only), while the TIAs, DAC, bias, post-amplifier and SR latch are their netlists with junction areas and estimated wire loads. signoff's own table labels every row of that configuration "on the schematic", although its decks include the extracted comparator.
 
 Pins
 ----
@@ -78,7 +78,7 @@ Operating conditions
    * - output load
      - 10 fF on each of ``data`` and ``data_n``
 
-The crossings of these ranges (res and cap against the process, hot at low supply, cold at high supply, sf and fs at 1.62 V and -40 C) are run by ``make crossings`` outside CI, and ``doc/crossings.rst`` records them. Every row that runs there was met at all nine crossings on the extracted comparator. The model's rows are judged at tt, ss_cold and ff_hot only.
+The crossings of these ranges (res and cap against the process, hot at low supply, cold at high supply, sf and fs at 1.62 V and -40 C) are run by ``make crossings`` outside CI, and ``doc/crossings.rst`` records them. Every row of the TIAs, bias, DAC and comparator that runs there was met at all nine crossings on the extracted comparator, and the chains there made no error. The post-amplifier's nfet tail margin at 0.75 V input common mode (-24.9 mV at ``ss_hot``, -11.3 mV at ``fs_cold_rclow``, -9.7 mV at ``ss_cold_rclow``) and its swing at ``ss_cold_rclow`` (385 mV) are not met there, besides its gain and bandwidth. The model's rows are judged at tt, ss_cold and ff_hot only.
 
 Threshold and the DAC code
 --------------------------
@@ -87,10 +87,98 @@ The DAC sinks code x 2.5 uA at the dummy TIA's input, so ``ref_out`` rises by th
 
 Each die adds a threshold error, made of the comparator offset, the main-to-dummy TIA trip-point mismatch and the DAC units' error. The code that best centres a die is round((Ipp/2 - e)/LSB), clipped at 0 and 15, where e is the die's threshold error. At 50 uA pp code 10 leaves 12.5 uA of trim either way, which is 8.4 sigma of the worst corner's threshold spread (1.48 uA at ff_hot). For a small signal the trim range downwards shrinks, because the mid-eye code is small (code 2 at 10 uA pp leaves 5 uA), and a die beyond the reach of the code keeps its whole error. The model below counts that case. The ``chain_small`` and ``chain_small500`` benches run the slice at 10 uA pp and code 2.
 
+Limiting post-amplifier
+-----------------------
+
+``limamp`` (``netlist/limamp.sp``) sits between the TIAs and the comparator. It keeps the comparator's kickback off the TIA outputs, sets the slicer's common mode apart from the TIAs' trip point, and divides the comparator's offset and noise by its gain. Complementary nfet_01v8_lvt and pfet_01v8_lvt input pairs, each with a tail of its own, are stacked on one current into 1.3 kohm loads, so that one pair carries the gain where the other runs out of headroom (about 0.79 V to 1.14 V of input common mode at ss_cold). Keeper pairs carry a tail's current past a pair with no headroom. A feedback pair compares the loads' centre tap with a reference a quarter of the way from an lvt VGS to vdd and sets the nfet tail's current. The tails mirror a branch of the block's own, fed from ``nbias`` by four copies of the DAC's unit sink, so its current follows the slice's reference and nothing is self-biased.
+
+.. list-table:: Cell pins
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - pin
+     - direction
+     - function
+   * - ``inp``, ``inn``
+     - input
+     - ``tia_out`` and ``ref_out``
+   * - ``outp``, ``outn``
+     - output
+     - ``lim_p`` and ``lim_n``, to the comparator's ``inp`` and ``inn``
+   * - ``cm``, ``sense``
+     - output, input
+     - the loads' centre tap and the feedback pair's gate, joined in ``front``; a bench opens the common-mode loop between them
+   * - ``nbias``
+     - input
+     - the bias's DAC gate level
+   * - ``vdd``, ``vss``
+     - supply
+     -
+
+.. list-table:: Post-amplifier bench (``bench/limamp.sp``, ``bench/limamp_offset.sp``), schematic post-amplifier, extracted comparator in evaluation as load, 300 ohm source per input
+   :header-rows: 1
+
+   * - figure
+     - limit (own)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - gain, worst over an input common mode of 0.75 V to 1.15 V at +-10 mV (dB)
+     - 12 min
+     - 11.90
+     - 11.09
+     - **8.40, not met**
+   * - -3 dB bandwidth, worst of common modes 0.75, 0.95 and 1.15 V (MHz)
+     - 700 min
+     - **667, not met**
+     - **685, not met**
+     - 706
+   * - output swing when limiting at +-300 mV, differential (mV)
+     - 400 min
+     - 755
+     - 531
+     - 555
+   * - each tail's VDS less VDSAT where its pair carries the gain (mV)
+     - 0 min
+     - 3.50
+     - 0.06
+     - 10.7
+   * - output common mode over the input common-mode sweep (V)
+     - none
+     - 0.921 to 0.974
+     - 0.905 to 0.967
+     - 0.943 to 0.997
+   * - input noise, 1 kHz to 1 GHz, estimate (uV rms)
+     - 200 max
+     - 122.9
+     - 143.9
+     - 144.0
+   * - supply current (mA)
+     - 0.6 max at tt
+     - 0.538
+     - 0.482
+     - 0.575
+   * - common-mode loop phase margin (deg)
+     - 45 min
+     - 56.5
+     - 55.5
+     - 60.2
+   * - input offset sigma, 30 samples (mV)
+     - 6 max, tt and ss_cold
+     - 2.04
+     - 2.64
+     - not required
+
+The output common mode stays above the comparator's slow region (0.65 V to 0.75 V at ss_cold) at every corner. The pfet tail's margin is not judged: over the sweep the pfet pair never carries the larger gm, and the bench prints 1e4 mV for it. The gain at ff_hot and the bandwidth at tt and ss_cold are not met after six designs (``doc/notes.rst``). Larger loads would raise the gain and lower the bandwidth, and more current is outside the 0.6 mA budget. Both rows stay on ``signoff/pending`` with these figures. The chains decide with no error at every corner through it, at both rates and at 10 uA pp.
+
+.. image:: limamp_curve.png
+
+The post-amplifier on the slice's own TIAs at code 10, from the model bench (``bench/model_limamp_dc.sp`` and ``bench/model_limamp.sp``, schematic, extracted comparator): on the left, its DC transfer as the main TIA's photocurrent is swept from 0 to 50 uA, which moves the input common mode as in the chain; on the right, its small-signal response at 25 uA with the one-pole fit that the model uses. At the threshold its gain is 13.0, 11.5 and 12.0 dB at tt, ss_cold and ff_hot, above the bench's worst over the whole common-mode sweep, and the fitted pole sits at 709, 710 and 751 MHz.
+
 Results
 -------
 
-All figures come from one ``signoff run signoff/khurail.toml`` (the run that ``make test`` and CI make), with the comparator extracted. It ended SIGNOFF OPEN: 41 of 42 spec items, 2 of 2 goals and 2 of 2 planted faults. The one open item is ``model_early_eye_500`` at ss_cold, which stays on ``signoff/pending`` (below, under "Not met, not built"). The table below is generated from that run's ``values.csv`` by ``doc/datasheet_rows.py`` (``make datasheet``). A sigma row gives the sigma of its 30 samples at each corner, and a sample row without a statistic gives its worst sample. The least margin is the smallest distance to the limit over the corners, so it is negative for a row that is missed. Stretch rows gate nothing.
+All figures come from one ``signoff run signoff/khurail.toml`` (the run that ``make test`` and CI make, here the clean-clone ``.ci/run`` of the post-amplifier's model change), with the comparator extracted. It ended SIGNOFF OPEN: 51 of 53 spec items, 2 of 2 goals and 2 of 2 planted faults. The two open items are the post-amplifier's ``limamp_gain`` and ``limamp_bandwidth``, which stay on ``signoff/pending`` (below, under "Not met, not built"). The table below is generated from that run's ``values.csv`` by ``doc/datasheet_rows.py`` (``make datasheet``). A sigma row gives the sigma of its 30 samples at each corner, and a sample row without a statistic gives its worst sample. The least margin is the smallest distance to the limit over the corners, so it is negative for a row that is missed. Stretch rows gate nothing.
 
 .. begin rows generated by doc/datasheet_rows.py
 
@@ -135,10 +223,10 @@ Run: ``signoff run signoff/khurail.toml``, verdict OPEN.
    * - ``power``
      - Supply power of the whole slice at 250 Mb/s
      - at most 8.5 mW
-     - 3.089
+     - 4.053
      - not required
      - not required
-     - 5.411 mW
+     - 4.447 mW
      - transistors, extracted comparator
    * - ``comparator_decisions``
      - Extracted comparator at +10 mV and -10 mV differential, common modes 0.2 V, vdd/2 and vdd-0.2 V: wrong decisions, read at the SR latch output
@@ -187,54 +275,54 @@ Run: ``signoff run signoff/khurail.toml``, verdict OPEN.
      - 75.91
      - 73.75
      - 7.75 dBohm
-     - schematic TIA, extracted comparator as load
+     - schematic TIA, post-amplifier as load
    * - ``tia_bandwidth``
      - Main TIA with the 200 fF photodiode, schematic: -3 dB bandwidth of the transimpedance
      - at least 180 MHz
-     - 821.1
-     - 757.1
-     - 741.9
-     - 561.9 MHz
-     - schematic TIA, extracted comparator as load
+     - 770.1
+     - 712
+     - 734.6
+     - 532 MHz
+     - schematic TIA, post-amplifier as load
    * - ``tia_noise``
      - Main TIA, schematic, an estimate: output noise from .noise integrated to 1 GHz over the midband transimpedance
      - at most 200 nA rms
-     - 67.45
-     - 65.74
-     - 72.83
-     - 127.2 nA rms
-     - schematic TIA, extracted comparator as load, estimate
+     - 69.28
+     - 65.08
+     - 74.91
+     - 125.1 nA rms
+     - schematic TIA, post-amplifier as load, estimate
    * - ``tia_phase_margin``
      - Main TIA feedback loop with the 200 fF photodiode: phase margin of the loop gain
      - at least 45 deg
-     - 72.75
-     - 65.12
-     - 80.65
-     - 20.12 deg
-     - schematic TIA, extracted comparator as load
+     - 70.51
+     - 64.42
+     - 78.41
+     - 19.42 deg
+     - schematic TIA, post-amplifier as load
    * - ``dummy_phase_margin``
      - Dummy TIA feedback loop with its input capacitor and the DAC: phase margin of the loop gain
      - at least 45 deg
-     - 74.51
-     - 67.22
-     - 81.79
-     - 22.22 deg
-     - schematic TIA, extracted comparator as load
+     - 71.79
+     - 65.52
+     - 79.58
+     - 20.52 deg
+     - schematic TIA, post-amplifier as load
    * - ``model_eye``
      - Model against transistors: vertical eye opening at the slicer input, magnitude of the difference
      - at most 15 %
-     - 0.09635
-     - 0.3347
-     - 0.2754
-     - 14.67 %
+     - 5.396
+     - 8.754
+     - 3.183
+     - 6.246 %
      - model against transistors, extracted comparator
    * - ``sensitivity (stretch)``
      - Model: photocurrent for a bit error ratio of 1e-12 after trim; the worst corner is the row's worst value
      - at most 20 uA pp
-     - 3.43
-     - 2.97
-     - 3.72
-     - 16.28 uA pp
+     - 3.5
+     - 3.24
+     - 3.74
+     - 16.26 uA pp
      - model
    * - ``prbs7_500``
      - Whole slice on transistors with the extracted comparator, PRBS7 at 50 uA pp and 500 Mb/s, DAC code 10: bit errors
@@ -255,10 +343,10 @@ Run: ``signoff run signoff/khurail.toml``, verdict OPEN.
    * - ``power_500``
      - Supply power of the whole slice at 500 Mb/s
      - at most 5.5 mW
-     - 3.545
+     - 4.513
      - not required
      - not required
-     - 1.955 mW
+     - 0.9866 mW
      - transistors, extracted comparator
    * - ``prbs7_small``
      - Whole slice on transistors with the extracted comparator, PRBS7 at 10 uA pp and 250 Mb/s, DAC code 2: bit errors
@@ -276,6 +364,70 @@ Run: ``signoff run signoff/khurail.toml``, verdict OPEN.
      - 0
      - 0 bits
      - transistors, extracted comparator
+   * - ``limamp_gain``
+     - Post-amplifier: small-signal differential gain, worst over an input common mode from 0.75 V to 1.15 V at +-10 mV
+     - at least 12 dB
+     - 11.9
+     - 11.09
+     - 8.4
+     - -3.6 dB
+     - schematic post-amplifier, extracted comparator as load
+   * - ``limamp_bandwidth``
+     - Post-amplifier: -3 dB bandwidth, worst of input common modes 0.75, 0.95 and 1.15 V
+     - at least 700 MHz
+     - 667.4
+     - 684.7
+     - 705.9
+     - -32.55 MHz
+     - schematic post-amplifier, extracted comparator as load
+   * - ``limamp_swing``
+     - Post-amplifier: differential output swing when limiting at +-300 mV in, worst over the input common-mode range
+     - at least 400 mV
+     - 754.8
+     - 530.5
+     - 554.5
+     - 130.5 mV
+     - schematic post-amplifier, extracted comparator as load
+   * - ``limamp_tail_margin``
+     - Post-amplifier: each tail's VDS less VDSAT, worst over the input common-mode range where its pair has the larger gm
+     - at least 0 mV
+     - 3.496
+     - 0.06183
+     - 10.71
+     - 0.06183 mV
+     - schematic post-amplifier, extracted comparator as load
+   * - ``limamp_offset``
+     - Post-amplifier: input offset at an input common mode of 0.95 V, sigma of 30 fixed-seed mismatch samples
+     - at most 6 mV
+     - 2.041
+     - 2.643
+     - not required
+     - 3.357 mV
+     - schematic post-amplifier, extracted comparator as load
+   * - ``limamp_noise``
+     - Post-amplifier: input-referred noise from .noise, integrated from 1 kHz to 1 GHz at an input common mode of 0.95 V; an estimate
+     - at most 200 uV
+     - 122.9
+     - 143.9
+     - 143.9
+     - 56.05 uV
+     - schematic post-amplifier, extracted comparator as load
+   * - ``limamp_current``
+     - Post-amplifier: supply current
+     - at most 0.6 mA
+     - 0.5382
+     - not required
+     - not required
+     - 0.06176 mA
+     - schematic post-amplifier, extracted comparator as load
+   * - ``limamp_cm_phase_margin``
+     - Post-amplifier: phase margin of the common-mode feedback loop, opened at the feedback pair's gate
+     - at least 45 deg
+     - 56.5
+     - 55.54
+     - 60.23
+     - 10.54 deg
+     - schematic post-amplifier, extracted comparator as load
    * - ``comparator_offset_nominal``
      - Comparator input offset with no mismatch, common mode vdd/2
      - -2 to 2 mV
@@ -307,15 +459,15 @@ Run: ``signoff run signoff/khurail.toml``, verdict OPEN.
      - 75.91
      - 73.75
      - 7.75 dBohm
-     - schematic TIA, extracted comparator as load
+     - schematic TIA, post-amplifier as load
    * - ``tia_loop_closed_bandwidth``
      - Main TIA in the loop bench with the injection zeroed: -3 dB bandwidth
      - at least 180 MHz
-     - 821.1
-     - 757.1
-     - 741.9
-     - 561.9 MHz
-     - schematic TIA, extracted comparator as load
+     - 770.1
+     - 712
+     - 734.6
+     - 532 MHz
+     - schematic TIA, post-amplifier as load
    * - ``tia_current``
      - Main TIA supply current at its mid-eye operating point (25 uA)
      - at most 0.8 mA
@@ -323,7 +475,7 @@ Run: ``signoff run signoff/khurail.toml``, verdict OPEN.
      - not required
      - not required
      - 0.08117 mA
-     - schematic TIA, extracted comparator as load
+     - schematic TIA, post-amplifier as load
    * - ``tia_gain_design``
      - Main TIA with the 200 fF photodiode, schematic: midband transimpedance, design target
      - at least 72 dBohm
@@ -331,38 +483,38 @@ Run: ``signoff run signoff/khurail.toml``, verdict OPEN.
      - 75.91
      - 73.75
      - 1.75 dBohm
-     - schematic TIA, extracted comparator as load
+     - schematic TIA, post-amplifier as load
    * - ``tia_bandwidth_500``
      - Main TIA with the 200 fF photodiode, schematic: -3 dB bandwidth, 0.7 of 500 Mb/s with margin for the drawn Rf
      - at least 360 MHz
-     - 821.1
-     - 757.1
-     - 741.9
-     - 381.9 MHz
-     - schematic TIA, extracted comparator as load
+     - 770.1
+     - 712
+     - 734.6
+     - 352 MHz
+     - schematic TIA, post-amplifier as load
    * - ``tia_noise_design``
      - Main TIA, schematic, an estimate: output noise from .noise integrated to 1 GHz over the midband transimpedance, design target
      - at most 100 nA rms
-     - 67.45
-     - 65.74
-     - 72.83
-     - 27.17 nA rms
-     - schematic TIA, extracted comparator as load, estimate
+     - 69.28
+     - 65.08
+     - 74.91
+     - 25.09 nA rms
+     - schematic TIA, post-amplifier as load, estimate
    * - ``power_design``
      - Supply power of the whole slice at 250 Mb/s, design target
      - at most 5 mW
-     - 3.089
+     - 4.053
      - not required
      - not required
-     - 1.911 mW
+     - 0.9475 mW
      - transistors, extracted comparator
    * - ``power_corners``
      - Supply power of the whole slice at 250 Mb/s, at every corner
      - at most 8.5 mW
-     - 3.089
-     - 1.128
-     - 5.782
-     - 2.718 mW
+     - 4.053
+     - 1.901
+     - 6.905
+     - 1.595 mW
      - transistors, extracted comparator
    * - ``bias_iref_headroom``
      - Bias mirror with 10 uA from vdd into iref: vdd less V(iref), so that an on-chip source can deliver the reference
@@ -413,52 +565,76 @@ Run: ``signoff run signoff/khurail.toml``, verdict OPEN.
      - 0.9372 LSB
      - schematic
    * - ``model_early_eye``
-     - Model against transistors: vertical eye opening at the slicer input 0.5 ns into the bit, magnitude of the difference
+     - Model against transistors: vertical eye opening at the slicer input (lim_p - lim_n) 0.5 ns into the bit, magnitude of the difference
      - at most 15 %
-     - 3.966
-     - 14.58
-     - 1.847
-     - 0.4164 %
+     - 3.079
+     - 8.612
+     - 4.811
+     - 6.388 %
+     - model against transistors, extracted comparator
+   * - ``model_tia_eye``
+     - Model against transistors: vertical eye opening at the post-amplifier's input (tia_out - ref_out) at the clock edge, magnitude of the difference
+     - at most 15 %
+     - 1.068
+     - 1.063
+     - 0.6717
+     - 13.93 %
+     - model against transistors, extracted comparator
+   * - ``model_tia_early_eye``
+     - Model against transistors: vertical eye opening at the post-amplifier's input (tia_out - ref_out) 0.6 ns into the bit, where its tt eye is about half open, magnitude of the difference
+     - at most 15 %
+     - 1.813
+     - 3.183
+     - 0.08089
+     - 11.82 %
+     - model against transistors, extracted comparator
+   * - ``model_small_eye``
+     - Model against transistors at 10 uA pp and DAC code 2, where the post-amplifier is nearly linear: vertical eye opening at the slicer input at the clock edge, magnitude of the difference
+     - at most 15 %
+     - 0.5125
+     - 0.6774
+     - 0.1016
+     - 14.32 %
      - model against transistors, extracted comparator
    * - ``threshold_sigma``
      - Slice at DAC code 10 on transistors: photocurrent at which data flips, less 25 uA, sigma of 30 fixed-seed mismatch samples
      - at most 2.5 uA
-     - 1.099
-     - 0.9553
-     - 1.481
-     - 1.019 uA
+     - 0.7075
+     - 0.7134
+     - 0.8617
+     - 1.638 uA
      - transistors, extracted comparator
    * - ``sensitivity_die (stretch)``
      - Model, each of 30 mismatch samples with its own threshold search, trim code and residual: photocurrent for a bit error ratio of 1e-12; the worst die (worst of 30 samples)
      - at most 20 uA pp
-     - 4.55
-     - 4.05
-     - 4.85
-     - 15.15 uA pp
+     - 4.63
+     - 4.02
+     - 4.96
+     - 15.04 uA pp
      - model
    * - ``model_eye_500``
      - Model against transistors at 500 Mb/s: vertical eye opening at the slicer input at the clock edge, magnitude of the difference
      - at most 15 %
-     - 3.444
-     - 2.533
-     - 2.309
-     - 11.56 %
+     - 2.287
+     - 5.611
+     - 2.08
+     - 9.389 %
      - model against transistors, extracted comparator
    * - ``model_early_eye_500``
      - Model against transistors at 500 Mb/s: vertical eye opening at the slicer input 0.5 ns (0.25 UI) into the bit, magnitude of the difference
      - at most 15 %
-     - 3.854
-     - 66.57
-     - 3.662
-     - -51.57 %
+     - 8.482
+     - 2.949
+     - 5.194
+     - 6.518 %
      - model against transistors, extracted comparator
    * - ``sensitivity_500``
      - Model at 500 Mb/s, die with no mismatch after trim: photocurrent for a bit error ratio of 1e-12, counting a level as failing where the comparator's delay at its overdrive, from the 500 MHz fit, exceeds the window until reset less the SR latch's set time, or the slowest decision that the 500 MHz overdrive bench saw set the latch
      - at most 10 uA pp
-     - 3.94
-     - 3.46
-     - 4.3
-     - 5.7 uA pp
+     - 3.6
+     - 3.33
+     - 3.88
+     - 6.12 uA pp
      - model
 
 .. end rows generated by doc/datasheet_rows.py
@@ -466,7 +642,7 @@ Run: ``signoff run signoff/khurail.toml``, verdict OPEN.
 Supply power
 ------------
 
-The specification bounds the power at tt only (8.5 mW). The project's own rows add 5.0 mW at tt at 250 Mb/s (``power_design``, which leaves room for the post-amplifier), 8.5 mW at every corner at 250 Mb/s (``power_corners``) and 5.5 mW at tt at 500 Mb/s (``power_500``). A supply must carry the whole range, so each chain run prints its power at every corner. It is the mean supply power over the 254 counted bits of PRBS7, extracted comparator.
+The specification bounds the power at tt only (8.5 mW). The project's own rows add 5.0 mW at tt at 250 Mb/s (``power_design``, which the post-amplifier's current is budgeted inside), 8.5 mW at every corner at 250 Mb/s (``power_corners``) and 5.5 mW at tt at 500 Mb/s (``power_500``). A supply must carry the whole range, so each chain run prints its power at every corner. It is the mean supply power over the 254 counted bits of PRBS7, extracted comparator.
 
 .. list-table::
    :header-rows: 1
@@ -478,25 +654,25 @@ The specification bounds the power at tt only (8.5 mW). The project's own rows a
      - 500 Mb/s, 10 uA pp (mW)
      - main TIA current (mA)
    * - tt
-     - 3.09
-     - 3.55
-     - 3.12
-     - 3.58
+     - 4.05
+     - 4.51
+     - 4.10
+     - 4.55
      - 0.719
    * - ss_cold
-     - 1.13
-     - 1.48
-     - 1.14
-     - 1.48
+     - 1.90
+     - 2.19
+     - 1.95
+     - 2.30
      - 0.226
    * - ff_hot
-     - 5.78
-     - 6.40
-     - 5.85
-     - 6.48
+     - 6.91
+     - 7.53
+     - 6.97
+     - 7.59
      - 1.288
 
-The power columns come from the ``chain``, ``chain500``, ``chain_small`` and ``chain_small500`` benches of the run above. The TIA currents are the main TIA's supply current at the operating point with 25 uA of photocurrent (``tia_ac``, schematic). The two TIAs take most of the power (2.6 of 3.09 mW at tt), and their current spreads over the corners because the inverters use the low-Vt devices to keep their gain at 1.62 V and -40 C. At 500 Mb/s the comparator and latch switch twice as often, which adds about 0.46 mW at tt and 0.62 mW at ff_hot.
+The power columns come from the ``chain``, ``chain500``, ``chain_small`` and ``chain_small500`` benches of the run above. The TIA currents are the main TIA's supply current at the operating point with 25 uA of photocurrent (``tia_ac``, schematic). The two TIAs take most of the power (2.6 of 4.05 mW at tt), and their current spreads over the corners because the inverters use the low-Vt devices to keep their gain at 1.62 V and -40 C. The post-amplifier adds 0.97 mW at tt (0.538 mA, ``limamp``), which leaves 0.95 mW under ``power_design``. At 500 Mb/s the comparator and latch switch twice as often, which adds about 0.46 mW at tt and 0.62 mW at ff_hot.
 
 Offset and threshold
 --------------------
@@ -505,7 +681,7 @@ Offset and threshold
 
 The comparator's input offset is found by a binary search of the input at which ``data`` flips (``offset``, common mode vdd/2, extracted comparator). Its sigma over 30 fixed-seed mismatch samples is 3.99 mV at tt and 3.88 mV at ss_cold, against the 8 mV of the specification, and 3.42 mV and 3.36 mV over 300 samples (``make crossings``). With no mismatch it is 0.13, -0.01 and 0.30 mV at tt, ss_cold and ff_hot.
 
-The whole threshold of the slice is found by the same kind of search on the photocurrent, with the front end at code 10 and the decision read at ``data`` (``bench/threshold.sp``, run by the model bench on each die). Its error from 25 uA has a sigma over 30 samples of 1.10, 0.96 and 1.48 uA at tt, ss_cold and ff_hot, against the project's 2.5 uA, with means of -0.40, -0.48 and -0.66 uA. The worst sample lies at -3.71 uA (ff_hot). With no mismatch it is -0.13, -0.34 and -0.05 uA. The DAC's own spread at code 10 is 0.18 uA sigma (``signoff sim signoff/khurail.toml dac --corner tt --samples 30``, code 10 read from each sample's table), so most of the threshold spread comes from the comparator and the two TIAs.
+The whole threshold of the slice is found by the same kind of search on the photocurrent, with the front end at code 10 and the decision read at ``data`` (``bench/threshold.sp``, run by the model bench on each die). Its error from 25 uA has a sigma over 30 samples of 0.71, 0.71 and 0.86 uA at tt, ss_cold and ff_hot, against the project's 2.5 uA, with means of -0.21, -0.20 and -0.20 uA (read from each die's ``command.log``). The worst sample lies at -2.09 uA (ff_hot). With no mismatch it is -0.08, -0.09 and -0.07 uA. Before the post-amplifier the sigma was 1.10, 0.96 and 1.48 uA: the comparator's offset now counts divided by the post-amplifier's gain, and the post-amplifier's own offset sigma is 2.04 and 2.64 mV at tt and ss_cold (``limamp_offset``). The DAC's own spread at code 10 is 0.18 uA sigma (``signoff sim signoff/khurail.toml dac --corner tt --samples 30``, code 10 read from each sample's table).
 
 DAC linearity
 -------------
@@ -612,11 +788,12 @@ The model
 
 ``khurail/model.py`` holds the model's equations, and the ``model`` command bench (``khurail/model_bench.py``) takes its parameters from block simulations at the corner and mismatch sample that signoff sets. Nothing is read from another bench's run.
 
-* TIA. A two-pole transimpedance Zt(s) = Zt0 / (1 + s/(Q wn) + s^2/wn^2), fitted by least squares to the main and dummy TIAs' AC responses down to 10 dB below the midband (``bench/model_tia.sp``, front end at code 10 and 25 uA, clock high). The bit's edge passes while the comparator evaluates, so the fit uses the clock-high response. The bench prints the fitted poles of the main TIA beside the 500 Mb/s eyes.
-* Noise, all estimates from ``.noise``. The output noise of each TIA is integrated up to the comparator's noise bandwidth, 1/(2 Tint). The comparator's input noise comes from ``.noise`` on its pre-amplifier held at its mid-integration levels with the tails on (``bench/comparator_noise.sp``), over the same bandwidth. Tint is read from a transient at zero input, from the clock edge until o1p or o1n crosses vdd/2. The band is set by the comparator's integration and not by the clock, so the same noise serves both rates.
+* TIA. A two-pole transimpedance Zt(s) = Zt0 / (1 + s/(Q wn) + s^2/wn^2), fitted by least squares down to 10 dB below the midband to the AC response of the difference ``tia_out - ref_out`` for the main TIA's photocurrent (``bench/model_tia.sp``, front end at code 10 and 25 uA, clock high), and to each TIA's own response for the table below. The two TIAs share the post-amplifier's tails, so the photocurrent moves ``ref_out`` too, and a fit of ``tia_out`` alone put the early eye at the TIA 63% high at tt (``doc/notes.rst``). The bit's edge passes while the comparator evaluates, so the fit uses the clock-high response. The bench prints the fitted poles beside the 500 Mb/s eyes.
+* Post-amplifier. lim(t) = P(f(x(t))), with x = ``tia_out - ref_out``: f is the DC transfer curve from a sweep of the main TIA's photocurrent at the same corner (``bench/model_limamp_dc.sp``), held at its end values beyond the sweep, and P(s) = 1/(1 + s/wp) is a one-pole fit of its AC response down to 6 dB below the midband (``bench/model_limamp.sp``). The curve is swept on the die with no mismatch, where the eyes are compared; each die takes its own response and noise. The curve is anchored at the TIA difference where the photocurrent equals the DAC's current. For the 10 uA pp eye the curve is swept at code 2.
+* Noise, all estimates from ``.noise``. The output noise of each TIA is integrated up to the comparator's noise bandwidth, 1/(2 Tint), and so is the post-amplifier's own input noise, with the TIA outputs shorted for AC. The comparator's noise counts divided by the post-amplifier's small-signal gain. The comparator's input noise comes from ``.noise`` on its pre-amplifier held at its mid-integration levels with the tails on (``bench/comparator_noise.sp``), over the same bandwidth. Tint is read from a transient at zero input, from the clock edge until o1p or o1n crosses vdd/2. The band is set by the comparator's integration and not by the clock, so the same noise serves both rates.
 * Threshold and trim. The threshold search above, on the same die, then the trim code of the section on the DAC code and the residual that it leaves.
-* Eye. The chain's PRBS7 current, with its 150 ps edges, through Zt(s) of the main TIA, sampled at the chain's clock edges and at an early instant 0.5 ns into the bit (1.80 ns before the edge at 250 Mb/s, 0.90 ns at 500 Mb/s), where the transistor eye at tt is about half open. The transistor eye is read at the same instants from the chain run. The 250 Mb/s eyes are compared on every die, and the 500 Mb/s eyes (``bench/chain500.sp`` run inside the model bench) on the die with no mismatch.
-* Sensitivity. The least peak-to-peak photocurrent above which every level, in 0.01 uA steps, reaches Q = 7.03 (bit error ratio 1e-12). Q is the half eye less the residual threshold after trim, over the rms sum of both TIAs' and the comparator's noise, all referred to the TIA input. The eye's share of the signal is taken from the model eye at 50 uA at the same rate. At 500 Mb/s a level also fails where its overdrive at the slicer, (half eye less residual less 7.03 times the noise) times Zt0, is below the least overdrive of the 500 MHz clock (section above), so that its decision would come too late for the SR latch.
+* Eye. The chain's PRBS7 current, with its 150 ps edges, through Zt(s) and then the post-amplifier, sampled at the chain's clock edges and at an early instant, where the transistor eye at tt is about half open: 0.5 ns into the bit at the slicer input (1.80 ns before the edge at 250 Mb/s, 0.90 ns at 500 Mb/s) and 0.6 ns at the TIA difference, which opens sooner. The transistor eyes of ``lim_p - lim_n`` and ``tia_out - ref_out`` are read at the same instants from the chain run. The 10 uA pp eye at the slicer input, code 2, is compared on the ``chain_small`` run, where the post-amplifier is nearly linear. The 250 Mb/s eyes are compared on every die, and the 500 Mb/s eyes (``bench/chain500.sp`` run inside the model bench) on the die with no mismatch.
+* Sensitivity. The least peak-to-peak photocurrent above which every level, in 0.01 uA steps, reaches Q = 7.03 (bit error ratio 1e-12). Q is the half eye less the residual threshold after trim, over the rms sum of both TIAs' noise, the post-amplifier's and the comparator's divided by the post-amplifier's gain, all referred to the main TIA's input through Zt0 of the difference. The eye's share of the signal is taken from the model eye at 50 uA at the same rate. At 500 Mb/s a level also fails where its overdrive at the comparator is below the least overdrive of the 500 MHz clock (section above), so that its decision would come too late for the SR latch. That overdrive is (half eye less residual less 7.03 times the noise) times Zt0 at the post-amplifier's input, carried through the post-amplifier's curve from its threshold, the smaller step of the two signs.
 
 .. list-table:: Model parameters, nominal runs
    :header-rows: 1
@@ -626,21 +803,33 @@ The model
      - ss_cold
      - ff_hot
    * - main TIA Zt0 (dBohm)
-     - 74.99
-     - 75.91
-     - 73.75
+     - 75.03
+     - 75.94
+     - 73.78
    * - main TIA fn (MHz) and Q
-     - 803, 0.724
-     - 657, 0.835
-     - 881, 0.630
-   * - main TIA poles (MHz)
-     - -555 +/- 581j
-     - -394 +/- 526j
-     - -699 +/- 535j
+     - 754, 0.736
+     - 621, 0.837
+     - 848, 0.631
+   * - TIA difference Zt0 (dBohm), fn (MHz) and Q, as the model uses it
+     - 75.02, 641, 0.808
+     - 75.95, 543, 0.876
+     - 73.77, 706, 0.722
+   * - TIA difference poles (MHz)
+     - -396 +/- 504j
+     - -310 +/- 446j
+     - -489 +/- 509j
    * - dummy TIA fn (MHz) and Q
-     - 782, 0.697
-     - 609, 0.795
-     - 901, 0.616
+     - 732, 0.707
+     - 572, 0.797
+     - 868, 0.617
+   * - post-amplifier gain at the threshold, response fit / curve (dB)
+     - 13.07 / 13.01
+     - 11.60 / 11.55
+     - 12.09 / 12.01
+   * - post-amplifier pole (MHz)
+     - 709
+     - 710
+     - 751
    * - Tint (ns)
      - 0.298
      - 0.628
@@ -649,67 +838,97 @@ The model
      - 135
      - 136
      - 180
-   * - main TIA input noise to 1/(2 Tint), estimate (nA rms)
-     - 81
-     - 58
-     - 99
-   * - dummy TIA input noise at code 10, estimate (nA rms)
+   * - post-amplifier input noise to 1/(2 Tint), estimate (uV rms)
+     - 159
      - 125
-     - 95
-     - 144
-   * - total noise at the slicer, estimate (uV rms)
-     - 847
-     - 711
-     - 870
+     - 228
+   * - main TIA input noise to 1/(2 Tint), estimate (nA rms)
+     - 82
+     - 58
+     - 104
+   * - dummy TIA input noise at code 10, estimate (nA rms)
+     - 123
+     - 94
+     - 145
+   * - total noise at the post-amplifier's input, estimate (uV rms)
+     - 851
+     - 704
+     - 904
 
-The dummy TIA is noisier than the main one because the ten DAC units at code 10 add their noise at its input. The main TIA's figures here differ from the ``tia_noise`` row (67, 66 and 73 nA), which integrates to 1 GHz with the clock low. In the comparator noise bench the held pre-amplifier levels fall slightly outside the rails at tt and ff_hot, because the middle of Tint lies in the reset devices' clock feedthrough. In a run of ``bench/comparator_noise.sp`` at tt on the first TIA with the held levels set by hand to 0.3 V and 1.5 V (extracted comparator), the estimate moved by under 5%.
+The dummy TIA is noisier than the main one because the ten DAC units at code 10 add their noise at its input. The main TIA's figures here differ from the ``tia_noise`` row (69, 65 and 75 nA), which integrates to 1 GHz with the clock low. The comparator's noise, divided by the post-amplifier's gain, adds only about 30 to 45 uV rms to the total. In the comparator noise bench the held pre-amplifier levels fall slightly outside the rails at tt and ff_hot, because the middle of Tint lies in the reset devices' clock feedthrough. In a run of ``bench/comparator_noise.sp`` at tt on the first TIA with the held levels set by hand to 0.3 V and 1.5 V (extracted comparator), the estimate moved by under 5%.
 
 Model against transistors
 -------------------------
 
 .. image:: eye_model.png
 
-.. list-table::
+.. list-table:: Model bench, nominal runs (schematic TIAs and post-amplifier, extracted comparator)
    :header-rows: 1
 
    * - figure
      - tt
      - ss_cold
      - ff_hot
-   * - 250 Mb/s: eye at the clock edge, transistors / model (mV)
-     - 280.4 / 280.7
-     - 310.2 / 309.2
-     - 242.8 / 243.5
-   * - difference (limit 15%)
+   * - 250 Mb/s, slicer input: eye at the clock edge, transistors / model (mV)
+     - 1058 / 1115
+     - 887 / 964
+     - 854 / 881
+   * - difference (``model_eye``, limit 15%)
+     - 5.40%
+     - 8.75%
+     - 3.18%
+   * - 250 Mb/s, slicer input: eye 0.5 ns into the bit, transistors / model (mV)
+     - -468 / -454
+     - -575 / -525
+     - -303 / -289
+   * - difference (``model_early_eye``, limit 15%)
+     - 3.08%
+     - 8.61%
+     - 4.81%
+   * - 250 Mb/s, TIA difference: eye at the clock edge, transistors / model (mV)
+     - 276.1 / 279.0
+     - 302.8 / 306.0
+     - 241.7 / 243.4
+   * - difference (``model_tia_eye``, limit 15%)
+     - 1.07%
+     - 1.06%
+     - 0.67%
+   * - 250 Mb/s, TIA difference: eye 0.6 ns into the bit, transistors / model (mV)
+     - 163.4 / 160.4
+     - 121.8 / 117.9
+     - 149.3 / 149.1
+   * - difference (``model_tia_early_eye``, limit 15%)
+     - 1.81%
+     - 3.18%
+     - 0.08%
+   * - 250 Mb/s, 10 uA pp, code 2, slicer input: eye at the clock edge, transistors / model (mV)
+     - 259.9 / 261.3
+     - 242.5 / 240.8
+     - 189.0 / 188.8
+   * - difference (``model_small_eye``, limit 15%)
+     - 0.51%
+     - 0.68%
      - 0.10%
-     - 0.33%
-     - 0.28%
-   * - 250 Mb/s: eye 0.5 ns into the bit, transistors / model (mV)
-     - 132.5 / 137.7
-     - 82.3 / 94.3
-     - 118.5 / 120.7
-   * - difference (limit 15%)
-     - 4.0%
-     - 14.6%
-     - 1.8%
-   * - 500 Mb/s: eye at the clock edge, transistors / model (mV)
-     - 271.5 / 280.9
-     - 320.4 / 312.3
-     - 238.0 / 243.5
-   * - difference (limit 15%)
-     - 3.4%
-     - 2.5%
-     - 2.3%
-   * - 500 Mb/s: eye 0.5 ns (0.25 UI) into the bit, transistors / model (mV)
-     - 132.6 / 137.7
-     - 56.6 / 94.3
-     - 116.5 / 120.7
-   * - difference (limit 15%)
-     - 3.9%
-     - 66.6%, not met
-     - 3.7%
+   * - 500 Mb/s, slicer input: eye at the clock edge, transistors / model (mV)
+     - 1106 / 1081
+     - 982 / 927
+     - 878 / 860
+   * - difference (``model_eye_500``, limit 15%)
+     - 2.29%
+     - 5.61%
+     - 2.08%
+   * - 500 Mb/s, slicer input: eye 0.5 ns (0.25 UI) into the bit, transistors / model (mV)
+     - -496 / -454
+     - -541 / -525
+     - -305 / -289
+   * - difference (``model_early_eye_500``, limit 15%)
+     - 8.48%
+     - 2.95%
+     - 5.19%
 
-The settled eye is 50 uA times Zt0, so it checks only the gain. At the early instant the model's poles set the figure. A model with its poles three times too low closes that eye by more than half (``tests/test_model.py``). The model does not follow the comparator's kickback, which is visible after each clock edge in the plot. At 250 Mb/s it has settled by the next bit's early instant. At 500 Mb/s the decision at ss_cold ends about 0.95 ns after the edge and the clock falls at 1.0 ns, so both kicks land 0.35 to 0.4 ns into the next bit, and the re-sized TIA, with about 2.4 kohm at its output at ss_cold, has not settled them by 0.5 ns. The transistor eye there is 38 mV smaller than the model's, and ``model_early_eye_500`` is not met at ss_cold. The early eye at 250 Mb/s at ss_cold (14.6%) is the thinnest margin of the met rows. ``doc/notes.rst`` records the three attempts and why the early instant sits 0.5 ns into the bit.
+A negative early eye is closed: at 0.5 ns into the bit the slicer input is still crossing, and the row compares the magnitudes. The TIA difference is compared 0.6 ns into the bit, where its tt eye is about half open; at 0.5 ns it was at its crossing at ss_cold (``doc/notes.rst``). The settled TIA eye is 50 uA times Zt0, so it checks the gain, and the early TIA eye checks the poles: a model with its poles three times too low closes that eye by more than half, and one with Zt 30% low misses both TIA rows by more than 15% (``tests/test_model.py``). At the slicer input the post-amplifier clips at 50 uA pp, so the 10 uA pp row, where it is nearly linear, is the one that follows the TIA's gain through it.
+
+The model does not follow the comparator's kickback on the post-amplifier's outputs, visible after each clock edge in the plot, which settles before the next edge at both rates. The transistor levels at the slicer input also move with the bit pattern: at ss_cold by 92 mV for light and 81 mV for dark at the clock edge, as the post-amplifier's output common mode follows its input common mode, which moves by half the TIA swing with each bit, faster than the common-mode loop. The model's levels come from the DC curve and are flat, while the transistor eye is set by its worst bits, so the spread narrows it against the model. A 4 pF loop capacitor alone left the row at 15.95% (``doc/notes.rst``). ``doc/notes.rst`` also records why the early instants sit where they do.
 
 Sensitivity after trim
 ----------------------
@@ -722,38 +941,38 @@ Sensitivity after trim
      - ss_cold
      - ff_hot
    * - 250 Mb/s: sensitivity, die with no mismatch (uA pp)
-     - 3.43
-     - 2.97
-     - 3.72
+     - 3.50
+     - 3.24
+     - 3.74
    * - its trim code and residual (uA)
-     - 1, 0.65
      - 1, 0.67
-     - 1, 0.59
+     - 1, 0.79
+     - 1, 0.56
    * - 250 Mb/s: sensitivity, worst of 30 dies (uA pp)
-     - 4.55
-     - 4.05
-     - 4.85
+     - 4.63
+     - 4.02
+     - 4.96
    * - 500 Mb/s: sensitivity, die with no mismatch (uA pp)
-     - 3.94
-     - 3.46
-     - 4.30
+     - 3.60
+     - 3.33
+     - 3.88
    * - its trim code and residual (uA)
-     - 1, 0.40
-     - 1, 0.43
-     - 1, 0.30
-   * - 500 Mb/s: largest slicer overdrive on the grid, against the least in time (mV)
-     - 204 / 2.82
-     - 227 / 3.10
-     - 176 / 2.87
+     - 1, 0.62
+     - 1, 0.74
+     - 1, 0.49
+   * - 500 Mb/s: largest comparator overdrive on the grid, against the least in time (mV)
+     - 534 / 2.82
+     - 456 / 3.10
+     - 442 / 2.87
 
-Each die's sensitivity uses its own threshold search, trim code and noise runs. The stretch limit at 250 Mb/s is 20 uA pp at the worst corner, and the worst die of the worst corner (ff_hot) needs 4.85 uA pp. The project's ``sensitivity_500`` row allows 10 uA pp on the die with no mismatch, and ff_hot needs 4.30 uA pp. At 500 Mb/s the decision time sets the figure at every corner. At the sensitivity the overdrive at the slicer left after 7.03 sigma of noise is just above the 2.8 to 3.1 mV that the comparator needs to decide in time, while Q there is 10.3 to 11.5 (worked by hand from the bench's printed figures), so the 500 Mb/s figure sits 0.5 to 0.6 uA pp above the 250 Mb/s one. Near these levels the mid-eye code is 0 or 1, so the trim can lower the threshold by at most 2.5 uA. A die whose error lies above that keeps its residual, which is why the worst dies sit above the die with no mismatch. The model takes its eye share and noise at the 50 uA operating point and the nominal 2.5 uA LSB for every code. It does not model the TIA's operating point at a small signal, which ``prbs7_small`` and ``prbs7_small_500`` check on transistors at 10 uA pp: no error at any corner, with eyes of 56.4, 62.4 and 49.2 mV at 250 Mb/s and 53.6, 61.9 and 47.7 mV at 500 Mb/s (tt, ss_cold, ff_hot).
+Each die's sensitivity uses its own threshold search, trim code and noise runs, at the post-amplifier's input. The stretch limit at 250 Mb/s is 20 uA pp at the worst corner, and the worst die of the worst corner (ff_hot) needs 4.96 uA pp. The project's ``sensitivity_500`` row allows 10 uA pp on the die with no mismatch, and ff_hot needs 3.88 uA pp. The 500 Mb/s figure now sits only 0.09 to 0.14 uA pp above the 250 Mb/s one (0.5 to 0.6 uA pp before the post-amplifier), because the overdrive that reaches the comparator is the post-amplifier's output, about four times larger for a small signal, against the same 2.8 to 3.1 mV that the comparator needs to decide in time. Near these levels the mid-eye code is 0 or 1, so the trim can lower the threshold by at most 2.5 uA. A die whose error lies above that keeps its residual, which is why the worst dies sit above the die with no mismatch. The model takes its eye share and noise at the 50 uA operating point and the nominal 2.5 uA LSB for every code. The slicer eye at 10 uA pp, code 2, is compared with the transistors in ``model_small_eye`` (0.10 to 0.68%), and ``prbs7_small`` and ``prbs7_small_500`` check 10 uA pp on transistors: no error at any corner, with slicer eyes of 259.9, 242.5 and 189.0 mV at 250 Mb/s and 269.0, 254.1 and 192.9 mV at 500 Mb/s (tt, ss_cold, ff_hot).
 
 Transimpedance
 --------------
 
 .. image:: tia_zt.png
 
-The main TIA's transimpedance with the 200 fF photodiode and the comparator input as load (clock high), from the model bench's AC runs, with the fitted two-pole response. The fit uses the band down to 10 dB below the midband, so above about 2 GHz it falls faster than the circuit, which matters little for the eye. Zt0, fn and Q at each corner are in the model's parameter table above.
+The main TIA's transimpedance with the 200 fF photodiode and the post-amplifier's input as load (comparator clock high), from the model bench's AC runs, with the fitted two-pole response of ``tia_out`` alone; the model itself uses the fit of the difference (parameter table above). The fit uses the band down to 10 dB below the midband, so above about 2 GHz it falls faster than the circuit, which matters little for the eye. Zt0, fn and Q at each corner are in the model's parameter table above.
 
 Layout
 ------
@@ -773,17 +992,18 @@ Planted faults
    * - ``fault_dac_cascode_gate.patch``: the DAC unit's cascode gate on ``nbias``
      - ``bias_cascode_margin``, -147 mV at ff_hot
    * - ``fault_rf_four_times.patch``: the TIA feedback resistor drawn at four times its length
-     - ``model_early_eye``, 42.2% at ss_cold. The cell's Rf is 104 um long in the patch, 26 um in the design. In an earlier run of the model bench alone on a patched copy (``signoff sim signoff/khurail.toml model --samples 0``) the settled eye, ``model_eye``, missed at all three corners as well
+     - ``model_tia_early_eye``, at the TIA difference, 57.3% at ss_cold (4.1% at tt and 5.2% at ff_hot). The cell's Rf is 104 um long in the patch, 26 um in the design. In the same faults run the settled eye at the TIA difference missed by 163%, 2711% and 29% at tt, ss_cold and ff_hot (read from the fault run's ``command.log`` files)
    * - ``fault_o1p_route_short.patch``: an ``o1p`` route stops short of two drain strips
      - LVS in ``signoff/comparator.toml``
 
 Not met, not built
 ------------------
 
-* ``model_early_eye_500`` is not met at ss_cold: 66.6% against 15% (3.9% at tt and 3.7% at ff_hot), because the model leaves out the comparator's kickback, which at 500 Mb/s lands early in the next bit. It stays on ``signoff/pending`` with that figure after three recorded attempts (``doc/notes.rst``). The limiting post-amplifier, which keeps the kickback off the TIA outputs, is the planned fix. Every other row of the specification and of the project is met, the stretch sensitivity rows among them.
-* The limiting post-amplifier, power-down and start-up, and the drawn front end, named as later work, are not built yet, and ``signoff/pending`` lists each of them.
+* The post-amplifier's ``limamp_gain`` is not met at ff_hot (8.40 dB against the project's 12 dB; 11.90 and 11.09 dB at tt and ss_cold) and its ``limamp_bandwidth`` at tt and ss_cold (667 and 685 MHz against 700 MHz; 706 MHz at ff_hot). Both stay on ``signoff/pending`` with these figures after six recorded designs (``doc/notes.rst``). Every other row of the specification and of the project is met at tt, ss_cold and ff_hot, the stretch sensitivity rows among them, and ``model_early_eye_500``, which missed by 66.6% at ss_cold before the post-amplifier, is met at 2.95%.
+* At the crossings, outside CI, the post-amplifier's nfet tail margin at 0.75 V input common mode is -24.9 mV at ``ss_hot``, -11.3 mV at ``fs_cold_rclow`` and -9.7 mV at ``ss_cold_rclow``, and its swing 385 mV at ``ss_cold_rclow`` against 400 mV (``doc/crossings.rst``). No design change has been tried for them, and ``signoff/pending`` holds them as ``limamp_crossings``.
+* Power-down and start-up and the drawn front end, named as later work, are not built yet, and ``signoff/pending`` lists each of them.
 * signoff's DRC leaves out the kit's front-end rules, so ``signoff/pending`` keeps a 'tool:' row, and ``make frontend-drc`` stands in (0 markers).
-* Only the comparator is drawn. The TIAs, DAC, bias and SR latch are simulated from their netlists with estimated wire loads.
+* Only the comparator is drawn. The TIAs, DAC, bias, post-amplifier and SR latch are simulated from their netlists with estimated wire loads.
 * The slice has no logic. The DAC code comes from static pins, the clock and reference current come from the bench, and the only sequential element is the transistor-level SR latch, so there is no logic bench, flow, slack or logic fault to judge.
 * Noise figures are estimates from ``.noise``, because ngspice has no periodic noise analysis and its devices are silent in transient.
 * The model's 500 Mb/s rows run on the die with no mismatch only, and the model's rows are not run at the crossings.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the slice was read against the specification before design work, with hand calculation and no simulation, and a second reading added DR13. A review of the landed slice then added DR14 to DR23, which are all fixed below. A review of the plan beyond the specification (the TIA re-sized for 250 and 500 Mb/s, a limiting post-amplifier, power-down and start-up) added DR24 to DR30. Those on parts that are not built yet say so. Each finding gives its fix and the bench or run that covers it. Benches are in ``bench/`` and run in CI through ``signoff``, and a run outside CI is named as a make target or script. Unless a row says otherwise, a figure below comes from the ``signoff run signoff/khurail.toml`` that CI makes, with the comparator extracted.
+The plan of the slice was read against the specification before design work, with hand calculation and no simulation, and a second reading added DR13. A review of the landed slice then added DR14 to DR23, which are all fixed below. A review of the plan beyond the specification (the TIA re-sized for 250 and 500 Mb/s, a limiting post-amplifier, power-down and start-up) added DR24 to DR30. Those on parts that are not built yet (power-down and start-up) say so. Each finding gives its fix and the bench or run that covers it. Benches are in ``bench/`` and run in CI through ``signoff``, and a run outside CI is named as a make target or script. Unless a row says otherwise, a figure below comes from the ``signoff run signoff/khurail.toml`` that CI makes, with the comparator extracted.
 
 .. list-table::
    :header-rows: 1
@@ -96,7 +96,7 @@ The plan of the slice was read against the specification before design work, wit
      - serious
      - The decision threshold is the comparator offset plus the main-to-dummy TIA trip-point mismatch plus the DAC units' error, but only the comparator's part was measured.
      - ``bench/threshold.sp`` finds the photocurrent at which ``data`` flips, with the front end at code 10, by a binary search of one decision per trial (15 trials, 6 nA bracket). The ``model`` bench runs it on each die, and the model takes the die's threshold error from it.
-     - Row ``threshold_sigma`` (model.threshold_error_ua, 30 samples at every corner, at most 2.5 uA): 1.39, 1.28 and 2.13 uA at tt, ss_cold and ff_hot. ``tests/test_threshold.py``.
+     - Row ``threshold_sigma`` (model.threshold_error_ua, 30 samples at every corner, at most 2.5 uA): 0.71, 0.71 and 0.86 uA at tt, ss_cold and ff_hot with the post-amplifier in the path. ``tests/test_threshold.py``.
    * - DR18
      - moderate
      - The DAC's steps were judged at codes 0, 10 and 15 only, so a non-monotonic step between them would pass and stall a trim search.
@@ -106,7 +106,7 @@ The plan of the slice was read against the specification before design work, wit
      - minor
      - Supply power was bound at tt only, so a user sizing a supply could not see its range.
      - The datasheet states the power at every corner.
-     - ``chain`` prints ``power_mw`` at every corner: 7.14, 2.12 and 14.20 mW (``doc/datasheet.rst``).
+     - ``chain`` prints ``power_mw`` at every corner: 4.05, 1.90 and 6.91 mW (``doc/datasheet.rst``).
    * - DR20
      - moderate
      - The delay was read at the first fall of ``s_n`` or ``r_n``, so a comparator deciding the wrong way every cycle still printed about 0.4 ns.
@@ -115,13 +115,13 @@ The plan of the slice was read against the specification before design work, wit
    * - DR21
      - serious
      - The settled eye at 250 Mb/s is 50 uA times Zt, so ``model_eye`` judges the DC gain alone. A model with its poles three times too low still agreed.
-     - Row ``model_early_eye`` compares model and transistors 0.4 ns into the bit (1.9 ns before the clock edge), where the transistor eye at tt is 57% open. The model fits a two-pole Zt(s) to the clock-high AC response. The planted fault ``fault_rf_four_times.patch`` draws Rf four times long.
-     - ``model_early_eye``: 2.4, 5.2 and 1.5% at tt, ss_cold and ff_hot, against 15%. ``tests/test_model.py``: poles three times too low close that eye by more than half. The planted fault is caught by ``model_early_eye``, 19.1% at ss_cold.
+     - Row ``model_early_eye`` compares model and transistors early in the bit, first 0.4 ns and now 0.5 ns into it at the slicer input, and ``model_tia_early_eye`` 0.6 ns into it at the TIA difference, each where the transistor eye at tt is about half open (``doc/notes.rst``). The model fits a two-pole Zt(s) to the clock-high AC response. The planted fault ``fault_rf_four_times.patch`` draws Rf four times long.
+     - ``model_early_eye``: 3.08, 8.61 and 4.81%, ``model_tia_early_eye``: 1.81, 3.18 and 0.08% at tt, ss_cold and ff_hot, against 15%. ``tests/test_model.py``: poles three times too low close that eye by more than half. The planted fault is caught by ``model_tia_early_eye``, 57.3% at ss_cold.
    * - DR22
      - serious
      - Rows with no ``samples`` run with mismatch off, so the model's nominal run saw a threshold error of zero and would have given every die a residual of zero width.
      - The ``model`` bench runs on every die of the rows with samples: threshold search, trim code clipped at 0 and 15, residual and that die's sensitivity. The nominal run adds the chain and gives the eye rows and the nominal die's sensitivity.
-     - Rows ``threshold_sigma`` and ``sensitivity_die`` (stretch), 30 samples at every corner: worst die 5.09, 4.26 and 5.67 uA pp at tt, ss_cold and ff_hot.
+     - Rows ``threshold_sigma`` and ``sensitivity_die`` (stretch), 30 samples at every corner: worst die 4.63, 4.02 and 4.96 uA pp at tt, ss_cold and ff_hot.
    * - DR23
      - moderate
      - ``.noise`` has no meaningful operating point for the dynamic comparator, since with the clock high the pre-amplifier outputs sit at the rails and with it low the tails are off.
@@ -135,23 +135,23 @@ The plan of the slice was read against the specification before design work, wit
    * - DR25
      - serious
      - With Zt near 7 kohm the post-amplifier's input common mode at ss_cold runs from about 0.79 V to 1.14 V, where a single tailed pair starves or turns off.
-     - Complementary nfet_01v8_lvt and pfet_01v8_lvt input pairs, each with a tail of its own, each sized for the gain alone.
-     - Not built yet. The re-sized TIA gives 73.3 dBohm or more at every corner and crossing (``tia_gain_design``, ``make crossings``), which sets that range.
+     - Complementary nfet_01v8_lvt and pfet_01v8_lvt input pairs (``netlist/limamp.sp``), each with a tail of its own, stacked on one current with keeper pairs that carry a tail's current past a pair with no headroom, and common-mode feedback into the nfet tail. The tails mirror a branch of the post-amplifier's own, fed by four copies of the DAC's unit sink from ``nbias``, so nothing is self-biased. Each input device is two instances, sized for a 6 mV offset budget.
+     - ``limamp`` bench, input common mode swept from 0.75 V to 1.15 V at +-10 mV with the extracted comparator in evaluation as load: worst gain 11.90, 11.09 and 8.40 dB at tt, ss_cold and ff_hot against the project's 12 dB, not met and on the pending list (six designs in ``doc/notes.rst``); each tail's VDS less VDSAT where its pair carries the gain, 3.50, 0.06 and 10.7 mV (met); output common mode 0.905 to 0.997 V over the sweep and the corners, above the comparator's slow region. ``limamp_offset``: 2.04 and 2.64 mV sigma at tt and ss_cold (30 samples). ``make crossings`` runs the bench at the nine crossings: at the cold crossings the nfet tail's margin at 0.75 V input common mode is -9.7 mV at ``ss_cold_rclow`` and -11.3 mV at ``fs_cold_rclow`` (met at ``sf_cold_rclow`` and ``sf_cold_rchigh``), and -24.9 mV at ``ss_hot``; the swing is 385 mV at ``ss_cold_rclow``; these stay on the pending list as ``limamp_crossings`` (``doc/notes.rst``). ``prbs7_small_500``: no error at any corner.
    * - DR26
      - serious
      - Once the post-amplifier clips, the locked eye row compares clip levels, so a TIA model 30% low in Zt and the planted Rf fault pass.
-     - The model carries the post-amplifier as a fitted DC transfer curve and a pole, and compares the eye at the TIA outputs and at a small signal too.
-     - Not built yet. Without the post-amplifier the slicer input is ``tia_out - ref_out``, and ``fault_rf_four_times.patch`` (Rf 104 um for 26 um) is still caught, by ``model_early_eye`` at 42.2% at ss_cold.
+     - The model carries the post-amplifier as its DC transfer curve from a sweep at the same corner (``bench/model_limamp_dc.sp``) and a one-pole fit of its response (``khurail/model.py``, ``LimitingStage``). The locked rows compare ``lim_p - lim_n``; ``model_tia_eye`` and ``model_tia_early_eye`` compare ``tia_out - ref_out``; ``model_small_eye`` compares the slicer input at 10 uA pp and code 2. Sensitivity is computed at the post-amplifier's input, with the comparator's noise divided by its gain and its own noise added.
+     - ``model`` bench: ``model_eye`` 5.40, 8.75 and 3.18%, ``model_tia_eye`` 1.07, 1.06 and 0.67%, ``model_tia_early_eye`` 1.81, 3.18 and 0.08%, ``model_small_eye`` 0.51, 0.68 and 0.10% at tt, ss_cold and ff_hot. ``fault_rf_four_times.patch`` is caught by ``model_tia_early_eye``, 57.3% at ss_cold (faults check of the run). ``tests/test_model.py``: a TIA model with Zt 30% low misses the TIA-output rows by more than 15% on a synthetic chain where the true model is within 1%.
    * - DR27
      - serious
      - The post-amplifier needs about 0.6 mA at tt for 12 dB into the comparator at ff_hot, which did not fit in the power limit beside the first TIAs' 1.84 mA each.
-     - The TIA is re-sized to 0.72 mA at tt (nfet_01v8_lvt W=9, pfet_01v8_lvt W=24, Rf 6.27 kohm), and its bandwidth and phase margin are judged against the 500 Mb/s targets.
-     - ``tia_current`` 0.719 mA at tt. ``power_design`` 3.09 mW at tt against 5.0 mW, which leaves 1.9 mW for the post-amplifier's 1.1 mW. ``power_corners`` 5.78 mW at ff_hot. The post-amplifier itself is not built yet.
+     - The TIA is re-sized to 0.72 mA at tt (nfet_01v8_lvt W=9, pfet_01v8_lvt W=24, Rf 6.27 kohm). The post-amplifier takes 0.54 mA at tt with 1.3 kohm loads, and the TIA rows are rerun with its input as load.
+     - ``limamp_current`` 0.538 mA at tt (0.482 and 0.575 mA at ss_cold and ff_hot). ``limamp_bandwidth`` 667, 685 and 706 MHz at tt, ss_cold and ff_hot against the project's 700 MHz, not met at tt and ss_cold and on the pending list; the gain at ff_hot (DR25) is the other half of the same trade. TIA rows with the post-amplifier as load: bandwidth 770, 712 and 735 MHz, phase margin 70.5, 64.4 and 78.4 degrees. ``power_design`` 4.05 mW at tt against 5.0 mW; ``power_corners`` 1.90 and 6.91 mW at ss_cold and ff_hot against 8.5 mW.
    * - DR28
      - moderate
      - At 500 MHz the output latch's least-width reset devices get 1.0 ns instead of 2.0 ns, so decisions, offset and the delay fit measured at 250 MHz may not hold.
      - The model bench runs the overdrive bench at a 500 MHz clock (``bench/overdrive500.sp``) and takes the 500 Mb/s delay fit, the SR latch's set time and the window until reset from it. The chains run at 500 Mb/s at 50 and 10 uA pp.
-     - ``model`` bench: 500 MHz fit t0 0.611, 0.952 and 0.492 ns and tau 38, 80 and 37 ps at tt, ss_cold and ff_hot, equal to the 250 MHz fit within 1 ps. Rows ``prbs7_500`` and ``prbs7_small_500`` with no error at every corner and at the crossings ``ss_cold_rclow`` and ``ss_hot`` (``make crossings``). ``sensitivity_500``: 3.94, 3.46 and 4.30 uA pp.
+     - ``model`` bench: 500 MHz fit t0 0.611, 0.952 and 0.492 ns and tau 38, 80 and 37 ps at tt, ss_cold and ff_hot, equal to the 250 MHz fit within 1 ps. Rows ``prbs7_500`` and ``prbs7_small_500`` with no error at every corner and at the crossings ``ss_cold_rclow`` and ``ss_hot`` (``make crossings``). ``sensitivity_500``: 3.60, 3.33 and 3.88 uA pp.
    * - DR29
      - moderate
      - With the ideal 10 uA bench reference, power-down either keeps 10 uA flowing or drives ``iref`` to tens of volts.
@@ -161,4 +161,4 @@ The plan of the slice was read against the specification before design work, wit
      - minor
      - Thirty dies of the model at 500 Mb/s would add about 38 CPU-minutes.
      - The 500 Mb/s model rows run on the die with no mismatch. CI is held to 200 CPU-minutes, measured on a clean clone.
-     - ``.ci/run`` on a clean clone with an empty HOME: 74.3 CPU-minutes of user and system time (72 min 19 s user, 2 min 1 s system) in 12 min 43 s of wall time. The longest benches, by the summed times of their run folders in ``build/signoff/khurail``: ``model`` 42.1 min over 93 runs (three nominal runs of about 2.4 min and 90 mismatch samples), ``offset`` 8.3 min over 126 runs, and the planted Rf fault's three ``model`` runs 7.9 min.
+     - ``.ci/run`` on a clean clone with an empty HOME: 117.4 CPU-minutes of user and system time (114 min 29 s user, 2 min 55 s system) in 19 min 29 s of wall time, with the post-amplifier. The longest benches, by the summed times of their run folders in ``build/signoff/khurail``: ``model`` 51.6 min over 93 dies, ``limamp_offset`` 27.9 min over 60 runs, the planted Rf fault's three ``model`` runs 12.3 min and ``offset`` 6.9 min. A first clean-clone run with the post-amplifier took 374.7 CPU-minutes, and the model's post-amplifier deck was split (``doc/notes.rst``).

@@ -129,7 +129,7 @@ At ss_cold and 500 Mb/s the transistor eye early in the bit is much smaller than
 * 0.5 ns into the bit, where the tt eye is half open: 94.3 mV against 56.6 mV, 66.6%;
 * 0.5 ns into the bit with Zt(s) fitted to the clock-low response, since that instant falls after the clock's falling edge: 142.3 mV, 151%.
 
-The row ``model_early_eye_500`` stays on the pending list with 66.6% at ss_cold. It is met at tt and ff_hot. The limiting post-amplifier, which keeps the comparator's kickback off the TIA outputs, is the fix.
+The row ``model_early_eye_500`` stays on the pending list with 66.6% at ss_cold. It is met at tt and ff_hot. The limiting post-amplifier, which keeps the comparator's kickback off the TIA outputs, is the fix. With the post-amplifier in the path the row compares the slicer input, and it is met: 8.48, 2.95 and 5.19% at tt, ss_cold and ff_hot (clean-clone ``signoff run signoff/khurail.toml``).
 
 Clock phase at 500 Mb/s
 -----------------------
@@ -169,3 +169,8 @@ CPU time of the post-amplifier's model runs
 -------------------------------------------
 
 The first clean-clone ``.ci/run`` with the post-amplifier took 374.7 CPU-minutes (54 min 38 s of wall time), against the budget of 200. By the times of its run folders, the model bench's post-amplifier deck took 265 minutes over its 93 runs, about 2.9 minutes each, in two DC sweeps of a deck that held three whole front ends. The same deck took about 10 s when run by hand, and 160 s with the ``.spiceinit`` that signoff writes for its runs, whose ``set ngbehavior=hsa`` alone made the difference (the deck run with each of its four settings in turn). The deck is now split: the DC transfer curves, which only the die with no mismatch uses for its eyes, run in ``bench/model_limamp_dc.sp`` on one front end whose code is changed between the sweeps (33 s with signoff's settings), and every die runs only the response and noise deck (about 2 s). The curves on the die with no mismatch came out the same as before at tt, to 1e-9.
+
+Post-amplifier at the crossings
+-------------------------------
+
+``make crossings`` runs the ``limamp`` bench at the nine crossings (schematic post-amplifier, extracted comparator). Besides the gain and bandwidth, which miss at most crossings as at the corners, three rows that hold at tt, ss_cold and ff_hot miss there: the nfet tail's margin at an input common mode of 0.75 V, the low end of the sweep, is -24.9 mV at ``ss_hot``, -11.3 mV at ``fs_cold_rclow`` and -9.7 mV at ``ss_cold_rclow``, and the limiting swing is 385 mV at ``ss_cold_rclow``, where the load resistors are at their low corner, against 400 mV. At ``ss_hot`` the margin is +7.5 mV from 0.80 V up. No design change was tried for them: widening the nfet tails for a lower VDSAT also loads the common-mode loop's mirror node, whose phase margin (55.5 degrees at ss_cold) was the last fix, and larger loads for the swing cost bandwidth. They stay on the pending list as ``limamp_crossings``.
