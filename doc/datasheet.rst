@@ -113,7 +113,7 @@ Limiting post-amplifier
      - the bias's DAC gate level
    * - ``vdd``, ``vss``
      - supply
-     -
+     - the slice's supply and ground
 
 .. list-table:: Post-amplifier bench (``bench/limamp.sp``, ``bench/limamp_offset.sp``), schematic post-amplifier, extracted comparator in evaluation as load, 300 ohm source per input
    :header-rows: 1
