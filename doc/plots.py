@@ -173,7 +173,7 @@ def limamp_plot(run, output):
         folder = run / "model" / corner / "limamp"
         colour = COLOURS[corner]
         slicer = model_bench.slicer_at(run / "model" / corner / "limamp_dc" / "model_limamp_dc10.txt",
-                                       model_bench.THRESHOLD_CURRENT[10], 1.0)
+                                       model_bench.THRESHOLD_CURRENT[model.CENTRE_CODE], 1.0)
         stage = slicer.stage
         offset = stage.inputs - slicer.anchor_input
         centre = float(stage.curve(slicer.anchor_input))

@@ -52,25 +52,29 @@ class TwoPole:
         return self.zt0 * np.real(ramp)
 
 
+def reciprocal_fit(frequency, response, order, name):
+    """Coefficients c0 .. c_order of 1/H(s) = c0 + c1 s + ... + c_order s^order, by least squares with
+    each point weighted by |H|, so that the fit holds the relative error even where H has fallen."""
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if frequency.size < order + 2 or frequency.shape != response.shape:
+        raise MeasureError(f"{name} needs {order + 2} or more points of the response")
+    scale = 2 * math.pi * frequency.max()
+    s = 2j * math.pi * frequency / scale
+    weight = np.abs(response)
+    columns = np.stack([weight * s**power for power in range(order + 1)], axis=1)
+    target = weight / response
+    rows = np.concatenate([columns.real, columns.imag])
+    values = np.concatenate([target.real, target.imag])
+    coefficients, *_ = np.linalg.lstsq(rows, values, rcond=None)
+    return [coefficient / scale**power for power, coefficient in enumerate(coefficients)]
+
+
 def fit_two_pole(frequency, impedance):
     """Least-squares fit of Zt0, wn and Q to a complex transimpedance.
 
-    1/Zt = a0 + a1 s + a2 s^2 is linear in a0, a1 and a2; each point is weighted by |Zt|, so that
-    the fit holds the relative error even where the response has fallen."""
-    frequency = np.asarray(frequency, dtype=float)
-    impedance = np.asarray(impedance, dtype=complex)
-    if frequency.size < 4 or frequency.shape != impedance.shape:
-        raise MeasureError("a two-pole fit needs four or more points of the response")
-    scale = 2 * math.pi * frequency.max()
-    s = 2j * math.pi * frequency / scale
-    weight = np.abs(impedance)
-    target = weight / impedance
-    columns = np.stack([weight, weight * s, weight * s**2], axis=1)
-    rows = np.concatenate([columns.real, columns.imag])
-    values = np.concatenate([target.real, target.imag])
-    (a0, a1, a2), *_ = np.linalg.lstsq(rows, values, rcond=None)
-    a1 /= scale
-    a2 /= scale**2
+    1/Zt = a0 + a1 s + a2 s^2 is linear in a0, a1 and a2 (reciprocal_fit)."""
+    a0, a1, a2 = reciprocal_fit(frequency, impedance, 2, "a two-pole fit")
     if a0 <= 0 or a1 <= 0 or a2 <= 0:
         raise MeasureError("the response does not fit a stable two-pole transimpedance")
     zt0 = 1 / a0
@@ -247,20 +251,8 @@ def sensitivity(eye_fraction, threshold_error, noise_rms, lsb=LSB, grid=SIGNAL_G
 def fit_one_pole(frequency, response):
     """Least-squares fit of A0 and wp to H(s) = A0 / (1 + s/wp), each point weighted by |H|.
 
-    1/H = b0 + b1 s is linear in b0 and b1; returns (A0, wp in rad/s)."""
-    frequency = np.asarray(frequency, dtype=float)
-    response = np.asarray(response, dtype=complex)
-    if frequency.size < 3 or frequency.shape != response.shape:
-        raise MeasureError("a one-pole fit needs three or more points of the response")
-    scale = 2 * math.pi * frequency.max()
-    s = 2j * math.pi * frequency / scale
-    weight = np.abs(response)
-    target = weight / response
-    columns = np.stack([weight, weight * s], axis=1)
-    rows = np.concatenate([columns.real, columns.imag])
-    values = np.concatenate([target.real, target.imag])
-    (b0, b1), *_ = np.linalg.lstsq(rows, values, rcond=None)
-    b1 /= scale
+    1/H = b0 + b1 s is linear in b0 and b1 (reciprocal_fit); returns (A0, wp in rad/s)."""
+    b0, b1 = reciprocal_fit(frequency, response, 1, "a one-pole fit")
     if b0 <= 0 or b1 <= 0:
         raise MeasureError("the response does not fit a stable one-pole gain")
     return 1 / b0, b0 / b1

@@ -34,7 +34,8 @@ FIT_DROP_DB = 10.0
 LIMAMP_FIT_DROP_DB = 6.0  # the post-amplifier's pole is fitted where it sets the response
 LIMAMP_FILES = ["model_limamp_ac.txt", "model_limamp_noise.txt"]
 LIMAMP_DC_FILES = ["model_limamp_dc10.txt", "model_limamp_dc2.txt"]
-THRESHOLD_CURRENT = {10: 25e-6, 2: 5e-6}  # the DAC's nominal current at the chains' codes
+SMALL_CODE = 2  # the code of the 10 uA pp chains, whose threshold of about 5 uA sits at mid-eye
+THRESHOLD_CURRENT = {code: code * model.LSB for code in (model.CENTRE_CODE, SMALL_CODE)}  # nominal DAC current
 EYE_FILE = "model_eye.txt"
 EYE_FILE_500 = "model_eye_500.txt"
 NGSPICE_ERRORS = re.compile(r"^\s*(error|fatal)|simulation\(s\) aborted|timestep too small", re.IGNORECASE)
@@ -126,11 +127,6 @@ def slicer_at(path, threshold_current, pole):
 
 
 # EYES
-
-def eyes(response, instants, bits):
-    """Eye opening of a sampled response at each named set of instants."""
-    return {name: eye_opening(response(times), bits) for name, times in instants.items()}
-
 
 def early_lead(rate, early=EARLY_INTO_BIT):
     """How long before the chain bench's rising clock edge an early instant, early into the bit, falls."""
@@ -329,7 +325,7 @@ def figures(folder, header, netlist, vdd, nominal):
     slicer = None
     if nominal:
         curves = run_deck("limamp_dc", folder, header, netlist, LIMAMP_DC_FILES)
-        slicer = slicer_at(curves / "model_limamp_dc10.txt", THRESHOLD_CURRENT[10], limamp_pole)
+        slicer = slicer_at(curves / "model_limamp_dc10.txt", THRESHOLD_CURRENT[model.CENTRE_CODE], limamp_pole)
         results["limamp_curve_gain_db"] = 20 * math.log10(slicer.stage.gain(slicer.anchor_input))
 
     # NOISE AT THE POST-AMPLIFIER'S INPUT
@@ -358,7 +354,7 @@ def figures(folder, header, netlist, vdd, nominal):
 
     # SMALL SIGNAL AT CODE 2, WHERE THE POST-AMPLIFIER IS NEARLY LINEAR
     if nominal:
-        small = slicer_at(curves / "model_limamp_dc2.txt", THRESHOLD_CURRENT[2], limamp_pole)
+        small = slicer_at(curves / "model_limamp_dc2.txt", THRESHOLD_CURRENT[SMALL_CODE], limamp_pole)
         small_figures, _ = chain_eyes(250, "chain_small", folder, header, netlist, vdd, main_tia, small,
                                       lit=stimulus.SMALL_CURRENT, prefix="small_")
         results.update(small_figures)

@@ -17,7 +17,7 @@ xdac ref_in d3 d2 d1 d0 nbias ncas vdd vss dac
 xbias iref nbias ncas vdd vss bias
 
 * POST-AMPLIFIER
-xlim tia_out ref_out lim_p lim_n lim_cm lim_cm nbias vdd vss limamp
+xlim tia_out ref_out lim_p lim_n lim_cm lim_cm nbias vdd vss limamp $ cm and sense joined here; a bench opens them
 
 * DECISION
 xcomp lim_p lim_n clk s_n r_n vdd vss comparator
@@ -26,10 +26,10 @@ xlatch s_n r_n data data_n vdd vss sr_latch
 * WIRE LOADS
 cw_pd_in pd_in vss 5f
 cw_ref_in ref_in vss 5f
-cw_tia_out tia_out vss 5f
-cw_ref_out ref_out vss 5f
-cw_lim_p lim_p vss 10f
-cw_lim_n lim_n vss 10f
+cw_tia_out tia_out vss 5f $ short route from the TIA to the post-amplifier beside it
+cw_ref_out ref_out vss 5f $ as cw_tia_out
+cw_lim_p lim_p vss 10f $ the route to the comparator, which the TIA outputs carried before
+cw_lim_n lim_n vss 10f $ as cw_lim_p
 cw_s_n s_n vss 3f
 cw_r_n r_n vss 3f
 .ends front

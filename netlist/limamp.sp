@@ -66,9 +66,9 @@ xrp outp cm vss sky130_fd_pr__res_high_po w=1.41 l=5.4 $ 1.3 kohm, 728 MHz at ss
 xrn outn cm vss sky130_fd_pr__res_high_po w=1.41 l=5.4 $ as xrp
 
 * WIRE LOADS
-cw_tailn tailn vss 3f
-cw_tailp tailp vss 3f
-cw_outp outp vss 5f
-cw_outn outn vss 5f
-cw_cm cm vss 2f
+cw_tailn tailn vss 3f $ estimated route joining the nfet pair's sources and tails
+cw_tailp tailp vss 3f $ as cw_tailn, pfet side
+cw_outp outp vss 5f $ estimated route from the pairs and keepers to the load
+cw_outn outn vss 5f $ as cw_outp
+cw_cm cm vss 2f $ estimated route from the centre tap to the feedback pair
 .ends limamp
