@@ -161,4 +161,4 @@ The plan of the slice was read against the specification before design work, wit
      - minor
      - Thirty dies of the model at 500 Mb/s would add about 38 CPU-minutes.
      - The 500 Mb/s model rows run on the die with no mismatch. CI is held to 200 CPU-minutes, measured on a clean clone.
-     - ``.ci/run`` on a clean clone with an empty HOME, with the post-amplifier: 113.0 CPU-minutes of user and system time (110 min 10 s user, 2 min 52 s system) in 18 min 52 s of wall time. The longest benches, by the summed times of their run folders in ``build/signoff/khurail``: ``model`` 49.5 min over 93 dies, ``limamp_offset`` 24.9 min over 60 runs, the planted Rf fault's three ``model`` runs 12.0 min and ``offset`` 7.8 min. An earlier clean-clone run of the same circuits took 117.4 CPU-minutes, and the first one with the post-amplifier 374.7, before the model's post-amplifier deck was split (``doc/notes.rst``). A first clean-clone run with the post-amplifier took 374.7 CPU-minutes, and the model's post-amplifier deck was split (``doc/notes.rst``).
+     - ``.ci/run`` on a clean clone with an empty HOME, with the post-amplifier: 111.1 CPU-minutes of user and system time (108 min 18 s user, 2 min 47 s system) in 18 min 33 s of wall time. The longest benches, by the summed times of their run folders in ``build/signoff/khurail``: ``model`` 48.4 min over 93 dies, ``limamp_offset`` 24.7 min over 60 runs, the planted Rf fault's three ``model`` runs 11.5 min and ``offset`` 7.3 min. An earlier clean-clone run of the same circuits took 117.4 CPU-minutes, and the first one with the post-amplifier 374.7, before the model's post-amplifier deck was split (``doc/notes.rst``). A first clean-clone run with the post-amplifier took 374.7 CPU-minutes, and the model's post-amplifier deck was split (``doc/notes.rst``).

@@ -106,7 +106,7 @@ Three planted faults guard the design. `tests/cases/fault_dac_cascode_gate.patch
 
 `signoff/pending`, which CI prints, holds six rows: the post-amplifier's `limamp_gain` and `limamp_bandwidth` with their best figures and reasons; its misses at the crossings outside CI (`limamp_crossings`); two parts not built yet (power-down and start-up, and the drawn front end); and signoff's DRC, which leaves out the kit's front-end rules, so that `make frontend-drc` stands in. Design review rows DR24 and DR29 are on power-down, not built yet, and say so.
 
-CI (`.ci/run`) on a clean clone with an empty HOME took 113.0 CPU-minutes of user and system time in 18 min 52 s of wall time, against the project's budget of 200 CPU-minutes. The `model` bench takes the most, 49.5 min over its 93 dies by the times of its run folders, then `limamp_offset` with 24.9 min over its 60 samples. The figures above come from an earlier clean-clone run of the same circuits and benches (117.4 CPU-minutes), and the last run, after the documents and the pending list were written, printed the same verdicts.
+CI (`.ci/run`) on a clean clone with an empty HOME took 111.1 CPU-minutes of user and system time in 18 min 33 s of wall time, against the project's budget of 200 CPU-minutes. The `model` bench takes the most, 48.4 min over its 93 dies by the times of its run folders, then `limamp_offset` with 24.7 min over its 60 samples. The figures above come from an earlier clean-clone run of the same circuits and benches (117.4 CPU-minutes); the last run, after the documents, the pending list and a refactor of the model's fits were committed, printed the same verdicts and the same row figures.
 
 ## Plots
 
