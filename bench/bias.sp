@@ -15,20 +15,20 @@ iref10 vdd10 iref10 10u
 iref15 vdd15 iref15 10u
 
 * CODE 0
-xbias0 iref0 nbias0 ncas0 vdd0 0 bias
-xdac0 out0 0 0 0 0 nbias0 ncas0 vdd0 0 dac
+xbias0 iref0 nbias0 ncas0 vdd0 0 vdd0 0 bias
+xdac0 out0 0 0 0 0 nbias0 ncas0 vdd0 vdd0 0 dac
 vhold0 hold0 0 {vout}
 rhold0 hold0 out0 100
 
 * CODE 10
-xbias10 iref10 nbias10 ncas10 vdd10 0 bias
-xdac10 out10 vdd10 0 vdd10 0 nbias10 ncas10 vdd10 0 dac
+xbias10 iref10 nbias10 ncas10 vdd10 0 vdd10 0 bias
+xdac10 out10 vdd10 0 vdd10 0 nbias10 ncas10 vdd10 vdd10 0 dac
 vhold10 hold10 0 dc {vout} ac 1
 rhold10 hold10 out10 100
 
 * CODE 15
-xbias15 iref15 nbias15 ncas15 vdd15 0 bias
-xdac15 out15 vdd15 vdd15 vdd15 vdd15 nbias15 ncas15 vdd15 0 dac
+xbias15 iref15 nbias15 ncas15 vdd15 0 vdd15 0 bias
+xdac15 out15 vdd15 vdd15 vdd15 vdd15 nbias15 ncas15 vdd15 vdd15 0 dac
 vhold15 hold15 0 {vout}
 rhold15 hold15 out15 100
 
@@ -75,7 +75,7 @@ foreach copy 0 10 15
       let margin = vn
     end
   end
-  foreach device xrefcas1 xrefcas2 xrefcas3 xrefcas4 xrefsink1 xrefsink2 xrefsink3 xrefsink4 xfeed xlevel
+  foreach device xrefcas1 xrefcas2 xrefcas3 xrefcas4 xrefsink1 xrefsink2 xrefsink3 xrefsink4 xfeed1 xfeed2 xfeed3 xfeed4 xlevel1 xlevel2 xlevel3 xlevel4
     let vn = @m.xbias{$copy}.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.xbias{$copy}.{$device}.msky130_fd_pr__nfet_01v8[vdsat]
     if vn < margin
       let margin = vn

@@ -17,7 +17,7 @@ rclk clk_source clk 200
 iref vdd iref 10u
 
 * SLICE AT CODE 10
-x1 pd_in clk iref vdd 0 vdd 0 data data_n vdd 0 khurail
+x1 pd_in clk iref vdd 0 vdd 0 vdd data data_n vdd 0 khurail
 cdata data 0 10f
 cdata_n data_n 0 10f
 

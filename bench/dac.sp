@@ -16,8 +16,8 @@ vd1 d1 0 0
 vd0 d0 0 0
 
 * BIAS AND DAC
-xbias iref nbias ncas vdd 0 bias
-xdac out d3 d2 d1 d0 nbias ncas vdd 0 dac
+xbias iref nbias ncas vdd 0 vdd 0 bias
+xdac out d3 d2 d1 d0 nbias ncas vdd vdd 0 dac
 vhold hold 0 {vout}
 rhold hold out 100
 

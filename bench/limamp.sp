@@ -7,7 +7,7 @@ vlim vdd vdd_lim 0
 
 * BIAS
 iref vdd iref 10u
-xbias iref nbias ncas vdd 0 bias
+xbias iref nbias ncas vdd 0 vdd 0 bias
 
 * INPUT
 * vd is the differential input, split about the common mode cm; 300 ohm stands for each TIA's output
@@ -21,7 +21,7 @@ rsn inn_src inn 300 noisy=0
 
 * POST-AMPLIFIER
 * vinj opens the common-mode loop between the load's centre tap and the feedback pair's input.
-xdut inp inn outp outn centre sense nbias vdd_lim 0 limamp
+xdut inp inn outp outn centre sense nbias vdd 0 vdd_lim 0 limamp
 vinj sense centre dc 0 ac 0
 cw_outp outp 0 10f
 cw_outn outn 0 10f

@@ -5,7 +5,7 @@ vdd vdd 0 {vdd}
 
 * BIAS
 iref vdd iref 10u
-xbias iref nbias ncas vdd 0 bias
+xbias iref nbias ncas vdd 0 vdd 0 bias
 
 * INPUT
 * 300 ohm stands for each TIA's output impedance.
@@ -17,7 +17,7 @@ rsp inp_src inp 300
 rsn inn_src inn 300
 
 * POST-AMPLIFIER
-xdut inp inn outp outn cm_out cm_out nbias vdd 0 limamp
+xdut inp inn outp outn cm_out cm_out nbias vdd 0 vdd 0 limamp
 cw_outp outp 0 10f
 cw_outn outn 0 10f
 

@@ -11,7 +11,7 @@ rclk10 clk_source10 clk10 200
 ipd10 in10 0 dc 25u ac 1
 cpd10 in10 0 200f
 iref10 vdd iref10 10u
-x10 in10 in10 out10 ref_in10 ref_in10 ref10 clk10 iref10 vdd 0 vdd 0 data10 data_n10 vdd vdd 0 front
+x10 in10 in10 out10 ref_in10 ref_in10 ref10 clk10 iref10 vdd 0 vdd 0 vdd data10 data_n10 vdd vdd 0 front
 cdata10 data10 0 10f
 cdata_n10 data_n10 0 10f
 
@@ -24,7 +24,7 @@ rclkq clk_sourceq clkq 200
 ipdq inq 0 dc 25u ac 0
 cpdq inq 0 200f
 irefq vdd irefq 10u
-xq inq inq outq ref_inq ref_inq refq clkq irefq vdd 0 vdd 0 dataq data_nq vdd vdd 0 front
+xq inq inq outq ref_inq ref_inq refq clkq irefq vdd 0 vdd 0 vdd dataq data_nq vdd vdd 0 front
 cdataq dataq 0 10f
 cdata_nq data_nq 0 10f
 cquiet_main outq quiet_main 1

@@ -16,7 +16,7 @@ ipd in 0 dc 25u
 cpd in 0 200f
 iref vdd iref 10u
 vd3 d3 0 {vdd}
-x1 in in out ref_in ref_in ref clk iref d3 0 vdd 0 data data_n vdd vdd 0 front
+x1 in in out ref_in ref_in ref clk iref d3 0 vdd 0 vdd data data_n vdd vdd 0 front
 cdata data 0 10f
 cdata_n data_n 0 10f
 

@@ -19,7 +19,7 @@ rclk_low clk_source_low clk_low 200
 ipd_low in_low 0 dc 25u ac 1
 cpd_low in_low 0 200f
 iref_low vdd iref_low 10u
-xlow in_low in_low out_low ref_in_low ref_in_low ref_low clk_low iref_low vdd 0 vdd 0 data_low data_n_low vdd_main_low vdd 0 front
+xlow in_low in_low out_low ref_in_low ref_in_low ref_low clk_low iref_low vdd 0 vdd 0 vdd data_low data_n_low vdd_main_low vdd 0 front
 cdata_low data_low 0 10f
 cdata_n_low data_n_low 0 10f
 
@@ -29,7 +29,7 @@ rclk_high clk_source_high clk_high 200
 ipd_high in_high 0 dc 25u ac 1
 cpd_high in_high 0 200f
 iref_high vdd iref_high 10u
-xhigh in_high in_high out_high ref_in_high ref_in_high ref_high clk_high iref_high vdd 0 vdd 0 data_high data_n_high vdd_main_high vdd 0 front
+xhigh in_high in_high out_high ref_in_high ref_in_high ref_high clk_high iref_high vdd 0 vdd 0 vdd data_high data_n_high vdd_main_high vdd 0 front
 cdata_high data_high 0 10f
 cdata_n_high data_n_high 0 10f
 

@@ -27,7 +27,7 @@ vinj_main_low gate_low in_low dc 0 ac 1
 iinj_main_low 0 in_low dc 0 ac 0
 cpd_main_low in_low 0 200f
 iref_main_low vdd iref_main_low 10u
-xmain_low in_low gate_low out_low ref_in_ml ref_in_ml ref_out_ml clk_main_low iref_main_low vdd 0 vdd 0 data_main_low data_n_main_low vdd vdd 0 front
+xmain_low in_low gate_low out_low ref_in_ml ref_in_ml ref_out_ml clk_main_low iref_main_low vdd 0 vdd 0 vdd data_main_low data_n_main_low vdd vdd 0 front
 cdata_main_low data_main_low 0 10f
 cdata_n_main_low data_n_main_low 0 10f
 
@@ -36,7 +36,7 @@ vinj_main_high gate_high in_high dc 0 ac 1
 iinj_main_high 0 in_high dc 0 ac 0
 cpd_main_high in_high 0 200f
 iref_main_high vdd iref_main_high 10u
-xmain_high in_high gate_high out_high ref_in_mh ref_in_mh ref_out_mh clk_main_high iref_main_high vdd 0 vdd 0 data_main_high data_n_main_high vdd vdd 0 front
+xmain_high in_high gate_high out_high ref_in_mh ref_in_mh ref_out_mh clk_main_high iref_main_high vdd 0 vdd 0 vdd data_main_high data_n_main_high vdd vdd 0 front
 cdata_main_high data_main_high 0 10f
 cdata_n_main_high data_n_main_high 0 10f
 
@@ -47,7 +47,7 @@ vinj_dummy_low rgate_low rin_low dc 0 ac 1
 iinj_dummy_low 0 rin_low dc 0 ac 0
 cpd_dummy_low pd_dl 0 200f
 iref_dummy_low vdd iref_dummy_low 10u
-xdummy_low pd_dl pd_dl out_dl rin_low rgate_low rout_low clk_dummy_low iref_dummy_low vdd 0 vdd 0 data_dummy_low data_n_dummy_low vdd vdd 0 front
+xdummy_low pd_dl pd_dl out_dl rin_low rgate_low rout_low clk_dummy_low iref_dummy_low vdd 0 vdd 0 vdd data_dummy_low data_n_dummy_low vdd vdd 0 front
 cdata_dummy_low data_dummy_low 0 10f
 cdata_n_dummy_low data_n_dummy_low 0 10f
 
@@ -56,7 +56,7 @@ vinj_dummy_high rgate_high rin_high dc 0 ac 1
 iinj_dummy_high 0 rin_high dc 0 ac 0
 cpd_dummy_high pd_dh 0 200f
 iref_dummy_high vdd iref_dummy_high 10u
-xdummy_high pd_dh pd_dh out_dh rin_high rgate_high rout_high clk_dummy_high iref_dummy_high vdd 0 vdd 0 data_dummy_high data_n_dummy_high vdd vdd 0 front
+xdummy_high pd_dh pd_dh out_dh rin_high rgate_high rout_high clk_dummy_high iref_dummy_high vdd 0 vdd 0 vdd data_dummy_high data_n_dummy_high vdd vdd 0 front
 cdata_dummy_high data_dummy_high 0 10f
 cdata_n_dummy_high data_n_dummy_high 0 10f
 

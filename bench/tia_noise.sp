@@ -18,7 +18,7 @@ ipd_low in_low 0 dc 25u ac 1
 itest_low ref_in_low 0 dc 0 ac 0
 cpd_low in_low 0 200f
 iref_low vdd iref_low 10u
-xlow in_low in_low out_low ref_in_low ref_in_low ref_low clk_low iref_low vdd 0 vdd 0 data_low data_n_low vdd vdd 0 front
+xlow in_low in_low out_low ref_in_low ref_in_low ref_low clk_low iref_low vdd 0 vdd 0 vdd data_low data_n_low vdd vdd 0 front
 cdata_low data_low 0 10f
 cdata_n_low data_n_low 0 10f
 
@@ -29,9 +29,19 @@ ipd_high in_high 0 dc 25u ac 1
 itest_high ref_in_high 0 dc 0 ac 0
 cpd_high in_high 0 200f
 iref_high vdd iref_high 10u
-xhigh in_high in_high out_high ref_in_high ref_in_high ref_high clk_high iref_high vdd 0 vdd 0 data_high data_n_high vdd vdd 0 front
+xhigh in_high in_high out_high ref_in_high ref_in_high ref_high clk_high iref_high vdd 0 vdd 0 vdd data_high data_n_high vdd vdd 0 front
 cdata_high data_high 0 10f
 cdata_n_high data_n_high 0 10f
+
+* DAC AT CODE 10
+* Its output noise current, held at 0.7 V, printed beside the dummy TIA's input-referred noise, which
+* includes it. The sense source's current reaches dac_noise at 1 V per A.
+iref_dac vdd iref_dac dc 10u ac 1
+xbias_dac iref_dac nbias_dac ncas_dac vdd 0 vdd 0 bias
+xdac_dac out_dac vdd 0 vdd 0 nbias_dac ncas_dac vdd vdd 0 dac
+vhold_dac hold_dac 0 0.7
+vsense_dac out_dac hold_dac 0
+hdac_noise dac_noise 0 vsense_dac 1
 
 .control
 set num_threads=1
@@ -66,8 +76,11 @@ noise v(ref_high) itest_high dec 20 1k 1g
 let rms = onoise_total / ac2.zt_dummy_high
 set dummy_high = "$&rms"
 
+noise v(dac_noise) iref_dac dec 20 1k 1g
+let dac_rms_na = 1e9 * onoise_total
+
 let in_rms_na = 1e9 * max($main_low, $main_high)
 let in_dummy_rms_na = 1e9 * max($dummy_low, $dummy_high)
-print in_rms_na in_dummy_rms_na
+print in_rms_na in_dummy_rms_na dac_rms_na
 .endc
 .end

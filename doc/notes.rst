@@ -174,3 +174,33 @@ Post-amplifier at the crossings
 -------------------------------
 
 ``make crossings`` runs the ``limamp`` bench at the nine crossings (schematic post-amplifier, extracted comparator). Besides the gain and bandwidth, which miss at most crossings as at the corners, three rows that hold at tt, ss_cold and ff_hot miss there: the nfet tail's margin at an input common mode of 0.75 V, the low end of the sweep, is -24.9 mV at ``ss_hot``, -11.3 mV at ``fs_cold_rclow`` and -9.7 mV at ``ss_cold_rclow``, and the limiting swing is 385 mV at ``ss_cold_rclow``, where the load resistors are at their low corner, against 400 mV. At ``ss_hot`` the margin is +7.5 mV from 0.80 V up. No design change was tried for them: widening the nfet tails for a lower VDSAT also loads the common-mode loop's mirror node, whose phase margin (55.5 degrees at ss_cold) was the last fix, and larger loads for the swing cost bandwidth. They stay on the pending list as ``limamp_crossings``.
+
+Filter switch of an nfet alone
+------------------------------
+
+The first power-down switch between ``iref`` and the ``nbias`` filter was an nfet_01v8 alone, gate on ``en``. At ss_cold ``iref`` sits near 0.9 V, where an nfet with its gate at 1.62 V hardly conducts, and the ``bias`` bench at ss_cold read an ``iref`` headroom of -2.5 V. A pfet_01v8_lvt at the least lvt length, gate on ``pd``, now conducts beside it: headroom 0.997, 0.777 and 1.217 V at tt, ss_cold and ff_hot (``signoff sim signoff/khurail.toml bias`` at each corner, schematic).
+
+Clock gate driven from an inverted clock
+----------------------------------------
+
+The first clock gate was a latch clocked by an inverter of ``clk``. With the clock running in power-down, that inverter's output toggled from vdd, and the power-down current read 1 to 1.6 uA at tt, above the 1 uA of ``pd_current``. In ``netlist/pdctl.sp`` the clock now reaches gates only: the gate's enable ``m`` is set through a pfet stack whose lower device has ``clk`` on its gate and cleared through an nfet stack gated by the gated clock's inverse, so that no node that vdd drives follows the clock in power-down.
+
+Clock-gate keeper that won at ss_cold
+-------------------------------------
+
+In the next clock gate, ``m`` was held by a long, narrow keeper (nfet and pfet at W = 0.42, L = 1) that each stack had to overpower. At ss_cold the pfet stack that sets ``m`` did not: ``m`` stood at 0.60 V while ``clk`` was low, fell back to 0 V while it was high, and the comparator's clock never started, so the ``wake`` bench found no 16 correct bits at ss_cold (``signoff sim signoff/khurail.toml wake --corner ss_cold``, schematic). The keeper's low side now goes through an nfet gated by ``clk``, cut while the stack may set ``m``; the keeper's pfet is overpowered by the nfet stack that clears ``m``. The same bench then woke at ss_cold at 126.25 ns.
+
+Wake-up figure that rested on the offset's sign
+-----------------------------------------------
+
+The first ``wake`` runs at tt gave 2.25 ns from 0 V with a time step of at most 50 ps and 70.25 ns with at most 200 ps. The first dark bits after a wake come while the DAC's current is still near zero, so the TIA difference at them is near zero and the slicer's offset decides them, and a change in the time step changed it. Both benches now draw 2.5 uA from ``pd_in`` (one DAC LSB, about three sigma of the threshold error), the sign that a lit bit has, so that a dark bit reads right only once the DAC has risen past it or the slicer leans the other way by more than 14 mV at the TIA outputs. The half-biased post-amplifier does lean so at tt and ff_hot: those wake times are still 2.25 and 30.25 ns. The rows ``wake_threshold_ns``, ``wake_held_threshold_ns`` and ``startup_threshold_ns`` therefore time the DAC's threshold itself, from the TIA difference at every dark bit's clock edge, which the slicer's offset does not move (90.25, 142.25 and 66.25 ns from 0 V at tt, ss_cold and ff_hot, ``signoff sim signoff/khurail.toml wake`` at each corner, schematic).
+
+Held levels that leak upward at ff_hot
+--------------------------------------
+
+Over 10 us of power-down at ff_hot, ``nbias`` rose from 0.79 V to 1.98 V and ``ncas`` from 1.16 V to 1.95 V (``wake`` bench, ff_hot, schematic): nothing below them conducts while the reference, level and DAC paths are open, and the devices above them leak at 105 C. We read the leak as coming through the filter switch's pfet from ``iref`` and through the level mirror's pfet from vdd, without a run that splits it. The wake after that power-down restarts from above, with every sink over-driven for a while, and takes 58.25 ns against 30.25 ns from 0 V. It is within the 200 ns row, and no change was tried; a stacked header above the level mirror and a standard-Vt filter pfet would cut the leak, at some headroom at 1.62 V.
+
+Power-down current at ff_hot
+----------------------------
+
+``pd_current`` reads 0.080 uA at tt and 0.014 uA at ss_cold, and 10.6 uA at ff_hot (``wake`` bench, schematic), which ``pd_current_corners`` prints as a stretch row and no limit holds. The bench resistor carries almost none of it there (``iref`` at 1.964 V after 1.6 us of power-down in a debug copy of the bench). We read it as the off-state leakage of the minimum-length pfet_01v8 devices of the comparator, SR latch and power-down control: a lone pfet_01v8 of W = 1 and W = 4, L = 0.15, with full VDS leaks 151 and 267 nA at ff, 1.98 V, 105 C (ngspice operating points on the kit's models), and one of W = 220, L = 0.5, as the post-amplifier's pfet tail, 0.13 nA. A breakdown of the slice's current device by device was not run.

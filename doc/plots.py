@@ -279,6 +279,51 @@ def spread_plot(run, output):
 
 # MAIN
 
+# WAKE-UP
+
+WAKE_SPAN = (-20e-9, 300e-9)  # around each pdn rise
+
+
+def wake_plot(run, output):
+    """nbias, ncas and the TIA difference after each pdn rise of the wake bench, from 0 V and after
+    10 us of power-down, with the wake times that its post step printed."""
+    fig, axes = plt.subplots(2, 2, figsize=(11, 6), dpi=DPI, sharex=True)
+    for corner in CORNERS:
+        folder = run / "wake" / corner
+        table = waves.read(folder / "wake.txt")
+        rises = measure.crossings(table.time, table["v(pdn)"], float(np.max(table["v(pdn)"])) / 2)
+        if rises.size != 2:
+            raise PlotError(f"{folder / 'wake.txt'}: pdn rises {rises.size} times, not twice")
+        colour = COLOURS[corner]
+        for column, (rise, figure) in enumerate(zip(rises, ("wake_ns", "wake_held_ns"))):
+            wake = read_figure(folder / "run.log", figure)
+            keep = (table.time >= rise + WAKE_SPAN[0]) & (table.time <= rise + WAKE_SPAN[1])
+            time = (table.time[keep] - rise) * 1e9
+            levels, difference = axes[0][column], axes[1][column]
+            levels.plot(time, table["v(x1.xfront.nbias)"][keep], color=colour, lw=1.3,
+                        label=f"{corner} nbias")
+            levels.plot(time, table["v(x1.xfront.ncas)"][keep], color=colour, lw=1.3, ls="--",
+                        label=f"{corner} ncas")
+            difference.plot(time, table["diff"][keep] * 1e3, color=colour, lw=0.8,
+                            label=f"{corner}: first of 16 good bits at {wake:.1f} ns")
+            for axis in (levels, difference):
+                axis.axvline(wake, color=colour, lw=0.8, ls=":")
+    for column, title in enumerate(("from nbias and ncas at 0 V", "after 10 us of power-down")):
+        axes[0][column].set_title(f"Wake-up {title}", fontsize=10)
+        axes[0][column].set_ylabel("level (V)")
+        axes[1][column].set_ylabel("tia_out - ref_out (mV)")
+        axes[1][column].set_xlabel("time from pdn rising (ns)")
+        for row in (0, 1):
+            axes[row][column].grid(True, lw=0.3, alpha=0.5)
+            axes[row][column].legend(fontsize=7, loc="lower right" if row == 0 else "upper right", ncol=1)
+    axes[1][0].set_xlim(WAKE_SPAN[0] * 1e9, WAKE_SPAN[1] * 1e9)
+    fig.suptitle("Slice on transistors (schematic, extracted comparator), PRBS7 at 50 uA pp and 250 Mb/s, "
+                 "code 10, tt / ss_cold / ff_hot; dotted: the wake time", fontsize=10)
+    fig.tight_layout()
+    fig.savefig(output)
+    plt.close(fig)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", type=pathlib.Path, default=RUN, help="the run's spec folder")
@@ -295,6 +340,7 @@ def main():
         "limamp_curve.png": limamp_plot,
         "delay_overdrive.png": delay_plot,
         "offset_threshold.png": spread_plot,
+        "wake.png": wake_plot,
     }
     args.out.mkdir(parents=True, exist_ok=True)
     for name, plot in plots.items():

@@ -41,6 +41,13 @@ INCLUDES = {
 }
 
 
+# The power-down bench: light comes in bursts of PRBS7 from the start, each starting as pdn rises,
+# and is dark in power-down. pdn falls at the end of the first burst and rises again 10 us later.
+WAKE_INCLUDE = "prbs7_wake.inc"
+WAKE_BITS = 80
+WAKE_STARTS = (40e-9, 10.36e-6)
+
+
 def ramp_time(edge_10_90):
     """Full 0-100% duration of a linear edge with the given 10-90% time."""
     return edge_10_90 / 0.8
@@ -59,6 +66,24 @@ def pwl_points(bits, unit=UNIT_INTERVAL, edge=EDGE_10_90, high=LIT_CURRENT, low=
             points.append((start, level[bits[index - 1]]))
             points.append((start + ramp, level[bits[index]]))
     points.append((len(bits) * unit, level[bits[-1]]))
+    return points
+
+
+def burst_points(bits, starts, unit=UNIT_INTERVAL, edge=EDGE_10_90, high=LIT_CURRENT, low=DARK_CURRENT):
+    """Corner points of a dark current with the pattern laid from each start, dark again after it."""
+    ramp = ramp_time(edge)
+    length = len(bits) * unit
+    if any(later - earlier < length + ramp for earlier, later in zip(starts, starts[1:])) or starts[0] < 0:
+        raise ValueError("the bursts overlap or start before 0")
+    points = [(0.0, low)]
+    for start in starts:
+        burst = pwl_points(bits, unit, edge, high, low)
+        if bits[0] == 1:
+            points.append((start, low))
+            burst[0] = (ramp, high)
+        points.extend((start + time, level) for time, level in burst)
+        if bits[-1] == 1:
+            points.append((start + length + ramp, low))
     return points
 
 
@@ -88,8 +113,14 @@ def chain_points(rate=250, lit=LIT_CURRENT):
     return pwl_points(chain_bits(), unit=RATES[rate].unit, high=lit)
 
 
+def wake_points():
+    return burst_points(prbs.prbs7(WAKE_BITS), WAKE_STARTS)
+
+
 def include_for(name):
     """Text of one committed include, by file name."""
+    if name == WAKE_INCLUDE:
+        return include_text(wake_points(), title="PRBS7 photocurrent, 50 uA pp at 250 Mb/s in two bursts, dark between")
     rate, lit = INCLUDES[name]
     title = f"PRBS7 photocurrent, {lit * 1e6:g} uA pp at {rate} Mb/s"
     return include_text(chain_points(rate, lit), title=title)
@@ -99,7 +130,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", type=pathlib.Path, help="where the includes are written")
     args = parser.parse_args(argv)
-    for name in INCLUDES:
+    for name in [*INCLUDES, WAKE_INCLUDE]:
         (args.folder / name).write_text(include_for(name))
     return 0
 

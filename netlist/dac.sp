@@ -1,9 +1,9 @@
 * Four-bit binary-weighted NMOS current-steering sink, 2.5 uA a unit.
 
-.subckt dac_unit out dump on off nbias ncas vss
+.subckt dac_unit out dump on off nbias ncas src vss
 
 * SINK AND CASCODE
-xsink tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=4 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ gm/ID 8 from sizing/gmid.py at tt, 5.6 um2 for 1.1 % sigma
+xsink tail nbias src vss sky130_fd_pr__nfet_01v8 w=1.4 l=4 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ gm/ID 8 from sizing/gmid.py at tt, 5.6 um2 for 1.1 % sigma
 xcascode node ncas tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L=0.15 for a high Vt, 0.17 V above the switch VGS at tt
 
 * STEERING PAIR
@@ -15,7 +15,12 @@ cwtail tail vss 0.5f
 cwnode node vss 1f
 .ends dac_unit
 
-.subckt dac out d3 d2 d1 d0 nbias ncas vdd vss
+.subckt dac out d3 d2 d1 d0 nbias ncas en vdd vss
+
+* POWER-DOWN FOOTER
+* Every unit's sink has its source on one footer, which en opens in power-down. The 37.5 uA of the 15
+* units flows through it whatever the code, as the reference's 10 uA flows through its own footer.
+xfoot src en vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ 2 um a unit sink, as the reference footer's 8 um for its four, so that the drops match
 
 * SWITCH DRIVERS
 * The drivers run from ncas, not vdd, so a steering switch turned on has its gate at the cascode level and stays saturated.
@@ -40,21 +45,21 @@ xbufn0 on0 off0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 xbufp0 on0 off0 ncas ncas sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L=1 for 1.5 nA off leakage from ncas at ff_hot
 
 * UNITS
-xbit3_1 out vdd on3 off3 nbias ncas vss dac_unit
-xbit3_2 out vdd on3 off3 nbias ncas vss dac_unit
-xbit3_3 out vdd on3 off3 nbias ncas vss dac_unit
-xbit3_4 out vdd on3 off3 nbias ncas vss dac_unit
-xbit3_5 out vdd on3 off3 nbias ncas vss dac_unit
-xbit3_6 out vdd on3 off3 nbias ncas vss dac_unit
-xbit3_7 out vdd on3 off3 nbias ncas vss dac_unit
-xbit3_8 out vdd on3 off3 nbias ncas vss dac_unit
-xbit2_1 out vdd on2 off2 nbias ncas vss dac_unit
-xbit2_2 out vdd on2 off2 nbias ncas vss dac_unit
-xbit2_3 out vdd on2 off2 nbias ncas vss dac_unit
-xbit2_4 out vdd on2 off2 nbias ncas vss dac_unit
-xbit1_1 out vdd on1 off1 nbias ncas vss dac_unit
-xbit1_2 out vdd on1 off1 nbias ncas vss dac_unit
-xbit0_1 out vdd on0 off0 nbias ncas vss dac_unit
+xbit3_1 out vdd on3 off3 nbias ncas src vss dac_unit
+xbit3_2 out vdd on3 off3 nbias ncas src vss dac_unit
+xbit3_3 out vdd on3 off3 nbias ncas src vss dac_unit
+xbit3_4 out vdd on3 off3 nbias ncas src vss dac_unit
+xbit3_5 out vdd on3 off3 nbias ncas src vss dac_unit
+xbit3_6 out vdd on3 off3 nbias ncas src vss dac_unit
+xbit3_7 out vdd on3 off3 nbias ncas src vss dac_unit
+xbit3_8 out vdd on3 off3 nbias ncas src vss dac_unit
+xbit2_1 out vdd on2 off2 nbias ncas src vss dac_unit
+xbit2_2 out vdd on2 off2 nbias ncas src vss dac_unit
+xbit2_3 out vdd on2 off2 nbias ncas src vss dac_unit
+xbit2_4 out vdd on2 off2 nbias ncas src vss dac_unit
+xbit1_1 out vdd on1 off1 nbias ncas src vss dac_unit
+xbit1_2 out vdd on1 off1 nbias ncas src vss dac_unit
+xbit0_1 out vdd on0 off0 nbias ncas src vss dac_unit
 
 * WIRE LOADS
 cwon3 on3 vss 3f
@@ -66,4 +71,5 @@ cwoff1 off1 vss 1.5f
 cwon0 on0 vss 1f
 cwoff0 off0 vss 1f
 cwout out vss 3f
+cwsrc src vss 3f $ the footer's route under the 16 units
 .ends dac

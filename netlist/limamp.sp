@@ -1,16 +1,26 @@
 * Limiting post-amplifier: complementary input pairs stacked on one current, a differential resistive load and
 * common-mode feedback. The load's centre tap cm and the feedback pair's input sense are joined one level up.
-.subckt limamp inp inn outp outn cm sense nbias vdd vss
+* In power-down (en low, pd high) the bias branch is opened and every tail's gate is pulled to its rail.
+.subckt limamp inp inn outp outn cm sense nbias en pd vdd vss
 
 * BIAS BRANCH
 * Four copies of the DAC unit sink take 10 uA from nbias, so the tails follow the slice's reference current.
-xfeed1 pdiode nbias vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=4 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ DAC unit sink copy, 2.5 uA
-xfeed2 pdiode nbias vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=4 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ DAC unit sink copy, 2.5 uA
-xfeed3 pdiode nbias vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=4 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ DAC unit sink copy, 2.5 uA
-xfeed4 pdiode nbias vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=4 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ DAC unit sink copy, 2.5 uA
+xfeed1 pdiode nbias feedsrc vss sky130_fd_pr__nfet_01v8 w=1.4 l=4 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ DAC unit sink copy, 2.5 uA
+xfeed2 pdiode nbias feedsrc vss sky130_fd_pr__nfet_01v8 w=1.4 l=4 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ DAC unit sink copy, 2.5 uA
+xfeed3 pdiode nbias feedsrc vss sky130_fd_pr__nfet_01v8 w=1.4 l=4 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ DAC unit sink copy, 2.5 uA
+xfeed4 pdiode nbias feedsrc vss sky130_fd_pr__nfet_01v8 w=1.4 l=4 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ DAC unit sink copy, 2.5 uA
+xfeedfoot feedsrc en vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 2 um a unit sink, as the bias's footers; opens the branch in power-down
 xpdiode pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one pfet tail finger at 10 uA
 xpcopy ndiode pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xpdiode
 xndiode ndiode ndiode vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one nfet tail finger at 10 uA, wide for a low VDSAT
+
+* POWER-DOWN CLAMPS
+* With the branch open the diodes' gates would drift towards their rails only as fast as leakage lets them,
+* and the tails, 15 to 55 times the diodes, would leak in proportion; the clamps take them there at once.
+xpdup pdiode en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width: no current in either state, only the gate to turn off
+xnddn ndiode pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width, as xpdup
+xncmdn ncm pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width, as xpdup; the feedback tail's gate
+xrefhead vrtop pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ opens the vref divider; about 3 mV at its 3 uA, 1 mV at vref
 
 * TAILS
 xtp tailp pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=220 l=0.5 nf=10 ad=31.9 as=38.28 pd=222.9 ps=267.48 $ 55 fingers of xpdiode, 0.55 mA; wide for 0.1 V VDSAT at ss_cold
@@ -50,7 +60,7 @@ xkndiode knd knd vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 p
 * An nfet pair compares the centre tap with vref. The sense side's current, mirrored and 11.25 times larger,
 * joins the nfet tail. vref is a quarter of the way from an lvt VGS to vdd, 0.84 to 0.97 V over the corners,
 * which keeps the comparator out of its slow region at ss_cold and the pfet pair out of triode at ff_hot.
-xrref1 vdd vref vss sky130_fd_pr__res_high_po w=0.35 l=287 $ 0.27 Mohm
+xrref1 vrtop vref vss sky130_fd_pr__res_high_po w=0.35 l=287 $ 0.27 Mohm
 xrref2 vref knd vss sky130_fd_pr__res_high_po w=0.35 l=96 $ a quarter of the divider
 xtea tailea ndiode vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ four nfet tail fingers, 40 uA, so that xncm's pole sits well above the loop's unity gain
 xeas pm sense tailea vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ weak inversion for loop gain
@@ -71,4 +81,5 @@ cw_tailp tailp vss 3f $ as cw_tailn, pfet side
 cw_outp outp vss 5f $ estimated route from the pairs and keepers to the load
 cw_outn outn vss 5f $ as cw_outp
 cw_cm cm vss 2f $ estimated route from the centre tap to the feedback pair
+cw_feedsrc feedsrc vss 1f $ the footer sits under the four feeds
 .ends limamp

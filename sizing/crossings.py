@@ -22,6 +22,10 @@ BLOCK_BENCHES = ["tia_ac", "tia_loop", "tia_noise", "bias", "dac", "limamp", "co
 CHAIN_BENCHES = ["chain", "chain500", "chain_small500"]
 OFFSET_CORNERS = ["tt", "ss_cold"]
 OFFSET_SAMPLES = 300
+# Power-down and start-up at the slow, cold crossing with res and cap low (the slowest restart of
+# nbias), and at the fast, hot one (the most leakage while the levels are held).
+WAKE_BENCHES = ["wake", "startup"]
+WAKE_CORNERS = ["ss_cold_rclow", "ff_hot_rchigh"]
 
 # Machine share
 # At most three signoff sim jobs and four busy cores. signoff sim starts one single-threaded
@@ -30,7 +34,7 @@ JOBS = 3
 CORES = 4
 OFFSET_CORES = 2
 
-MINUTES = {"offset": 60} | {bench: 30 for bench in CHAIN_BENCHES}
+MINUTES = {"offset": 60} | {bench: 30 for bench in CHAIN_BENCHES + WAKE_BENCHES}
 BLOCK_MINUTES = 15
 
 # Chain choice
@@ -363,6 +367,12 @@ def rst(runs, corners, chosen, started, seconds):
     else:
         out.extend(["The chain did not run: no crossing gave the figures that choose it.", ""])
 
+    heading("Power-down and start-up")
+    out.append(f"Each column is ``signoff sim {CONFIG} BENCH --corner CORNER -j 1{flags}``.")
+    out.append("")
+    for bench in WAKE_BENCHES:
+        out.extend([f"``{bench}``", "", figure_table(by_key, bench, WAKE_CORNERS, rows)])
+
     heading(f"Offset, {OFFSET_SAMPLES} samples")
     out.append(f"Each column is ``signoff sim {CONFIG} offset --corner CORNER -j {OFFSET_CORES} --samples {OFFSET_SAMPLES}{flags}``. "
                "The first line is the nominal run with no mismatch; the second gives the least and greatest offset "
@@ -422,16 +432,19 @@ def main():
     # one offset first and one last, so that the block and chain runs share the cores in between
     first = [Run("offset", OFFSET_CORNERS[0], OFFSET_SAMPLES)]
     blocks = [Run(bench, corner) for corner in names for bench in BLOCK_BENCHES]
+    wakes = [Run(bench, corner) for corner in WAKE_CORNERS for bench in WAKE_BENCHES]
     last = [Run("offset", corner, OFFSET_SAMPLES) for corner in OFFSET_CORNERS[1:]]
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         offsets = [pool.submit(execute, run, cores) for run in first]
+        wakes = [pool.submit(execute, run, cores) for run in wakes]
         done = list(pool.map(lambda run: execute(run, cores), blocks))
         chosen = choose({(run.corner, run.bench): run for run in done}, names)
         chains = [pool.submit(execute, Run(bench, corner), cores) for corner, _ in chosen for bench in CHAIN_BENCHES]
         offsets += [pool.submit(execute, run, cores) for run in last]
         chains = [future.result() for future in chains]
         offsets = [future.result() for future in offsets]
-    runs = done + chains + offsets
+        wakes = [future.result() for future in wakes]
+    runs = done + chains + wakes + offsets
     seconds = time.monotonic() - clock
 
     path = OUT / "crossings.csv"
@@ -446,7 +459,7 @@ def main():
           + ", ".join(sorted({run.comparator for run in runs if run.comparator})))
     for corner, why in chosen:
         print(f"chain at {corner}: {why}")
-    for run in chains + offsets:
+    for run in chains + wakes + offsets:
         for group, figures in run.groups.items():
             print(f"{run.bench} {run.corner} {group}: " + ", ".join(f"{name}={value}" for name, value in figures.items()))
     failures = failure_lines(runs, chosen)

@@ -226,7 +226,7 @@ def test_main_fails_without_input(tmp_path, monkeypatch):
         chain.main([str(tmp_path / "chain.txt")])
 
 
-@pytest.mark.parametrize("name", sorted(stimulus.INCLUDES))
+@pytest.mark.parametrize("name", sorted([*stimulus.INCLUDES, stimulus.WAKE_INCLUDE]))
 def test_committed_stimulus_matches_generator(name):
     committed = open(f"bench/{name}").read()
     assert committed == stimulus.include_for(name)

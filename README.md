@@ -2,11 +2,11 @@
 
 Khurail is an optical receiver slice on the SKY130 1.8 V devices, for 250 Mb/s and 500 Mb/s. Photocurrent from a 200 fF photodiode enters at `pd_in`, and a retimed NRZ bit leaves at `data`. It must decode 50 uA peak-to-peak with no errors from 1.62 V to 1.98 V and from -40 C to 105 C. The specification sets this at 250 Mb/s, and the project's own rows add 500 Mb/s and 10 uA pp.
 
-A shunt-feedback inverter TIA turns the photocurrent into a voltage. It takes 0.72 mA at tt, sized for both rates (`sizing/tia_inverter.py`). A matched dummy TIA, the same cell, whose input is pulled down by a 4-bit current DAC, sets the threshold at mid-eye. A limiting post-amplifier (`limamp`, 0.54 mA at tt) amplifies the difference of the two outputs by about 12 dB into the comparator, keeps the comparator's kickback off the TIAs and sets the slicer's common mode. Its complementary nfet_01v8_lvt and pfet_01v8_lvt input pairs, each with a tail of its own, take the TIAs' whole output range. A thyristor-based dynamic comparator decides between the post-amplifier's outputs `lim_p` and `lim_n`. Its complementary input pairs (nfet_01v8_lvt and pfet_01v8) fire cross-coupled thyristors wherever the common mode sits between the rails, so no level shifter is needed at low supply and cold. A NAND SR latch holds each decision for a clock. The comparator follows "A 0.6 V rail-to-rail regenerative comparator with a thyristor-based latch" (section on the proposed comparator).
+A shunt-feedback inverter TIA turns the photocurrent into a voltage. It takes 0.72 mA at tt, sized for both rates (`sizing/tia_inverter.py`). A matched dummy TIA, the same cell, whose input is pulled down by a 4-bit current DAC, sets the threshold at mid-eye. A limiting post-amplifier (`limamp`, 0.54 mA at tt) amplifies the difference of the two outputs by about 12 dB into the comparator, keeps the comparator's kickback off the TIAs and sets the slicer's common mode. Its complementary nfet_01v8_lvt and pfet_01v8_lvt input pairs, each with a tail of its own, take the TIAs' whole output range. A thyristor-based dynamic comparator decides between the post-amplifier's outputs `lim_p` and `lim_n`. Its complementary input pairs (nfet_01v8_lvt and pfet_01v8) fire cross-coupled thyristors wherever the common mode sits between the rails, so no level shifter is needed at low supply and cold. A NAND SR latch holds each decision for a clock. The pin `pdn`, low to power down, turns off both TIAs and the post-amplifier, opens every current path of the bias and the DAC while their filter capacitors hold `nbias` and `ncas`, and stops the comparator's clock inside the slice, so that the SR latch holds its last bit (`netlist/pdctl.sp`, transistors like the rest). The comparator follows "A 0.6 V rail-to-rail regenerative comparator with a thyristor-based latch" (section on the proposed comparator).
 
 ```
-          bench PD (200 fF)                                                          bench clk (250 or 500 MHz)
-               |                                                                               |
+          bench PD (200 fF)                                                         pdn --> [pdctl] <-- bench clk (250 or 500 MHz)
+               |                                                                               |  clk_g, stopped in power-down
  pd_in ---+--[tia: main]---- tia_out --> inp +----------+ outp -- lim_p --> inp +------------+  s_n  +----------+
           |                                  |  limamp  |                       | comparator |------>| sr_latch |--> data
          ===  cathode on pd_in               | nfet and |                       | thyristor  |  r_n  |  NAND SR |--> data_n
@@ -21,9 +21,11 @@ A shunt-feedback inverter TIA turns the photocurrent into a voltage. It takes 0.
         [bias] <-- iref (10 uA from the bench) ---+
 ```
 
+`pdctl` sends `en`, the buffered `pdn`, and its complement `pd` to the footers, switches and clamps of the TIAs, the post-amplifier, the DAC and the bias. The pins of `khurail` are `pd_in clk iref d3 d2 d1 d0 pdn data data_n vdd vss`.
+
 ## Results
 
-The comparator is drawn (`layout/comparator.py`), and every bench of `signoff/khurail.toml` simulates its Magic extraction, capacitance only. The TIAs, DAC, bias, post-amplifier and SR latch are simulated from their netlists, with junction areas on every device and estimated wire loads. The "source" column says which. All figures come from one `signoff run signoff/khurail.toml` (the run that `make test` and CI make), and the last column names the bench. It ends SIGNOFF OPEN: 51 of 53 spec items pass, and the two open items, the post-amplifier's `limamp_gain` (8.40 dB at ff_hot against 12) and `limamp_bandwidth` (667 MHz at tt against 700), are on the pending list (below). A limit marked "own" is the project's, in `signoff/khurail.toml`, and the others are the specification's, locked in `signoff/khurail.limits.toml`. The own targets for the TIA and the power are set for 500 Mb/s and for the post-amplifier's share of the power. The TIA noise figures are estimates from `.noise`, because ngspice has no periodic noise analysis. signoff's own table (`spec/table.md`) labels every row of this configuration "on the schematic", but the decks of the run include the extracted comparator, and its note lists only tia, dac, bias, limamp and sr_latch as simulated from SPICE.
+The comparator is drawn (`layout/comparator.py`), and every bench of `signoff/khurail.toml` simulates its Magic extraction, capacitance only. The TIAs, DAC, bias, post-amplifier, SR latch and power-down control are simulated from their netlists, with junction areas on every device and estimated wire loads. The "source" column says which. All figures come from one `signoff run signoff/khurail.toml` (the run that `make test` and CI make), and the last column names the bench. It ends SIGNOFF OPEN: 51 of 53 spec items pass, and the two open items, the post-amplifier's `limamp_gain` (8.40 dB at ff_hot against 12) and `limamp_bandwidth` (667 MHz at tt against 700), are on the pending list (below). A limit marked "own" is the project's, in `signoff/khurail.toml`, and the others are the specification's, locked in `signoff/khurail.limits.toml`. The own targets for the TIA and the power are set for 500 Mb/s and for the post-amplifier's share of the power. The TIA noise figures are estimates from `.noise`, because ngspice has no periodic noise analysis. signoff's own table (`spec/table.md`) labels every row of this configuration "on the schematic", but the decks of the run include the extracted comparator, and its note lists only tia, dac, bias, limamp and sr_latch as simulated from SPICE.
 
 The slice on transistors, PRBS7 over 254 counted bits after 16 of settling. The clock's rising edge sits at mid-eye, 2.30 ns into the bit at 250 Mb/s and 1.40 ns at 500 Mb/s. The eye and power are printed at every corner by each chain bench's post step, also where the row judges tt only.
 
@@ -74,6 +76,20 @@ The blocks. Each delay is read on the output that the input's sign calls for, an
 
 The post-amplifier's gain at ff_hot and its bandwidth at tt and ss_cold are not met after six designs (`doc/notes.rst`): larger loads would trade the one for the other, and more current is outside its 0.6 mA budget. Both stay on the pending list with these figures, and the chains decide with no error through it at every corner, both rates and both signal levels. Its output common mode stays between 0.905 and 0.997 V over the input common-mode sweep at the three corners, above the comparator's slow region. The pfet tail's margin is not judged, since over the sweep the pfet pair never carries the larger gm.
 
+Power-down and start-up, on transistors (schematic TIAs, DAC, bias, post-amplifier, SR latch and power-down control, extracted comparator), PRBS7 at 50 uA pp, 250 Mb/s and code 10, with the reference through 100 kohm from vdd and a clock that follows the supply. Each time runs to the clock edge that samples the first of 16 consecutive correct bits, or, in a threshold row, the first dark bit from which `tia_out - ref_out` stays below zero at every dark bit, so that the DAC's threshold has risen. Both benches draw 2.5 uA from `pd_in` with a lit bit's sign, about three sigma of the threshold error, so that a dark bit is not read right by the slicer's offset alone.
+
+| figure | limit | tt | ss_cold | ff_hot | source | run |
+|---|---|---|---|---|---|---|
+| wake from `nbias`, `ncas` at 0 V (ns) | own: 200 max | 2.25 | 126.25 | 30.25 | transistors | `wake` |
+| the same, threshold risen (ns) | own: 200 max | 90.25 | 142.25 | 66.25 | transistors | `wake` |
+| wake after 10 us of power-down (ns) | own: 200 max | 2.25 | 38.25 | 58.25 | transistors | `wake` |
+| the same, threshold risen (ns) | own: 200 max | 30.25 | 30.25 | 30.25 | transistors | `wake` |
+| start-up after a 100 ns supply ramp from 0 V (ns) | own: 200 max | 2.40 | 114.40 | 38.40 | transistors | `startup` |
+| the same, threshold risen (ns) | own: 200 max | 70.40 | 118.40 | 42.40 | transistors | `startup` |
+| supply current in power-down (uA) | own: 1 max at tt; printed at every corner (stretch) | 0.080 | 0.014 | **10.57, stretch not met** | transistors | `wake` |
+
+At tt and ff_hot the first 16 bits after a wake from 0 V come right before the DAC's threshold has risen, because the half-biased post-amplifier leans toward a zero by more than the stand-in; the threshold rows do not rest on that. The first dark bit of a burst is bit 7, at 30.25 ns, so the held levels give the threshold from the first bit. At ff_hot, 105 C, the held levels leak up to near vdd over the 10 us, and the power-down current is leakage of 10.57 uA (`doc/notes.rst`); the pending list holds it as `pd_current_hot`.
+
 The bias rows: `iref` must sit 0.3 V or more below vdd, so that an on-chip source can deliver the reference, and every DAC and mirror device must stay saturated with the DAC output at 0.7 V.
 
 The model of the chain (`khurail/model.py`, run by the `model` command bench) takes its parameters from block simulations at the same corner and mismatch sample: a two-pole fit of the TIA difference's AC response, the post-amplifier's DC transfer curve and a one-pole fit of its response, `.noise` estimates of both TIAs, the post-amplifier and the comparator's pre-amplifier, the slice's threshold found on transistors, the trim code that best centres it, and the comparator's delay against overdrive at a 250 MHz and a 500 MHz clock. Its eye is compared with the transistor chain's at the slicer input (`lim_p - lim_n`) at the clock edge and 0.5 ns into the bit, at the TIA difference (`tia_out - ref_out`) at the clock edge and 0.6 ns into the bit, where the TIA's poles set it, and at the slicer input at 10 uA pp, where the post-amplifier is nearly linear. The comparator's noise counts divided by the post-amplifier's gain. At 500 Mb/s a level also counts as an error where the comparator, at the overdrive left after noise and carried through the post-amplifier's curve, would decide later than the window until reset less the SR latch's set time (2.8 to 3.1 mV needed, from `bench/overdrive500.sp`).
@@ -102,9 +118,9 @@ The comparator is also signed off as a block in `signoff/comparator.toml` (kind 
 
 The crossings of the corners (res and cap against the process, hot at low supply, cold at high supply, sf and fs at 1.62 V and -40 C) are run by `make crossings` outside CI and recorded in `doc/crossings.rst` (71 runs, 26.1 min): every row of the TIAs, bias, DAC and comparator is met at all nine crossings, the main loop's phase margin is 57.7 degrees at its worst (`ss_cold_rclow`, against the project's 55) and the TIA bandwidth 503 MHz at its lowest (`ff_hot_rchigh`), and the chains there made no error. The post-amplifier misses there: besides its gain and bandwidth, its nfet tail's margin at 0.75 V input common mode (-24.9 mV at `ss_hot`, -11.3 mV at `fs_cold_rclow`, -9.7 mV at `ss_cold_rclow`) and its swing at `ss_cold_rclow` (385 mV against 400), which the pending list holds as `limamp_crossings`. Design failures and their fixes are in `doc/notes.rst`, and the design review with the run that covers each finding is in `doc/design_review.rst`.
 
-Three planted faults guard the design. `tests/cases/fault_dac_cascode_gate.patch` wires the DAC unit's cascode gate to `nbias`, and the `bias_cascode_margin` row catches it (-147 mV at ff_hot). `tests/cases/fault_rf_four_times.patch` draws the TIA feedback resistor four times long (104 um for 26 um), and the `model_tia_early_eye` row, at the TIA difference, catches it at 57.3% at ss_cold. `tests/cases/fault_o1p_route_short.patch` stops an `o1p` route of the pfet pair short of its last two drain strips, and LVS in `signoff/comparator.toml` catches it.
+Four planted faults guard the design. `tests/cases/fault_dac_cascode_gate.patch` wires the DAC unit's cascode gate to `nbias`, and the `bias_cascode_margin` row catches it (-147 mV at ff_hot). `tests/cases/fault_rf_four_times.patch` draws the TIA feedback resistor four times long (104 um for 26 um), and the `model_tia_early_eye` row, at the TIA difference, catches it at 57.3% at ss_cold. `tests/cases/fault_level_branch_on.patch` ties the gate of the bias's level-branch footer to vdd, so that the branch keeps drawing current in power-down, and `pd_current` catches it (36.08 uA at tt in `signoff sim` on a patched copy). `tests/cases/fault_o1p_route_short.patch` stops an `o1p` route of the pfet pair short of its last two drain strips, and LVS in `signoff/comparator.toml` catches it.
 
-`signoff/pending`, which CI prints, holds six rows: the post-amplifier's `limamp_gain` and `limamp_bandwidth` with their best figures and reasons; its misses at the crossings outside CI (`limamp_crossings`); two parts not built yet (power-down and start-up, and the drawn front end); and signoff's DRC, which leaves out the kit's front-end rules, so that `make frontend-drc` stands in. Design review rows DR24 and DR29 are on power-down, not built yet, and say so.
+`signoff/pending`, which CI prints, holds six rows: the post-amplifier's `limamp_gain` and `limamp_bandwidth` with their best figures and reasons; its misses at the crossings outside CI (`limamp_crossings`); the power-down current at ff_hot, which the stretch row `pd_current_corners` prints and no limit holds (`pd_current_hot`); the drawn front end, not built yet; and signoff's DRC, which leaves out the kit's front-end rules, so that `make frontend-drc` stands in.
 
 CI (`.ci/run`) on a clean clone with an empty HOME took 111.1 CPU-minutes of user and system time in 18 min 33 s of wall time, against the project's budget of 200 CPU-minutes. The `model` bench takes the most, 48.4 min over its 93 dies by the times of its run folders, then `limamp_offset` with 24.7 min over its 60 samples. The figures above come from an earlier clean-clone run of the same circuits and benches (117.4 CPU-minutes); the last run, after the documents, the pending list and a refactor of the model's fits were committed, printed the same verdicts and the same row figures.
 
@@ -157,7 +173,7 @@ The tests draw the comparator, run the front-end DRC on it, run pytest on the me
 
     make test
 
-Both targets install the pinned Python packages first. `make layout` writes `build/gds/comparator.gds`, `make frontend-drc` checks it against the kit's front-end rules, `make datasheet` writes the datasheet's row table from the last signoff run, `make tables` sweeps the gm/ID, TIA and delay tables out of the kit into `build/tables/`, and `make crossings` runs the block benches, three chains and the 300-sample offsets at the crossing corners of `crossings/khurail.toml`.
+Both targets install the pinned Python packages first. `make layout` writes `build/gds/comparator.gds`, `make frontend-drc` checks it against the kit's front-end rules, `make datasheet` writes the datasheet's row table from the last signoff run, `make tables` sweeps the gm/ID, TIA and delay tables out of the kit into `build/tables/`, and `make crossings` runs the block benches, three chains, the power-down and start-up benches and the 300-sample offsets at the crossing corners of `crossings/khurail.toml`.
 
 ## Layout of the repository
 
@@ -173,8 +189,8 @@ Both targets install the pinned Python packages first. `make layout` writes `bui
 | `tests/` | pytest on the measurements and the front-end DRC; planted faults in `tests/cases/` |
 | `doc/` | datasheet, design review, design notes, crossings and plots |
 
-The PRBS7 photocurrents in `bench/` (`prbs7_50ua.inc` and `prbs7_10ua.inc` at 250 Mb/s, `prbs7_50ua_500.inc` and `prbs7_10ua_500.inc` at 500 Mb/s) are generated by `python3 -m khurail.stimulus bench` (`make stimulus`), and a test checks that they match.
+The PRBS7 photocurrents in `bench/` (`prbs7_50ua.inc` and `prbs7_10ua.inc` at 250 Mb/s, `prbs7_50ua_500.inc` and `prbs7_10ua_500.inc` at 500 Mb/s, and `prbs7_wake.inc`, two 50 uA pp bursts for the wake-up bench) are generated by `python3 -m khurail.stimulus bench` (`make stimulus`), and a test checks that they match.
 
 ## Logic
 
-The slice has no digital logic. The DAC code comes from static pins, the clock and the reference current come from the bench, and the only sequential element is the transistor-level SR latch. The check's logic rows (reset test, flow, slack and a logic fault) therefore have nothing to judge. No block is self-biased: the bias takes its current from the bench and each TIA's operating point is set by its own feedback, so there is no start-up row.
+The slice has no digital logic. The DAC code and `pdn` come from static pins, the clock and the reference current come from the bench, and the sequential elements are the transistor-level SR latch and the clock gate's enable. The check's logic rows (reset test, flow, slack and a logic fault) therefore have nothing to judge. The power-down control (`netlist/pdctl.sp`) is transistors in the analog slice, not a logic block: a buffer of `pdn` and a clock gate whose enable may rise only while the clock is low and fall only while the gated clock is low, so that by design an evaluation is neither cut short nor started late; no bench moves `pdn` against the clock edge to show it. Start-up is shown by the rows `startup_ns` and `startup_threshold_ns` (a 0 to vdd supply ramp of 100 ns, with every node at 0 V) and the wake-up from power-down by `wake_ns`, `wake_held_ns` and their threshold rows (Results).
