@@ -33,6 +33,16 @@ bpdn pdn 0 v = v(vdd) * v(pdn_unit)
 * unbiased mirror to tens of volts. The current follows the corner: 7.8 uA at ss_cold, 12.2 uA at ff_hot.
 rref vdd iref 100k
 
+* SUPPLY CHARGE IN POWER-DOWN
+* The supply's charge over the 1 us that ends 10 ns before pdn rises again, integrated by the simulator
+* with the same steps as the circuit's own charges, so that the clock's coupling through the slice
+* cancels over whole cycles. A mean of the sampled current does not: ngspice restarts its integration
+* at each clock edge, and in a run of the power-down control alone at ss_cold the mean read 25 nA
+* low. Both ends fall 0.25 ns before a rising clock edge, where nothing moves. 1 V on qsup is 1 pC.
+bq 0 qsup i = -i(vdd) * (time > 9.35u) * (time < 10.35u)
+cq qsup 0 1p
+rq qsup 0 1e15
+
 * SLICE AT CODE 10
 x1 pd_in clk iref vdd 0 vdd 0 pdn data data_n vdd 0 khurail
 cdata data 0 10f
@@ -46,10 +56,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(clk) v(data) v(pdn) i(vdd) v(x1.xfront.nbias) v(x1.xfront.ncas) v(x1.tia_out) v(x1.ref_out)
+save v(clk) v(data) v(pdn) i(vdd) v(qsup) v(x1.xfront.nbias) v(x1.xfront.ncas) v(x1.tia_out) v(x1.ref_out)
 tran 20p 10.68u 0 50p
 let supply = -i(vdd)
 let diff = v(x1.tia_out) - v(x1.ref_out)
-wrdata wake.txt v(clk) v(data) v(pdn) supply v(x1.xfront.nbias) v(x1.xfront.ncas) diff
+wrdata wake.txt v(clk) v(data) v(pdn) supply v(qsup) v(x1.xfront.nbias) v(x1.xfront.ncas) diff
 .endc
 .end

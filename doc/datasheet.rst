@@ -680,9 +680,9 @@ The power columns come from the ``chain``, ``chain500``, ``chain_small`` and ``c
 Power-down and start-up
 -----------------------
 
-``pdn`` low opens a footer under each TIA's nfet, the post-amplifier's bias branch and the bias's reference and level branches, and the common footer under the DAC's sinks; it parts ``iref`` from the ``nbias`` filter, pulls the level mirror's gate and the post-amplifier's bias nodes to their rails, and stops the comparator's clock inside the slice (``netlist/pdctl.sp``). The clock gate's enable may rise only while ``clk`` is low and fall only while the gated clock is low, so that by design an evaluation is neither cut short nor started late and the SR latch holds the last whole decision; no bench moves ``pdn`` against the clock edge to show it. ``nbias`` and ``ncas`` float on ``xcnbias`` (0.5 pF) and ``xcncas`` (0.25 pF). For a restart from 0 V the level branch runs at 10 uA, four times the DAC unit's current.
+``pdn`` low opens a footer under each TIA's nfet, the post-amplifier's bias branch and the bias's reference and level branches, and the common footer under the DAC's sinks; it parts ``iref`` from the ``nbias`` filter, pulls the level mirror's gate and the post-amplifier's bias nodes to their rails, and stops the comparator's clock inside the slice (``netlist/pdctl.sp``). The clock passes to the comparator through a transmission gate whose enable is set as soon as ``pdn`` rises and cleared only while the gated clock is low, so that by design a power-down does not cut an evaluation short and the SR latch holds the last whole decision; a wake-up may start the first evaluation late. No bench moves ``pdn`` against the clock edge to show it. The pass gate delays the clock by 9 ps rising and 27 ps falling at tt into 15 fF (ngspice on the kit's models, outside CI). ``nbias`` and ``ncas`` float on ``xcnbias`` (0.5 pF) and ``xcncas`` (0.25 pF). For a restart from 0 V the level branch runs at 10 uA, four times the DAC unit's current.
 
-Two benches time the wake-up, both at code 10 with PRBS7 at 50 uA pp and 250 Mb/s, the reference current through 100 kohm from ``vdd`` and a clock that follows the supply. ``wake`` (``bench/wake.sp``) raises ``pdn`` with ``nbias`` and ``ncas`` at 0 V, runs 80 bits, powers down for 10 us and wakes again, with the light dark in power-down and a PRBS7 burst from each rising ``pdn``. ``startup`` (``bench/startup.sp``) ramps the supply from 0 V to vdd in 100 ns with every node at 0 V and ``pdn`` tied to the supply. Each times the first of 16 consecutive correct bits at ``data``, from the rising ``pdn`` or from the end of the ramp (99.9% of vdd), to the clock edge that samples it. Both benches also draw 2.5 uA from ``pd_in``, the sign of a lit bit (one LSB, about three sigma of the threshold error), as a die whose offset leans toward a one: until the DAC's current has risen, the TIA difference at a dark bit is near zero, and the slicer's offset would decide it. The threshold rows time the DAC itself: the clock edge of the first dark bit from which ``tia_out - ref_out`` is below zero at every dark bit to the end of the burst. The power-down current is the mean supply current over 1 us ending 10 ns before the second rising ``pdn``, from the transient, with the reference resistor's current included.
+Two benches time the wake-up, both at code 10 with PRBS7 at 50 uA pp and 250 Mb/s, the reference current through 100 kohm from ``vdd`` and a clock that follows the supply. ``wake`` (``bench/wake.sp``) raises ``pdn`` with ``nbias`` and ``ncas`` at 0 V, runs 80 bits, powers down for 10 us and wakes again, with the light dark in power-down and a PRBS7 burst from each rising ``pdn``. ``startup`` (``bench/startup.sp``) ramps the supply from 0 V to vdd in 100 ns with every node at 0 V and ``pdn`` tied to the supply. Each times the first of 16 consecutive correct bits at ``data``, from the rising ``pdn`` or from the end of the ramp (99.9% of vdd), to the clock edge that samples it. Both benches also draw 2.5 uA from ``pd_in``, the sign of a lit bit (one LSB, about three sigma of the threshold error), as a die whose offset leans toward a one: until the DAC's current has risen, the TIA difference at a dark bit is near zero, and the slicer's offset would decide it. The threshold rows time the DAC itself: the clock edge of the first dark bit from which ``tia_out - ref_out`` is below zero at every dark bit to the end of the burst. The power-down current is the supply's charge over 1 us ending 10 ns before the second rising ``pdn``, which the bench integrates in the transient, divided by 1 us, with the reference resistor's current included.
 
 .. list-table::
    :header-rows: 1
@@ -694,43 +694,43 @@ Two benches time the wake-up, both at code 10 with PRBS7 at 50 uA pp and 250 Mb/
      - ff_hot
    * - wake from ``nbias`` and ``ncas`` at 0 V: first of 16 correct bits (ns)
      - 200
-     - 2.25
-     - 126.25
-     - 30.25
+     - 2.26
+     - 126.26
+     - 30.26
    * - the same: the DAC's threshold above the dark level (ns)
      - 200
-     - 90.25
-     - 142.25
-     - 66.25
+     - 90.26
+     - 142.26
+     - 66.26
    * - wake after 10 us of power-down: first of 16 correct bits (ns)
      - 200
-     - 2.25
-     - 38.25
-     - 58.25
+     - 2.26
+     - 38.26
+     - 30.26
    * - the same: the DAC's threshold above the dark level (ns)
      - 200
-     - 30.25
-     - 30.25
-     - 30.25
+     - 30.26
+     - 30.26
+     - 30.26
    * - start-up after a 100 ns supply ramp: first of 16 correct bits (ns)
      - 200
-     - 2.40
-     - 114.40
-     - 38.40
+     - 2.41
+     - 114.41
+     - 2.41
    * - the same: the DAC's threshold above the dark level (ns)
      - 200
-     - 70.40
-     - 118.40
-     - 42.40
+     - 70.41
+     - 118.41
+     - 42.41
    * - supply current in power-down (uA)
      - 1 at tt; printed at every corner
-     - 0.080
-     - 0.014
-     - 10.57, not limited
+     - 0.067
+     - 0.0046
+     - 10.47, not limited
 
 Source: the ``wake`` and ``startup`` benches of the run above (schematic TIAs, DAC, bias, post-amplifier, SR latch and power-down control, extracted comparator).
 
-The first burst of the ``wake`` bench opens with seven lit bits, so its first dark bit is bit 7, sampled 30.25 ns after ``pdn`` rises; a threshold figure of 30.25 ns after 10 us of power-down means that the held levels give the threshold from the first bit. At tt and ff_hot the first 16 bits after a wake from 0 V are right before the DAC's threshold has risen: the half-biased post-amplifier leans toward a zero by more than the 14 mV that the 2.5 uA give at the TIA outputs. That lean is a property of this design at these corners, not a margin that the rows rely on, and the threshold rows hold the wake-up to 200 ns without it. At ss_cold the slower restart of ``nbias`` through the reference resistor and ``xrfilt`` sets both figures: ``ncas``, and with it the DAC, waits for ``nbias`` to reach the level branch's threshold. After 10 us of power-down at ss_cold the levels are held, and the 38.25 ns are the post-amplifier's own restart. At ff_hot the held levels leak upward, to 1.98 V and 1.95 V by the end of the power-down, and the wake restarts from above in 58.25 ns (``doc/notes.rst``).
+The first burst of the ``wake`` bench opens with seven lit bits, so its first dark bit is bit 7, sampled 30.26 ns after ``pdn`` rises; a threshold figure of 30.26 ns means that the threshold stood above the dark level from the first dark bit. At tt and ff_hot the first 16 bits after a wake from 0 V or a start-up are right before the DAC's threshold has risen: the half-biased post-amplifier leans toward a zero by more than the 14 mV that the 2.5 uA give at the TIA outputs. That lean is a property of this design at these corners, not a margin that the rows rely on, and the threshold rows hold the wake-up to 200 ns without it. At ss_cold the slower restart of ``nbias`` through the reference resistor and ``xrfilt`` sets both figures: ``ncas``, and with it the DAC, waits for ``nbias`` to reach the level branch's threshold. After 10 us of power-down at ss_cold the levels are held, and the 38.26 ns are the post-amplifier's own restart. At ff_hot the held levels leak upward, to 1.98 V and 1.95 V by the end of the power-down; the DAC then sinks far more than 25 uA at first, the seven lit bits read dark, and the wake takes 30.26 ns (``doc/notes.rst``).
 
 The power-down current at ff_hot, 105 C, is leakage that no row limits: ``pd_current`` holds 1 uA at tt, and ``pd_current_corners``, a stretch row, prints it at every corner. ``doc/notes.rst`` gives what is known of its source.
 
@@ -1059,7 +1059,7 @@ Planted faults
    * - ``fault_rf_four_times.patch``: the TIA feedback resistor drawn at four times its length
      - ``model_tia_early_eye``, at the TIA difference, 57.3% at ss_cold (4.1% at tt and 5.2% at ff_hot). The cell's Rf is 104 um long in the patch, 26 um in the design. In the same faults run the settled eye at the TIA difference missed by 163%, 2711% and 29% at tt, ss_cold and ff_hot (read from the fault run's ``command.log`` files)
    * - ``fault_level_branch_on.patch``: the gate of the bias's level-branch footer on vdd, so that the branch draws current in power-down
-     - ``pd_current``, 36.08 uA at tt against 1 uA
+     - ``pd_current``, FAULTFIG
    * - ``fault_o1p_route_short.patch``: an ``o1p`` route stops short of two drain strips
      - LVS in ``signoff/comparator.toml``
 
@@ -1068,7 +1068,7 @@ Not met, not built
 
 * The post-amplifier's ``limamp_gain`` is not met at ff_hot (8.40 dB against the project's 12 dB; 11.90 and 11.09 dB at tt and ss_cold) and its ``limamp_bandwidth`` at tt and ss_cold (667 and 685 MHz against 700 MHz; 706 MHz at ff_hot). Both stay on ``signoff/pending`` with these figures after six recorded designs (``doc/notes.rst``). Every other row of the specification and of the project is met at tt, ss_cold and ff_hot, the stretch sensitivity rows among them, and ``model_early_eye_500``, which missed by 66.6% at ss_cold before the post-amplifier, is met at 2.95%.
 * At the crossings, outside CI, the post-amplifier's nfet tail margin at 0.75 V input common mode is -24.9 mV at ``ss_hot``, -11.3 mV at ``fs_cold_rclow`` and -9.7 mV at ``ss_cold_rclow``, and its swing 385 mV at ``ss_cold_rclow`` against 400 mV (``doc/crossings.rst``). No design change has been tried for them, and ``signoff/pending`` holds them as ``limamp_crossings``.
-* The power-down current at ff_hot, 10.57 uA, is above the 1 uA that ``pd_current`` holds at tt; the stretch row ``pd_current_corners`` prints it and gates nothing, and ``signoff/pending`` lists it as ``pd_current_hot``. It was not broken down by device, and no design change was tried for it (``doc/notes.rst``).
+* The power-down current at ff_hot, 10.47 uA, is above the 1 uA that ``pd_current`` holds at tt; the stretch row ``pd_current_corners`` prints it and gates nothing, and ``signoff/pending`` lists it as ``pd_current_hot``. It was not broken down by device, and no design change was tried for it (``doc/notes.rst``).
 * The drawn front end, named as later work, is not built yet, and ``signoff/pending`` lists it.
 * signoff's DRC leaves out the kit's front-end rules, so ``signoff/pending`` keeps a 'tool:' row, and ``make frontend-drc`` stands in (0 markers).
 * Only the comparator is drawn. The TIAs, DAC, bias, post-amplifier, SR latch and power-down control are simulated from their netlists with estimated wire loads.

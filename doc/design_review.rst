@@ -130,8 +130,8 @@ The plan of the slice was read against the specification before design work, wit
    * - DR24
      - serious
      - A wake-up within 200 ns cannot be met once the bias has been off, because ``ncas`` charges from the 2.5 uA level branch into 1 pF and ``nbias`` recovers through 21 kohm and 2 pF. A supply ramp of the first slice gave its first correct bit 0.44 us after the ramp.
-     - The pin ``pdn`` (``netlist/pdctl.sp``): footers under both TIAs' nfets, the post-amplifier's bias branch, the bias's reference and level branches and the DAC's sinks; a transmission gate parts ``iref`` from the ``nbias`` filter; the level mirror's gate and the post-amplifier's bias nodes go to their rails; the comparator's clock is gated inside the slice, with an enable that changes only while the clock is low. ``xcnbias`` and ``xcncas`` float and hold the levels. For a restart from 0 V the level branch runs at 10 uA through four copies of each device, with ``xcncas`` at 0.25 pF and ``xcnbias`` at 0.5 pF. The post-amplifier's bias branch is its own (DR25).
-     - ``wake`` bench (``bench/wake.sp``), from ``nbias`` and ``ncas`` at 0 V, then after 10 us of power-down, PRBS7 at 50 uA pp, code 10, a 2.5 uA offset stand-in on ``pd_in``: first of 16 consecutive correct bits at 2.25, 126.25 and 30.25 ns from 0 V and 2.25, 38.25 and 58.25 ns after the power-down at tt, ss_cold and ff_hot (``wake_ns``, ``wake_held_ns``, own limit 200 ns); the DAC's threshold above the dark level at 90.25, 142.25 and 66.25 ns from 0 V (``wake_threshold_ns``). ``startup`` bench, a 100 ns supply ramp from 0 V: 2.40, 114.40 and 38.40 ns, threshold at 70.40, 118.40 and 42.40 ns (``startup_ns``, ``startup_threshold_ns``). ``make crossings`` runs both at ``ss_cold_rclow`` and ``ff_hot_rchigh`` (``doc/crossings.rst``). Noise, threshold and DAC rows after the change: ``tia_noise`` prints the DAC's noise at code 10 beside the dummy TIA's (102.1 and 110.8 nA rms at tt). ``tests/test_wake.py``.
+     - The pin ``pdn`` (``netlist/pdctl.sp``): footers under both TIAs' nfets, the post-amplifier's bias branch, the bias's reference and level branches and the DAC's sinks; a transmission gate parts ``iref`` from the ``nbias`` filter; the level mirror's gate and the post-amplifier's bias nodes go to their rails; the comparator's clock passes a transmission gate inside the slice, whose enable is set as soon as ``pdn`` rises and cleared only while the gated clock is low. ``xcnbias`` and ``xcncas`` float and hold the levels. For a restart from 0 V the level branch runs at 10 uA through four copies of each device, with ``xcncas`` at 0.25 pF and ``xcnbias`` at 0.5 pF. The post-amplifier's bias branch is its own (DR25).
+     - ``wake`` bench (``bench/wake.sp``), from ``nbias`` and ``ncas`` at 0 V, then after 10 us of power-down, PRBS7 at 50 uA pp, code 10, a 2.5 uA offset stand-in on ``pd_in``: first of 16 consecutive correct bits at 2.26, 126.26 and 30.26 ns from 0 V and 2.26, 38.26 and 30.26 ns after the power-down at tt, ss_cold and ff_hot (``wake_ns``, ``wake_held_ns``, own limit 200 ns); the DAC's threshold above the dark level at 90.26, 142.26 and 66.26 ns from 0 V (``wake_threshold_ns``). ``startup`` bench, a 100 ns supply ramp from 0 V: 2.41, 114.41 and 2.41 ns, threshold at 70.41, 118.41 and 42.41 ns (``startup_ns``, ``startup_threshold_ns``). ``make crossings`` runs both at ``ss_cold_rclow`` and ``ff_hot_rchigh`` (``doc/crossings.rst``). After the change the noise, threshold and DAC rows hold: ``tia_noise`` prints the DAC's noise at code 10 beside the dummy TIA's (102.1 and 110.8 nA rms at tt), and the ``model`` bench's threshold and sensitivity rows are in the run. ``tests/test_wake.py``.
    * - DR25
      - serious
      - With Zt near 7 kohm the post-amplifier's input common mode at ss_cold runs from about 0.79 V to 1.14 V, where a single tailed pair starves or turns off.
@@ -156,7 +156,7 @@ The plan of the slice was read against the specification before design work, wit
      - moderate
      - With the ideal 10 uA bench reference, power-down either keeps 10 uA flowing or drives ``iref`` to tens of volts.
      - Both power-down benches take the reference through 100 kohm from vdd (10 uA at tt), and ``pdn`` opens the reference branch at its footer, so ``iref`` rises to vdd and the resistor carries almost nothing.
-     - ``wake`` bench, mean supply current over 1 us of power-down from the transient, the resistor's current included: 0.080 uA at tt against the project's 1 uA (``pd_current``), 0.014 uA at ss_cold and 10.57 uA at ff_hot (``pd_current_corners``, a stretch row; leakage at 105 C, ``doc/notes.rst``). ``fault_level_branch_on.patch``, the level branch's footer on vdd, is caught by ``pd_current`` (36.08 uA at tt in ``signoff sim`` on a patched copy).
+     - ``wake`` bench, the supply's charge over 1 us of power-down, integrated in the transient, the resistor's current included: 0.067 uA at tt against the project's 1 uA (``pd_current``), 0.0046 uA at ss_cold and 10.47 uA at ff_hot (``pd_current_corners``, a stretch row; leakage at 105 C, ``doc/notes.rst``). ``fault_level_branch_on.patch``, the level branch's footer on vdd, is caught by ``pd_current`` (FAULTFIG).
    * - DR30
      - minor
      - Thirty dies of the model at 500 Mb/s would add about 38 CPU-minutes.

@@ -183,24 +183,39 @@ The first power-down switch between ``iref`` and the ``nbias`` filter was an nfe
 Clock gate driven from an inverted clock
 ----------------------------------------
 
-The first clock gate was a latch clocked by an inverter of ``clk``. With the clock running in power-down, that inverter's output toggled from vdd, and the power-down current read 1 to 1.6 uA at tt, above the 1 uA of ``pd_current``. In ``netlist/pdctl.sp`` the clock now reaches gates only: the gate's enable ``m`` is set through a pfet stack whose lower device has ``clk`` on its gate and cleared through an nfet stack gated by the gated clock's inverse, so that no node that vdd drives follows the clock in power-down.
+The first clock gate was a latch clocked by an inverter of ``clk``. With the clock running in power-down, that inverter's output toggled from vdd, and the power-down current read 1 to 1.6 uA at tt, above the 1 uA of ``pd_current``. In ``netlist/pdctl.sp`` the clock now reaches gates and a pass gate's diffusions only, so that no node that vdd drives follows it in power-down.
 
 Clock-gate keeper that won at ss_cold
 -------------------------------------
 
-In the next clock gate, ``m`` was held by a long, narrow keeper (nfet and pfet at W = 0.42, L = 1) that each stack had to overpower. At ss_cold the pfet stack that sets ``m`` did not: ``m`` stood at 0.60 V while ``clk`` was low, fell back to 0 V while it was high, and the comparator's clock never started, so the ``wake`` bench found no 16 correct bits at ss_cold (``signoff sim signoff/khurail.toml wake --corner ss_cold``, schematic). The keeper's low side now goes through an nfet gated by ``clk``, cut while the stack may set ``m``; the keeper's pfet is overpowered by the nfet stack that clears ``m``. The same bench then woke at ss_cold at 126.25 ns.
+In the next clock gate, the enable ``m`` was set through a pfet stack that conducted only while ``clk`` was low, and held by a long, narrow keeper (nfet and pfet at W = 0.42, L = 1) that the stack had to overpower. At ss_cold it did not: ``m`` stood at 0.60 V while ``clk`` was low, fell back to 0 V while it was high, and the comparator's clock never started, so the ``wake`` bench found no 16 correct bits at ss_cold (``signoff sim signoff/khurail.toml wake --corner ss_cold``, schematic). The keeper's low side now goes through an nfet that conducts only in power-down, so that nothing fights the device that sets ``m``.
+
+Clock gate that held the comparator in reset
+--------------------------------------------
+
+That gate passed the clock through a NAND and an inverter, and its enable could rise only while ``clk`` was low. In the first clean-clone ``.ci/run`` with it, ``model_early_eye`` missed at every corner (27.7% at tt, 37.9% at ff_hot), ``model_early_eye_500`` at tt and ff_hot, and ``limamp_tail_margin`` at ss_cold by 2.5 uV. The model's early eye at tt had moved from -454 to -355 mV, with the transistors' from -468 to -492 mV. The AC and noise runs hold the clock high in an operating point, where an enable that waits for a low clock took its low state, so the comparator sat in reset as the post-amplifier's load: the post-amplifier's fitted pole read 1004 MHz at tt against 709 MHz before, in a ``model`` run with the same enable and the pass gate below. The gate also delayed the comparator's clock by 78 ps rising and 99 ps falling at tt into 15 fF (ngspice on the kit's models). The enable is now set as soon as ``pd`` falls, and cleared only while the gated clock is low, and the clock passes a transmission gate (9 and 27 ps). A wake-up may now start the first evaluation late; a power-down still lets the last one end. The tail margin came from the post-amplifier's new vref header: at W = 2 it took about 1 mV off vref, and at W = 8 the margin at ss_cold is +0.041 mV (``signoff sim signoff/khurail.toml limamp --corner ss_cold``).
 
 Wake-up figure that rested on the offset's sign
 -----------------------------------------------
 
-The first ``wake`` runs at tt gave 2.25 ns from 0 V with a time step of at most 50 ps and 70.25 ns with at most 200 ps. The first dark bits after a wake come while the DAC's current is still near zero, so the TIA difference at them is near zero and the slicer's offset decides them, and a change in the time step changed it. Both benches now draw 2.5 uA from ``pd_in`` (one DAC LSB, about three sigma of the threshold error), the sign that a lit bit has, so that a dark bit reads right only once the DAC has risen past it or the slicer leans the other way by more than 14 mV at the TIA outputs. The half-biased post-amplifier does lean so at tt and ff_hot: those wake times are still 2.25 and 30.25 ns. The rows ``wake_threshold_ns``, ``wake_held_threshold_ns`` and ``startup_threshold_ns`` therefore time the DAC's threshold itself, from the TIA difference at every dark bit's clock edge, which the slicer's offset does not move (90.25, 142.25 and 66.25 ns from 0 V at tt, ss_cold and ff_hot, ``signoff sim signoff/khurail.toml wake`` at each corner, schematic).
+The first ``wake`` runs at tt gave 2.25 ns from 0 V with a time step of at most 50 ps and 70.25 ns with at most 200 ps. The first dark bits after a wake come while the DAC's current is still near zero, so the TIA difference at them is near zero and the slicer's offset decides them, and a change in the time step changed it. Both benches now draw 2.5 uA from ``pd_in`` (one DAC LSB, about three sigma of the threshold error), the sign that a lit bit has, so that a dark bit reads right only once the DAC has risen past it or the slicer leans the other way by more than 14 mV at the TIA outputs. The half-biased post-amplifier does lean so at tt and ff_hot: those wake times are 2.26 and 30.26 ns. The rows ``wake_threshold_ns``, ``wake_held_threshold_ns`` and ``startup_threshold_ns`` therefore time the DAC's threshold itself, from the TIA difference at every dark bit's clock edge, which the slicer's offset does not move (90.26, 142.26 and 66.26 ns from 0 V at tt, ss_cold and ff_hot, ``signoff sim signoff/khurail.toml wake`` at each corner, schematic).
 
 Held levels that leak upward at ff_hot
 --------------------------------------
 
-Over 10 us of power-down at ff_hot, ``nbias`` rose from 0.79 V to 1.98 V and ``ncas`` from 1.16 V to 1.95 V (``wake`` bench, ff_hot, schematic): nothing below them conducts while the reference, level and DAC paths are open, and the devices above them leak at 105 C. We read the leak as coming through the filter switch's pfet from ``iref`` and through the level mirror's pfet from vdd, without a run that splits it. The wake after that power-down restarts from above, with every sink over-driven for a while, and takes 58.25 ns against 30.25 ns from 0 V. It is within the 200 ns row, and no change was tried; a stacked header above the level mirror and a standard-Vt filter pfet would cut the leak, at some headroom at 1.62 V.
+Over 10 us of power-down at ff_hot, ``nbias`` rose from 0.79 V to 1.98 V and ``ncas`` from 1.14 V to 1.95 V (``wake`` bench, ff_hot, schematic): nothing below them conducts while the reference, level and DAC paths are open, and the devices above them leak at 105 C. We read the leak as coming through the filter switch's pfet from ``iref`` and through the level mirror's pfet from vdd, without a run that splits it. The wake after that power-down restarts from above, with every sink over-driven for a while, so the first seven (lit) bits read dark and the wake takes 30.26 ns, as from 0 V. It is within the 200 ns row, and no change was tried; a stacked header above the level mirror and a standard-Vt filter pfet would cut the leak, at some headroom at 1.62 V.
 
 Power-down current at ff_hot
 ----------------------------
 
-``pd_current`` reads 0.080 uA at tt and 0.014 uA at ss_cold, and 10.6 uA at ff_hot (``wake`` bench, schematic), which ``pd_current_corners`` prints as a stretch row and no limit holds. The bench resistor carries almost none of it there (``iref`` at 1.964 V after 1.6 us of power-down in a debug copy of the bench). We read it as the off-state leakage of the minimum-length pfet_01v8 devices of the comparator, SR latch and power-down control: a lone pfet_01v8 of W = 1 and W = 4, L = 0.15, with full VDS leaks 151 and 267 nA at ff, 1.98 V, 105 C (ngspice operating points on the kit's models), and one of W = 220, L = 0.5, as the post-amplifier's pfet tail, 0.13 nA. A breakdown of the slice's current device by device was not run.
+``pd_current`` reads 0.067 uA at tt and 0.0046 uA at ss_cold, and 10.47 uA at ff_hot (``wake`` bench, schematic), which ``pd_current_corners`` prints as a stretch row and no limit holds. The bench resistor carries almost none of it there (``iref`` at 1.964 V after 1.6 us of power-down in a debug copy of the bench with the earlier clock gate). We read it as the off-state leakage of the minimum-length pfet_01v8 devices of the comparator, SR latch and power-down control: a lone pfet_01v8 of W = 1 and W = 4, L = 0.15, with full VDS leaks 151 and 267 nA at ff, 1.98 V, 105 C (ngspice operating points on the kit's models), and one of W = 220, L = 0.5, as the post-amplifier's pfet tail, 0.13 nA. A breakdown of the slice's current device by device was not run.
+
+Power-down current from the sampled current
+-------------------------------------------
+
+With the clock passing a transmission gate, the mean of the sampled supply current over the power-down window read -0.021 uA at ss_cold (``signoff sim signoff/khurail.toml wake --corner ss_cold``). In a run of the power-down control alone at ss_cold with the clock running, the mean read 25 nA into vdd with a time step of at most 50 ps and 1.9 nA with 10 ps, and 0 with the clock held: ngspice restarts its integration at each clock edge, so the coupling currents that the clock drives through the pass gate's pfet no longer cancel in a mean of the samples. The ``wake`` bench now integrates the supply's charge over the window itself, with the simulator's own steps, which read 0.16 nA with 50 ps in the same run of the control alone. ``pd_current`` is that charge over the window's length: 0.067, 0.0046 and 10.47 uA at tt, ss_cold and ff_hot.
+
+Cascode level at the crossings after the 10 uA level branch
+-----------------------------------------------------------
+
+With the level branch at 10 uA and its resistor at 21 kohm (L = 20), ``make crossings`` found the DAC on-switch's margin at code 15 at -0.95 mV at ``ff_hot_rchigh`` (20.5 mV before the power-down change) and the unit sink's at 40.95 mV at ``ss_cold_rclow``: the level sat about 21 mV higher than before at the fast, hot crossing. At L = 18 (about 19 kohm) the two are 23.7 and 26.8 mV, and ``bias_cascode_margin`` is 80.1, 71.5 and 79.3 mV at tt, ss_cold and ff_hot (``signoff sim`` of the ``bias`` bench and a copy of it that prints every device's margin).

@@ -14,7 +14,9 @@ from khurail.measure import READ_AHEAD, MeasureError, crossings, logic_levels
 
 RUN = 16  # consecutive correct bits that count as woken
 PD_WINDOW = 1e-6  # the power-down current is the mean over this long,
-PD_GUARD = 10e-9  # ending this long before pdn rises
+PD_GUARD = 10e-9  # ending this long before pdn rises,
+CHARGE_UNIT = 1e-12  # from the supply charge that the bench integrates on qsup, in C per V
+CHARGE_FLAT = 1e-3  # of the window's charge: the most that qsup may move outside the window
 RAMP_END = 0.999  # of vdd: the supply ramp has ended where it first reaches this
 DARK_RUN = 8  # dark bits at least from the threshold's rise to the end of the burst
 
@@ -75,15 +77,21 @@ def threshold_up(table, vdd, start, reference, bits, unit):
     return float(dark_edges[first] - reference)
 
 
-def mean_current(table, start, stop):
-    """Mean of the supply current over [start, stop]."""
+def window_current(table, start, stop):
+    """Mean supply current over [start, stop] from the charge that the bench integrates on qsup over
+    that window alone: qsup must hold still before and after it, and rise across it."""
     time = table.time
-    if not time[0] <= start < stop <= time[-1]:
+    if not time[0] < start < stop < time[-1]:
         raise MeasureError("the current window lies outside the simulated time")
-    inside = (time > start) & (time < stop)
-    grid = np.concatenate(([start], time[inside], [stop]))
-    values = np.interp(grid, time, table["supply"])
-    return float(np.trapezoid(values, grid) / (stop - start))
+    charge = table["v(qsup)"] * CHARGE_UNIT
+    before, after = charge[time <= start], charge[time >= stop]
+    total = float(after[0] - before[-1])
+    if not total > 0:
+        raise MeasureError("the supply charge over the window is not positive: no integrator, or its sign swapped")
+    flat = CHARGE_FLAT * total
+    if np.ptp(before) > flat or np.ptp(after) > flat:
+        raise MeasureError("the supply charge moves outside its window: the bench's window is not this one")
+    return total / (stop - start)
 
 
 def measure_wake(table, vdd, bits, unit=stimulus.UNIT_INTERVAL):
@@ -98,7 +106,7 @@ def measure_wake(table, vdd, bits, unit=stimulus.UNIT_INTERVAL):
     awake = _until(table, falls[0])
     first = time_to_good(awake, vdd, rises[0], rises[0], bits, unit)
     held = time_to_good(table, vdd, rises[1], rises[1], bits, unit)
-    current = mean_current(table, rises[1] - PD_GUARD - PD_WINDOW, rises[1] - PD_GUARD)
+    current = window_current(table, rises[1] - PD_GUARD - PD_WINDOW, rises[1] - PD_GUARD)
     return {"wake": first, "wake_held": held, "pd_current": current,
             "wake_threshold": threshold_up(awake, vdd, rises[0], rises[0], bits, unit),
             "wake_held_threshold": threshold_up(table, vdd, rises[1], rises[1], bits, unit)}

@@ -37,9 +37,9 @@ xlevel1 ncas ncas levelmid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 xlevel2 ncas ncas levelmid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the DAC cascode
 xlevel3 ncas ncas levelmid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the DAC cascode
 xlevel4 ncas ncas levelmid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the DAC cascode
-* The level sits one cascode VGS above a triode FET and a poly resistor in series. The resistor's share stays near 0.21 V over corners while the FET's grows with the sink VDSAT, so the sink VDS runs from 0.28 V at ss_cold to 0.35 V at ff_hot.
+* The level sits one cascode VGS above a triode FET and a poly resistor in series. The resistor's share stays near 0.19 V over corners while the FET's grows with the sink VDSAT, so the sink VDS runs from 0.26 V at ss_cold to 0.35 V at ff_hot (bias bench, code 15).
 xdrop levelmid ncas dropmid vss sky130_fd_pr__nfet_01v8 w=1.68 l=1 ad=0.4872 as=0.4872 pd=4.00 ps=4.00 $ triode, 0.15 V at tt; four times the 2.5 uA design's 0.42 um
-xrdrop dropmid dropfoot vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 21 kohm, 0.21 V at 10 uA
+xrdrop dropmid dropfoot vss sky130_fd_pr__res_high_po w=0.35 l=18 $ about 19 kohm, 0.19 V at 10 uA; at l=20 the level sat 21 mV higher, and the on-switch margin at code 15 was -0.95 mV at ff_hot_rchigh (make crossings)
 xdropfoot dropfoot en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ opens the level's path to vss in power-down, so that ncas is held; about 2 mV at 10 uA
 xcncas ncas vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF; with the cascode and switch gates on it, charged from 0.05 to 1 V in about 35 ns by the 10 uA (wake bench, tt)
 

@@ -20,7 +20,7 @@ xndiode ndiode ndiode vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 
 xpdup pdiode en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width: no current in either state, only the gate to turn off
 xnddn ndiode pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width, as xpdup
 xncmdn ncm pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width, as xpdup; the feedback tail's gate
-xrefhead vrtop pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ opens the vref divider; about 3 mV at its 3 uA, 1 mV at vref
+xrefhead vrtop pd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ opens the vref divider; about 0.8 mV at its 3 uA, 0.2 mV at vref: at W = 2 the 1 mV at vref took the nfet tail margin below 0 at ss_cold
 
 * TAILS
 xtp tailp pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=220 l=0.5 nf=10 ad=31.9 as=38.28 pd=222.9 ps=267.48 $ 55 fingers of xpdiode, 0.55 mA; wide for 0.1 V VDSAT at ss_cold

@@ -10,31 +10,39 @@ xenn en pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 xenp en pd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the nfet for equal edges
 
 * CLOCK GATE
-* m, the gate's enable, may rise only while clk is low and fall only while clk_g is low, so that pdn
-* changing during an evaluation neither cuts it short nor starts one late: the SR latch is left holding
-* the last whole decision. No node that vdd drives follows clk in power-down: clk reaches gates only, so
-* a running clock draws no supply current then.
-xup2 mu pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets m while not powered down
-xup1 m clk mu vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ and only while clk is low
+* m, the gate's enable, is set as soon as pd falls, and cleared only while clk_g is low, so that pdn
+* falling during an evaluation does not cut it short: the SR latch is left holding the last whole
+* decision. A wake-up may start the first evaluation late, inside a clock-high phase; the wake rows
+* count bits from there. Set without waiting for clk, m is 1 in an operating point with the clock held
+* high, so that the benches' AC and noise runs see the comparator in evaluation. No node that vdd
+* drives follows clk in power-down: clk reaches gates and the pass gate's open diffusions only, so a
+* running clock draws no supply current then.
+xup m pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets m while not powered down; nothing pulls m down then
 xdn1 m gn md vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clears m only while clk_g is low
 xdn2 md pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ and powered down
 xmn mb m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width, static
 xmp mb m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet
-* The keeper's low side is cut while clk is low, when the pfet stack may set m, so that the stack never
-* fights it: a long nfet keeper alone held m at 0.6 V against the stack at ss_cold, and the clock never started.
+* The keeper holds m low in power-down and high while a power-down waits for clk_g to fall. Its low
+* side is cut while not powered down, so that it never fights xup: a keeper that xup's stack had to
+* overpower held m at 0.6 V at ss_cold, and the clock never started.
 xkn m mb kx vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, long and weak: it only holds m
-xkc kx clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on only while clk is high
+xkc kx pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on only while powered down
 xkp m mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, long, so that the nfet stack above overpowers it at every corner
-* AND of clk and m: a NAND with clk on the output side of its stack, the faster input, then an inverter.
-xap1 gn clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as strong as the stack below
-xap2 gn m vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xap1
-xan1 gn clk ax vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series, each as wide as the inverter's nfet
-xan2 ax m vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xan1
-xgn clk_g gn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the comparator's clock input, whose first inverter is 2 and 4 um wide
-xgp clk_g gn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the nfet for equal edges
+
+* CLOCK PASS GATE
+* clk reaches the comparator through a transmission gate, on while m is high, and clk_g is held low
+* while it is off. From clk to clk_g into 15 fF at tt it takes 9 ps rising and 27 ps falling; a gate of
+* logic (a NAND and an inverter) took 78 and 99 ps, which moved the comparator's reset kick on the
+* post-amplifier's outputs into the early eye.
+xtgn clk_g m clk vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W = 4, so that the pass gate adds little delay to the clock source's 200 ohm
+xtgp clk_g mb clk vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ twice the nfet, for equal rise and fall
+xgoff clk_g mb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the comparator in reset while the gate is off
+* gn is high while clk_g is low: it lets the nfet stack clear m.
+xgnn gn clk_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least width: it drives one gate
+xgnp gn clk_g vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet
 
 * WIRE LOADS
 cw_m m vss 0.5f
-cw_gn gn vss 1f
+cw_gn gn vss 0.5f
 cw_kx kx vss 0.2f
 .ends pdctl

@@ -47,17 +47,27 @@ def difference(time, start, up_from, stop=np.inf, late_above=()):
     return diff
 
 
+def charge(time, supply, start, stop):
+    """qsup as the bench integrates it: the supply's charge over [start, stop] only, 1 V a pC."""
+    inside = np.where((time > start) & (time < stop), supply, 0.0)
+    steps = np.diff(time) * (inside[1:] + inside[:-1]) / 2
+    return np.concatenate(([0.0], np.cumsum(steps))) / 1e-12
+
+
 def wake_record(first_from, held_from, wrong=(), pd_spike=5e-6, rises=(40e-9, 2.5e-6), fall=300e-9,
-                up_from=(0, 0), late_above=()):
+                up_from=(0, 0), late_above=(), pd_supply=0.3e-6, window_shift=0.0):
     time = np.arange(0, rises[1] + 61 * UI, STEP)
     pdn = np.where((time >= rises[0]) & (time < fall) | (time >= rises[1]), VDD, 0.0)
     decisions = burst_decisions(rises[0], first_from, wrong) + burst_decisions(rises[1], held_from)
     decisions = [(t, v) for t, v in decisions if t < fall or t >= rises[1]]
-    supply = np.where(pdn > 0, 2e-3, 0.3e-6)
+    supply = np.where(pdn > 0, 2e-3, pd_supply)
     supply[(time >= fall) & (time < fall + 100e-9)] = pd_spike
+    stop = rises[1] - 10e-9 + window_shift
+    qsup = charge(time, supply, stop - 1e-6, stop)
     diff = difference(time, rises[0], up_from[0], fall, late_above) + difference(time, rises[1], up_from[1])
-    names = ["time", "v(clk)", "v(data)", "v(pdn)", "supply", "diff"]
-    return waves.Waves(names, np.column_stack([time, clock(time, VDD), shown(time, decisions), pdn, supply, diff]))
+    names = ["time", "v(clk)", "v(data)", "v(pdn)", "supply", "v(qsup)", "diff"]
+    return waves.Waves(names, np.column_stack([time, clock(time, VDD), shown(time, decisions), pdn, supply, qsup,
+                                               diff]))
 
 
 def first_dark(up_from):
@@ -88,9 +98,21 @@ def test_a_wrong_bit_inside_the_run_restarts_it():
     assert result["wake"] == pytest.approx(PHASE + 8 * UI, abs=0.06e-9)
 
 
-def test_power_down_current_is_the_mean_just_before_the_wake():
-    result = wake.measure_wake(wake_record(0, 0), VDD, BITS)
-    assert result["pd_current"] == pytest.approx(0.3e-6, rel=1e-3)
+@pytest.mark.parametrize("pd_supply", [0.3e-6, 0.7e-6])
+def test_power_down_current_is_the_window_charge_over_its_length(pd_supply):
+    result = wake.measure_wake(wake_record(0, 0, pd_supply=pd_supply), VDD, BITS)
+    assert result["pd_current"] == pytest.approx(pd_supply, rel=1e-3)
+
+
+def test_a_charge_window_other_than_the_measured_one_fails():
+    with pytest.raises(MeasureError):
+        wake.measure_wake(wake_record(0, 0, window_shift=-100e-9), VDD, BITS)
+    record = wake_record(0, 0)
+    table = record.table.copy()
+    for garble in (0.0, -1.0):  # no integrator, and its sign swapped
+        table[:, record.names.index("v(qsup)")] = garble * record["v(qsup)"]
+        with pytest.raises(MeasureError):
+            wake.measure_wake(waves.Waves(record.names, table), VDD, BITS)
 
 
 @pytest.mark.parametrize("up_from", [(20, 5), (5, 20)])

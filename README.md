@@ -80,15 +80,15 @@ Power-down and start-up, on transistors (schematic TIAs, DAC, bias, post-amplifi
 
 | figure | limit | tt | ss_cold | ff_hot | source | run |
 |---|---|---|---|---|---|---|
-| wake from `nbias`, `ncas` at 0 V (ns) | own: 200 max | 2.25 | 126.25 | 30.25 | transistors | `wake` |
-| the same, threshold risen (ns) | own: 200 max | 90.25 | 142.25 | 66.25 | transistors | `wake` |
-| wake after 10 us of power-down (ns) | own: 200 max | 2.25 | 38.25 | 58.25 | transistors | `wake` |
-| the same, threshold risen (ns) | own: 200 max | 30.25 | 30.25 | 30.25 | transistors | `wake` |
-| start-up after a 100 ns supply ramp from 0 V (ns) | own: 200 max | 2.40 | 114.40 | 38.40 | transistors | `startup` |
-| the same, threshold risen (ns) | own: 200 max | 70.40 | 118.40 | 42.40 | transistors | `startup` |
-| supply current in power-down (uA) | own: 1 max at tt; printed at every corner (stretch) | 0.080 | 0.014 | **10.57, stretch not met** | transistors | `wake` |
+| wake from `nbias`, `ncas` at 0 V (ns) | own: 200 max | 2.26 | 126.26 | 30.26 | transistors | `wake` |
+| the same, threshold risen (ns) | own: 200 max | 90.26 | 142.26 | 66.26 | transistors | `wake` |
+| wake after 10 us of power-down (ns) | own: 200 max | 2.26 | 38.26 | 30.26 | transistors | `wake` |
+| the same, threshold risen (ns) | own: 200 max | 30.26 | 30.26 | 30.26 | transistors | `wake` |
+| start-up after a 100 ns supply ramp from 0 V (ns) | own: 200 max | 2.41 | 114.41 | 2.41 | transistors | `startup` |
+| the same, threshold risen (ns) | own: 200 max | 70.41 | 118.41 | 42.41 | transistors | `startup` |
+| supply current in power-down (uA) | own: 1 max at tt; printed at every corner (stretch) | 0.067 | 0.0046 | **10.47, stretch not met** | transistors | `wake` |
 
-At tt and ff_hot the first 16 bits after a wake from 0 V come right before the DAC's threshold has risen, because the half-biased post-amplifier leans toward a zero by more than the stand-in; the threshold rows do not rest on that. The first dark bit of a burst is bit 7, at 30.25 ns, so the held levels give the threshold from the first bit. At ff_hot, 105 C, the held levels leak up to near vdd over the 10 us, and the power-down current is leakage of 10.57 uA (`doc/notes.rst`); the pending list holds it as `pd_current_hot`.
+At tt and ff_hot the first 16 bits after a wake from 0 V, and at tt and ff_hot those after a start-up, come right before the DAC's threshold has risen, because the half-biased post-amplifier leans toward a zero by more than the stand-in; the threshold rows do not rest on that. The first dark bit of a burst is bit 7, at 30.26 ns, so the held levels give the threshold from the first dark bit. At ff_hot, 105 C, the held levels leak up to near vdd over the 10 us, the first seven (lit) bits after that wake read dark, and the power-down current is leakage of 10.47 uA (`doc/notes.rst`); the pending list holds it as `pd_current_hot`.
 
 The bias rows: `iref` must sit 0.3 V or more below vdd, so that an on-chip source can deliver the reference, and every DAC and mirror device must stay saturated with the DAC output at 0.7 V.
 
@@ -118,7 +118,7 @@ The comparator is also signed off as a block in `signoff/comparator.toml` (kind 
 
 The crossings of the corners (res and cap against the process, hot at low supply, cold at high supply, sf and fs at 1.62 V and -40 C) are run by `make crossings` outside CI and recorded in `doc/crossings.rst` (71 runs, 26.1 min): every row of the TIAs, bias, DAC and comparator is met at all nine crossings, the main loop's phase margin is 57.7 degrees at its worst (`ss_cold_rclow`, against the project's 55) and the TIA bandwidth 503 MHz at its lowest (`ff_hot_rchigh`), and the chains there made no error. The post-amplifier misses there: besides its gain and bandwidth, its nfet tail's margin at 0.75 V input common mode (-24.9 mV at `ss_hot`, -11.3 mV at `fs_cold_rclow`, -9.7 mV at `ss_cold_rclow`) and its swing at `ss_cold_rclow` (385 mV against 400), which the pending list holds as `limamp_crossings`. Design failures and their fixes are in `doc/notes.rst`, and the design review with the run that covers each finding is in `doc/design_review.rst`.
 
-Four planted faults guard the design. `tests/cases/fault_dac_cascode_gate.patch` wires the DAC unit's cascode gate to `nbias`, and the `bias_cascode_margin` row catches it (-147 mV at ff_hot). `tests/cases/fault_rf_four_times.patch` draws the TIA feedback resistor four times long (104 um for 26 um), and the `model_tia_early_eye` row, at the TIA difference, catches it at 57.3% at ss_cold. `tests/cases/fault_level_branch_on.patch` ties the gate of the bias's level-branch footer to vdd, so that the branch keeps drawing current in power-down, and `pd_current` catches it (36.08 uA at tt in `signoff sim` on a patched copy). `tests/cases/fault_o1p_route_short.patch` stops an `o1p` route of the pfet pair short of its last two drain strips, and LVS in `signoff/comparator.toml` catches it.
+Four planted faults guard the design. `tests/cases/fault_dac_cascode_gate.patch` wires the DAC unit's cascode gate to `nbias`, and the `bias_cascode_margin` row catches it (-147 mV at ff_hot). `tests/cases/fault_rf_four_times.patch` draws the TIA feedback resistor four times long (104 um for 26 um), and the `model_tia_early_eye` row, at the TIA difference, catches it at 57.3% at ss_cold. `tests/cases/fault_level_branch_on.patch` ties the gate of the bias's level-branch footer to vdd, so that the branch keeps drawing current in power-down, and `pd_current` catches it (FAULTFIG). `tests/cases/fault_o1p_route_short.patch` stops an `o1p` route of the pfet pair short of its last two drain strips, and LVS in `signoff/comparator.toml` catches it.
 
 `signoff/pending`, which CI prints, holds six rows: the post-amplifier's `limamp_gain` and `limamp_bandwidth` with their best figures and reasons; its misses at the crossings outside CI (`limamp_crossings`); the power-down current at ff_hot, which the stretch row `pd_current_corners` prints and no limit holds (`pd_current_hot`); the drawn front end, not built yet; and signoff's DRC, which leaves out the kit's front-end rules, so that `make frontend-drc` stands in.
 
@@ -193,4 +193,4 @@ The PRBS7 photocurrents in `bench/` (`prbs7_50ua.inc` and `prbs7_10ua.inc` at 25
 
 ## Logic
 
-The slice has no digital logic. The DAC code and `pdn` come from static pins, the clock and the reference current come from the bench, and the sequential elements are the transistor-level SR latch and the clock gate's enable. The check's logic rows (reset test, flow, slack and a logic fault) therefore have nothing to judge. The power-down control (`netlist/pdctl.sp`) is transistors in the analog slice, not a logic block: a buffer of `pdn` and a clock gate whose enable may rise only while the clock is low and fall only while the gated clock is low, so that by design an evaluation is neither cut short nor started late; no bench moves `pdn` against the clock edge to show it. Start-up is shown by the rows `startup_ns` and `startup_threshold_ns` (a 0 to vdd supply ramp of 100 ns, with every node at 0 V) and the wake-up from power-down by `wake_ns`, `wake_held_ns` and their threshold rows (Results).
+The slice has no digital logic. The DAC code and `pdn` come from static pins, the clock and the reference current come from the bench, and the sequential elements are the transistor-level SR latch and the clock gate's enable. The check's logic rows (reset test, flow, slack and a logic fault) therefore have nothing to judge. The power-down control (`netlist/pdctl.sp`) is transistors in the analog slice, not a logic block: a buffer of `pdn` and a pass gate on the clock whose enable is set as soon as `pdn` rises and cleared only while the gated clock is low, so that by design a power-down does not cut an evaluation short (a wake-up may start the first one late, which the wake rows count); no bench moves `pdn` against the clock edge to show it. Start-up is shown by the rows `startup_ns` and `startup_threshold_ns` (a 0 to vdd supply ramp of 100 ns, with every node at 0 V) and the wake-up from power-down by `wake_ns`, `wake_held_ns` and their threshold rows (Results).
