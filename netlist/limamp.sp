@@ -53,7 +53,7 @@ xkpdiode kpd kpd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 
 xrkp kpd vkp vss sky130_fd_pr__res_high_po w=0.35 l=70 $ 65 kohm, 0.33 V at 5 uA; 0.2 V starved the pfet tail at ss_cold
 xkpsink vkp ndiode vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half an nfet tail finger, 5 uA
 xknsource vkn pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a pfet tail finger, 5 uA
-xrkn vkn knd vss sky130_fd_pr__res_high_po w=0.35 l=24 $ 22 kohm, 0.11 V at 5 uA; 0.18 V robbed the nfet pair of 3 dB at ss_cold
+xrkn vkn knd vss sky130_fd_pr__res_high_po w=0.35 l=24.5 $ 22.5 kohm, 0.11 V at 5 uA; 0.18 V robbed the nfet pair of 3 dB at ss_cold, and at L = 24 the nfet tail margin there read -0.024 mV
 xkndiode knd knd vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, tracks the keepers' VGS
 
 * COMMON-MODE FEEDBACK
