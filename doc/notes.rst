@@ -219,3 +219,8 @@ Cascode level at the crossings after the 10 uA level branch
 -----------------------------------------------------------
 
 With the level branch at 10 uA and its resistor at 21 kohm (L = 20), ``make crossings`` found the DAC on-switch's margin at code 15 at -0.95 mV at ``ff_hot_rchigh`` (20.5 mV before the power-down change) and the unit sink's at 40.95 mV at ``ss_cold_rclow``: the level sat about 21 mV higher than before at the fast, hot crossing. At L = 18 (about 19 kohm) the two are 23.7 and 26.8 mV, and ``bias_cascode_margin`` is 80.1, 71.5 and 79.3 mV at tt, ss_cold and ff_hot (``signoff sim`` of the ``bias`` bench and a copy of it that prints every device's margin).
+
+Planted Rf fault and a closed model eye
+---------------------------------------
+
+In the first clean-clone ``.ci/run`` with power-down, the planted fault ``fault_rf_four_times.patch`` was not counted as caught. At ss_cold, where it had been caught at 57.3%, the model's settled eye under the fault came out closed (-0.28% of the signal), and the model bench stopped on "not a plausible share of the signal" before it printed anything, so ``model_tia_early_eye`` gave no value there. A closed eye is a state that the model can reach, not a broken input: the sensitivity is now left out where the eye is closed, as it already was at 500 Mb/s where no level decides in time, so that the sensitivity rows read as not measured and fail, while the eyes are printed. An eye larger than the signal still stops the bench.

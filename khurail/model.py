@@ -226,8 +226,10 @@ def sensitivity(eye_fraction, threshold_error, noise_rms, lsb=LSB, grid=SIGNAL_G
     one is not counted. With a DecisionWindow (and the transimpedance zt0), a level whose slicer
     overdrive needs longer than the window to decide fails as well. The overdrive is taken at the
     post-amplifier's input; transfer, where given, carries it to the comparator's input."""
-    if not 0 < eye_fraction <= 1.5:
+    if not eye_fraction <= 1.5:
         raise MeasureError(f"eye fraction {eye_fraction} is not a plausible share of the signal")
+    if eye_fraction <= 0:
+        raise NotReached(f"the eye is closed (fraction {eye_fraction:.4g} of the signal): no level meets the target")
     if window is not None and not (zt0 and zt0 > 0):
         raise MeasureError("a decision window needs the transimpedance")
 

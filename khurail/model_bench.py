@@ -255,6 +255,19 @@ def figures_500(folder, header, netlist, vdd, main_tia, slicer, threshold_error,
     return results
 
 
+def sensitivity_250(eye_fraction, threshold_error, noise_current):
+    """Sensitivity after trim at 250 Mb/s with its trim code and residual. Where no level of the grid
+    meets the target, as with a closed eye, they are left out, so that their rows read as not measured
+    and fail, and the reason goes to the log; the eyes are still printed."""
+    try:
+        level = model.sensitivity(eye_fraction, threshold_error, noise_current)
+    except model.NotReached as error:
+        print(f"model: at 250 Mb/s {error}", file=sys.stderr)
+        return {}
+    code, residual = model.trim(threshold_error, level)
+    return {"sensitivity_uapp": level * 1e6, "trim_code": code, "residual_ua": residual * 1e6}
+
+
 def sensitivity_500(eye_fraction, threshold_error, noise_current, zt0, window, slicer):
     """Sensitivity in the decision window, with its trim and the largest overdrive that the grid reaches.
 
@@ -362,11 +375,7 @@ def figures(folder, header, netlist, vdd, nominal):
     # SENSITIVITY AFTER TRIM
     eye_fraction = settled_eye / (main_tia.zt0 * stimulus.LIT_CURRENT)
     noise_current = noise_total / main_tia.zt0
-    level = model.sensitivity(eye_fraction, threshold_error, noise_current)
-    code, residual = model.trim(threshold_error, level)
-    results["sensitivity_uapp"] = level * 1e6
-    results["trim_code"] = code
-    results["residual_ua"] = residual * 1e6
+    results.update(sensitivity_250(eye_fraction, threshold_error, noise_current))
 
     # DELAY AGAINST OVERDRIVE
     if nominal:

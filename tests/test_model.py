@@ -197,6 +197,27 @@ def test_500_mbps_sensitivity_is_left_out_where_no_level_decides_in_time(capsys)
     assert "decision in time" in capsys.readouterr().err
 
 
+@pytest.mark.parametrize("fraction", [0.0, -0.0028])
+def test_a_closed_eye_leaves_the_sensitivity_out_at_both_rates(capsys, fraction):
+    with pytest.raises(model.NotReached):
+        model.sensitivity(fraction, 0.0, 1e-6)
+    assert model_bench.sensitivity_250(fraction, 0.0, 1e-6) == {}
+    assert "eye is closed" in capsys.readouterr().err
+    figures = model_bench.sensitivity_500(fraction, 0.0, 1e-6, 1000.0, WINDOW, LINEAR)
+    assert "sensitivity_500_uapp" not in figures
+    assert "eye is closed" in capsys.readouterr().err
+
+
+def test_250_mbps_sensitivity_comes_with_its_trim():
+    figures = model_bench.sensitivity_250(1.0, 2e-6, 1e-6)
+    level = model.sensitivity(1.0, 2e-6, 1e-6)
+    assert figures["sensitivity_uapp"] == pytest.approx(level * 1e6)
+    code, residual = model.trim(2e-6, level)
+    assert (figures["trim_code"], figures["residual_ua"]) == (code, pytest.approx(residual * 1e6))
+    with pytest.raises(MeasureError):
+        model_bench.sensitivity_250(1.6, 0.0, 1e-6)  # more eye than signal
+
+
 # THRESHOLD AND SENSITIVITY
 
 def test_q_of_7_03_is_a_bit_error_ratio_of_1e_12():
