@@ -3,12 +3,12 @@ Khurail receiver slice datasheet
 
 Khurail is one slice of an optical receiver on the SKY130 1.8 V devices, for 250 Mb/s and 500 Mb/s. Photocurrent from a photodiode enters at ``pd_in``, and a retimed NRZ bit leaves at ``data`` one clock after the rising clock edge that samples it. The slice decodes a 50 uA peak-to-peak PRBS7 signal, and a 10 uA one, with no errors at both rates from 1.62 V to 1.98 V and from -40 C to 105 C.
 
-A shunt-feedback inverter TIA turns the photocurrent into a voltage at ``tia_out``. A matched dummy TIA, whose input is pulled down by a 4-bit current DAC, gives the threshold at ``ref_out``. A limiting post-amplifier amplifies the difference of the two into ``lim_p`` and ``lim_n``, and a thyristor-based dynamic comparator decides between those on each rising clock edge. Its complementary input pairs (nfet_01v8_lvt and pfet_01v8) fire the cross-coupled thyristors wherever the common mode sits between the rails, so no level shifter is needed at low supply and cold. A NAND SR latch holds each decision for a clock.
+A shunt-feedback inverter TIA turns the photocurrent into a voltage at ``tia_out``. A matched dummy TIA, whose input is pulled down by a 4-bit current DAC, gives the threshold at ``ref_out``. A limiting post-amplifier amplifies the difference of the two into ``lim_p`` and ``lim_n``, and a thyristor-based dynamic comparator decides between those on each rising clock edge. Its complementary input pairs (nfet_01v8_lvt and pfet_01v8) fire the cross-coupled thyristors wherever the common mode sits between the rails, so no level shifter is needed at low supply and cold. A NAND SR latch holds each decision for a clock. The pin ``pdn``, low to power down, turns off both TIAs and the post-amplifier, opens every current path of the bias and the DAC while their capacitors hold ``nbias`` and ``ncas``, and stops the comparator's clock inside the slice (``pdctl``, whose ``en`` and ``pd`` reach every block), so that ``data`` holds its last bit.
 
 ::
 
-          photodiode                                                            clk (250 or 500 MHz)
-               |                                                                               |
+          photodiode                                                                pdn --> [pdctl] <-- clk (250 or 500 MHz)
+               |                                                                               |  clk_g, stopped in power-down
  pd_in ---+--[tia: main]---- tia_out --> inp +----------+ outp -- lim_p --> inp +------------+  s_n  +----------+
           |                                  |  limamp  |                       | comparator |------>| sr_latch |--> data
                                              | nfet and |                       | thyristor  |  r_n  |  NAND SR |--> data_n
@@ -22,7 +22,7 @@ A shunt-feedback inverter TIA turns the photocurrent into a voltage at ``tia_out
           ^ nbias, ncas                           |
         [bias] <-- iref (10 uA) ------------------+
 
-The same cell, ``tia``, serves both TIAs, so their trip points and feedback resistors cancel in the difference. It was re-sized for both rates at 0.72 mA each at tt (``doc/notes.rst``). Every figure below names the run that made it and says whether it comes from the schematic, the extracted layout or the model. Only the comparator is drawn. In every run of ``signoff/khurail.toml`` the comparator is its Magic extraction (capacitance only), while the TIAs, DAC, bias, post-amplifier and SR latch are their netlists with junction areas and estimated wire loads. signoff's own table labels every row of that configuration "on the schematic", although its decks include the extracted comparator.
+The same cell, ``tia``, serves both TIAs, so their trip points and feedback resistors cancel in the difference. It was re-sized for both rates at 0.72 mA each at tt (``doc/notes.rst``), and takes 0.70 mA with its power-down footer (``tia_ac``). Every figure below names the run that made it and says whether it comes from the schematic, the extracted layout or the model. Only the comparator is drawn. In every run of ``signoff/khurail.toml`` the comparator is its Magic extraction (capacitance only), while the TIAs, DAC, bias, post-amplifier, SR latch and power-down control are their netlists with junction areas and estimated wire loads. signoff's own table labels every row of that configuration "on the schematic", although its decks include the extracted comparator.
 
 Pins
 ----
@@ -42,7 +42,7 @@ Pins
      - 250 MHz or 500 MHz (one clock a bit), 50% duty, rail to rail, driven here through 200 ohm with 100 ps edges. The comparator evaluates while ``clk`` is high. The rising edge must sit at the centre of the eye at ``tia_out``: mid-swing 2.30 ns after the start of the bit at 250 Mb/s and 1.40 ns at 500 Mb/s in every bench.
    * - ``iref``
      - input
-     - 10 uA sourced into the pin from ``vdd``. The pin sits 0.78 V or more below ``vdd`` (``bias_iref_headroom``), so an on-chip source can deliver it.
+     - 10 uA sourced into the pin from ``vdd``. The pin sits 0.77 V or more below ``vdd`` (``bias_iref_headroom``), so an on-chip source can deliver it.
    * - ``d3`` ``d2`` ``d1`` ``d0``
      - input
      - Threshold code, static CMOS levels, ``d3`` the MSB. Code 10 (1010) for the 50 uA pp signal.
@@ -81,7 +81,7 @@ Operating conditions
    * - output load
      - 10 fF on each of ``data`` and ``data_n``
 
-The crossings of these ranges (res and cap against the process, hot at low supply, cold at high supply, sf and fs at 1.62 V and -40 C) are run by ``make crossings`` outside CI, and ``doc/crossings.rst`` records them. Every row of the TIAs, bias, DAC and comparator that runs there was met at all nine crossings on the extracted comparator, and the chains there made no error. The post-amplifier's nfet tail margin at 0.75 V input common mode (-24.9 mV at ``ss_hot``, -11.3 mV at ``fs_cold_rclow``, -9.7 mV at ``ss_cold_rclow``) and its swing at ``ss_cold_rclow`` (385 mV) are not met there, besides its gain and bandwidth. The model's rows are judged at tt, ss_cold and ff_hot only.
+The crossings of these ranges (res and cap against the process, hot at low supply, cold at high supply, sf and fs at 1.62 V and -40 C) are run by ``make crossings`` outside CI, and ``doc/crossings.rst`` records them. Every row of the TIAs, bias, DAC and comparator that runs there was met at all nine crossings on the extracted comparator, and the chains there made no error. The post-amplifier's nfet tail margin at 0.75 V input common mode (-24.6 mV at ``ss_hot``, -10.6 mV at ``fs_cold_rclow``, -9.3 mV at ``ss_cold_rclow``) and its swing at ``ss_cold_rclow`` (388 mV) are not met there, besides its gain and bandwidth. The ``wake`` and ``startup`` benches run at ``ss_cold_rclow`` and ``ff_hot_rchigh`` and meet their rows there (``doc/crossings.rst``). The model's rows are judged at tt, ss_cold and ff_hot only.
 
 Threshold and the DAC code
 --------------------------
@@ -114,6 +114,9 @@ Limiting post-amplifier
    * - ``nbias``
      - input
      - the bias's DAC gate level
+   * - ``en``, ``pd``
+     - input
+     - power-down, from ``pdctl``: ``en`` low and ``pd`` high open the bias branch and pull every tail's gate to its rail
    * - ``vdd``, ``vss``
      - supply
      - the slice's supply and ground
@@ -128,39 +131,39 @@ Limiting post-amplifier
      - ff_hot
    * - gain, worst over an input common mode of 0.75 V to 1.15 V at +-10 mV (dB)
      - 12 min
-     - 11.90
-     - 11.09
+     - 11.91
+     - 11.01
      - **8.40, not met**
    * - -3 dB bandwidth, worst of common modes 0.75, 0.95 and 1.15 V (MHz)
      - 700 min
-     - **667, not met**
+     - **668, not met**
      - **685, not met**
      - 706
    * - output swing when limiting at +-300 mV, differential (mV)
      - 400 min
-     - 755
-     - 531
-     - 555
+     - 754
+     - 532
+     - 554
    * - each tail's VDS less VDSAT where its pair carries the gain (mV)
      - 0 min
-     - 3.50
-     - 0.06
-     - 10.7
+     - 4.14
+     - 1.07
+     - 11.2
    * - output common mode over the input common-mode sweep (V)
      - none
-     - 0.921 to 0.974
-     - 0.905 to 0.967
-     - 0.943 to 0.997
+     - 0.921 to 0.973
+     - 0.905 to 0.965
+     - 0.943 to 0.996
    * - input noise, 1 kHz to 1 GHz, estimate (uV rms)
      - 200 max
      - 122.9
-     - 143.9
+     - 144.0
      - 144.0
    * - supply current (mA)
      - 0.6 max at tt
-     - 0.538
-     - 0.482
-     - 0.575
+     - 0.539
+     - 0.484
+     - 0.574
    * - common-mode loop phase margin (deg)
      - 45 min
      - 56.5
@@ -168,20 +171,20 @@ Limiting post-amplifier
      - 60.2
    * - input offset sigma, 30 samples (mV)
      - 6 max, tt and ss_cold
-     - 2.04
-     - 2.64
+     - 2.17
+     - 3.30
      - not required
 
 The output common mode stays above the comparator's slow region (0.65 V to 0.75 V at ss_cold) at every corner. The pfet tail's margin is not judged: over the sweep the pfet pair never carries the larger gm, and the bench prints 1e4 mV for it. The gain at ff_hot and the bandwidth at tt and ss_cold are not met after six designs (``doc/notes.rst``). Larger loads would raise the gain and lower the bandwidth, and more current is outside the 0.6 mA budget. Both rows stay on ``signoff/pending`` with these figures. The chains decide with no error at every corner through it, at both rates and at 10 uA pp.
 
 .. image:: limamp_curve.png
 
-The post-amplifier on the slice's own TIAs at code 10, from the model bench (``bench/model_limamp_dc.sp`` and ``bench/model_limamp.sp``, schematic, extracted comparator): on the left, its DC transfer as the main TIA's photocurrent is swept from 0 to 50 uA, which moves the input common mode as in the chain; on the right, its small-signal response at 25 uA with the one-pole fit that the model uses. At the threshold its gain is 13.0, 11.5 and 12.0 dB at tt, ss_cold and ff_hot, above the bench's worst over the whole common-mode sweep, and the fitted pole sits at 709, 710 and 751 MHz.
+The post-amplifier on the slice's own TIAs at code 10, from the model bench (``bench/model_limamp_dc.sp`` and ``bench/model_limamp.sp``, schematic, extracted comparator): on the left, its DC transfer as the main TIA's photocurrent is swept from 0 to 50 uA, which moves the input common mode as in the chain; on the right, its small-signal response at 25 uA with the one-pole fit that the model uses. At the threshold its gain is 13.0, 11.5 and 12.0 dB at tt, ss_cold and ff_hot, above the bench's worst over the whole common-mode sweep, and the fitted pole sits at 709, 711 and 749 MHz.
 
 Results
 -------
 
-All figures come from one ``signoff run signoff/khurail.toml`` (the run that ``make test`` and CI make, here the clean-clone ``.ci/run`` of the post-amplifier's model change), with the comparator extracted. It ended SIGNOFF OPEN: 51 of 53 spec items, 2 of 2 goals and 2 of 2 planted faults. The two open items are the post-amplifier's ``limamp_gain`` and ``limamp_bandwidth``, which stay on ``signoff/pending`` (below, under "Not met, not built"). The table below is generated from that run's ``values.csv`` by ``doc/datasheet_rows.py`` (``make datasheet``). A sigma row gives the sigma of its 30 samples at each corner, and a sample row without a statistic gives its worst sample. The least margin is the smallest distance to the limit over the corners, so it is negative for a row that is missed. Stretch rows gate nothing.
+All figures come from one ``signoff run signoff/khurail.toml`` (the run that ``make test`` and CI make, here the clean-clone ``.ci/run`` with power-down), with the comparator extracted. It ended SIGNOFF OPEN: 58 of 60 spec items, 2 of 2 goals and 3 of 3 planted faults. The two open items are the post-amplifier's ``limamp_gain`` and ``limamp_bandwidth``, which stay on ``signoff/pending`` (below, under "Not met, not built"). The table below is generated from that run's ``values.csv`` by ``doc/datasheet_rows.py`` (``make datasheet``). A sigma row gives the sigma of its 30 samples at each corner, and a sample row without a statistic gives its worst sample. The least margin is the smallest distance to the limit over the corners, so it is negative for a row that is missed. Stretch rows gate nothing.
 
 .. begin rows generated by doc/datasheet_rows.py
 
@@ -226,10 +229,10 @@ Run: ``signoff run signoff/khurail.toml``, verdict OPEN.
    * - ``power``
      - Supply power of the whole slice at 250 Mb/s
      - at most 8.5 mW
-     - 4.053
+     - 4.005
      - not required
      - not required
-     - 4.447 mW
+     - 4.495 mW
      - transistors, extracted comparator
    * - ``comparator_decisions``
      - Extracted comparator at +10 mV and -10 mV differential, common modes 0.2 V, vdd/2 and vdd-0.2 V: wrong decisions, read at the SR latch output
@@ -274,58 +277,58 @@ Run: ``signoff run signoff/khurail.toml``, verdict OPEN.
    * - ``tia_gain``
      - Main TIA with the 200 fF photodiode, schematic: midband transimpedance
      - at least 66 dBohm
-     - 74.99
-     - 75.91
-     - 73.75
-     - 7.75 dBohm
+     - 74.97
+     - 75.89
+     - 73.71
+     - 7.712 dBohm
      - schematic TIA, post-amplifier as load
    * - ``tia_bandwidth``
      - Main TIA with the 200 fF photodiode, schematic: -3 dB bandwidth of the transimpedance
      - at least 180 MHz
-     - 770.1
-     - 712
-     - 734.6
-     - 532 MHz
+     - 755.3
+     - 699.4
+     - 716.5
+     - 519.4 MHz
      - schematic TIA, post-amplifier as load
    * - ``tia_noise``
      - Main TIA, schematic, an estimate: output noise from .noise integrated to 1 GHz over the midband transimpedance
      - at most 200 nA rms
-     - 69.28
-     - 65.08
-     - 74.91
-     - 125.1 nA rms
+     - 69.45
+     - 64.84
+     - 75.25
+     - 124.8 nA rms
      - schematic TIA, post-amplifier as load, estimate
    * - ``tia_phase_margin``
      - Main TIA feedback loop with the 200 fF photodiode: phase margin of the loop gain
      - at least 45 deg
-     - 70.51
-     - 64.42
-     - 78.41
-     - 19.42 deg
+     - 70.04
+     - 64.17
+     - 77.99
+     - 19.17 deg
      - schematic TIA, post-amplifier as load
    * - ``dummy_phase_margin``
      - Dummy TIA feedback loop with its input capacitor and the DAC: phase margin of the loop gain
      - at least 45 deg
-     - 71.79
-     - 65.52
-     - 79.58
-     - 20.52 deg
+     - 71.32
+     - 65.29
+     - 79.14
+     - 20.29 deg
      - schematic TIA, post-amplifier as load
    * - ``model_eye``
      - Model against transistors: vertical eye opening at the slicer input, magnitude of the difference
      - at most 15 %
-     - 5.396
-     - 8.754
-     - 3.183
-     - 6.246 %
+     - 5.325
+     - 8.547
+     - 2.981
+     - 6.453 %
      - model against transistors, extracted comparator
    * - ``sensitivity (stretch)``
      - Model: photocurrent for a bit error ratio of 1e-12 after trim; the worst corner is the row's worst value
      - at most 20 uA pp
-     - 3.5
-     - 3.24
-     - 3.74
-     - 16.26 uA pp
+     - 3.48
+     - 3.2
+     - 3.69
+     - 16.31 uA pp
      - model
    * - ``prbs7_500``
      - Whole slice on transistors with the extracted comparator, PRBS7 at 50 uA pp and 500 Mb/s, DAC code 10: bit errors
@@ -346,10 +349,10 @@ Run: ``signoff run signoff/khurail.toml``, verdict OPEN.
    * - ``power_500``
      - Supply power of the whole slice at 500 Mb/s
      - at most 5.5 mW
-     - 4.513
+     - 4.466
      - not required
      - not required
-     - 0.9866 mW
+     - 1.034 mW
      - transistors, extracted comparator
    * - ``prbs7_small``
      - Whole slice on transistors with the extracted comparator, PRBS7 at 10 uA pp and 250 Mb/s, DAC code 2: bit errors
@@ -370,66 +373,66 @@ Run: ``signoff run signoff/khurail.toml``, verdict OPEN.
    * - ``limamp_gain``
      - Post-amplifier: small-signal differential gain, worst over an input common mode from 0.75 V to 1.15 V at +-10 mV
      - at least 12 dB
-     - 11.9
-     - 11.09
-     - 8.4
-     - -3.6 dB
+     - 11.91
+     - 11.01
+     - 8.396
+     - -3.604 dB
      - schematic post-amplifier, extracted comparator as load
    * - ``limamp_bandwidth``
      - Post-amplifier: -3 dB bandwidth, worst of input common modes 0.75, 0.95 and 1.15 V
      - at least 700 MHz
-     - 667.4
-     - 684.7
+     - 667.6
+     - 685.1
      - 705.9
-     - -32.55 MHz
+     - -32.38 MHz
      - schematic post-amplifier, extracted comparator as load
    * - ``limamp_swing``
      - Post-amplifier: differential output swing when limiting at +-300 mV in, worst over the input common-mode range
      - at least 400 mV
-     - 754.8
-     - 530.5
-     - 554.5
-     - 130.5 mV
+     - 754.1
+     - 532.1
+     - 554.2
+     - 132.1 mV
      - schematic post-amplifier, extracted comparator as load
    * - ``limamp_tail_margin``
      - Post-amplifier: each tail's VDS less VDSAT, worst over the input common-mode range where its pair has the larger gm
      - at least 0 mV
-     - 3.496
-     - 0.06183
-     - 10.71
-     - 0.06183 mV
+     - 4.14
+     - 1.07
+     - 11.24
+     - 1.07 mV
      - schematic post-amplifier, extracted comparator as load
    * - ``limamp_offset``
      - Post-amplifier: input offset at an input common mode of 0.95 V, sigma of 30 fixed-seed mismatch samples
      - at most 6 mV
-     - 2.041
-     - 2.643
+     - 2.171
+     - 3.302
      - not required
-     - 3.357 mV
+     - 2.698 mV
      - schematic post-amplifier, extracted comparator as load
    * - ``limamp_noise``
      - Post-amplifier: input-referred noise from .noise, integrated from 1 kHz to 1 GHz at an input common mode of 0.95 V; an estimate
      - at most 200 uV
      - 122.9
-     - 143.9
-     - 143.9
-     - 56.05 uV
+     - 144
+     - 144
+     - 55.98 uV
      - schematic post-amplifier, extracted comparator as load
    * - ``limamp_current``
      - Post-amplifier: supply current
      - at most 0.6 mA
-     - 0.5382
+     - 0.5391
      - not required
      - not required
-     - 0.06176 mA
+     - 0.06086 mA
      - schematic post-amplifier, extracted comparator as load
    * - ``limamp_cm_phase_margin``
      - Post-amplifier: phase margin of the common-mode feedback loop, opened at the feedback pair's gate
      - at least 45 deg
-     - 56.5
-     - 55.54
+     - 56.48
+     - 55.53
      - 60.23
-     - 10.54 deg
+     - 10.53 deg
      - schematic post-amplifier, extracted comparator as load
    * - ``comparator_offset_nominal``
      - Comparator input offset with no mismatch, common mode vdd/2
@@ -458,187 +461,251 @@ Run: ``signoff run signoff/khurail.toml``, verdict OPEN.
    * - ``tia_loop_closed_gain``
      - Main TIA in the loop bench with the injection zeroed: midband transimpedance
      - at least 66 dBohm
-     - 74.99
-     - 75.91
-     - 73.75
-     - 7.75 dBohm
+     - 74.97
+     - 75.89
+     - 73.71
+     - 7.712 dBohm
      - schematic TIA, post-amplifier as load
    * - ``tia_loop_closed_bandwidth``
      - Main TIA in the loop bench with the injection zeroed: -3 dB bandwidth
      - at least 180 MHz
-     - 770.1
-     - 712
-     - 734.6
-     - 532 MHz
+     - 755.3
+     - 699.4
+     - 716.5
+     - 519.4 MHz
      - schematic TIA, post-amplifier as load
    * - ``tia_current``
      - Main TIA supply current at its mid-eye operating point (25 uA)
      - at most 0.8 mA
-     - 0.7188
+     - 0.6971
      - not required
      - not required
-     - 0.08117 mA
+     - 0.1029 mA
      - schematic TIA, post-amplifier as load
    * - ``tia_gain_design``
      - Main TIA with the 200 fF photodiode, schematic: midband transimpedance, design target
      - at least 72 dBohm
-     - 74.99
-     - 75.91
-     - 73.75
-     - 1.75 dBohm
+     - 74.97
+     - 75.89
+     - 73.71
+     - 1.712 dBohm
      - schematic TIA, post-amplifier as load
    * - ``tia_bandwidth_500``
      - Main TIA with the 200 fF photodiode, schematic: -3 dB bandwidth, 0.7 of 500 Mb/s with margin for the drawn Rf
      - at least 360 MHz
-     - 770.1
-     - 712
-     - 734.6
-     - 352 MHz
+     - 755.3
+     - 699.4
+     - 716.5
+     - 339.4 MHz
      - schematic TIA, post-amplifier as load
    * - ``tia_noise_design``
      - Main TIA, schematic, an estimate: output noise from .noise integrated to 1 GHz over the midband transimpedance, design target
      - at most 100 nA rms
-     - 69.28
-     - 65.08
-     - 74.91
-     - 25.09 nA rms
+     - 69.45
+     - 64.84
+     - 75.25
+     - 24.75 nA rms
      - schematic TIA, post-amplifier as load, estimate
    * - ``power_design``
      - Supply power of the whole slice at 250 Mb/s, design target
      - at most 5 mW
-     - 4.053
+     - 4.005
      - not required
      - not required
-     - 0.9475 mW
+     - 0.9951 mW
      - transistors, extracted comparator
    * - ``power_corners``
      - Supply power of the whole slice at 250 Mb/s, at every corner
      - at most 8.5 mW
-     - 4.053
-     - 1.901
-     - 6.905
-     - 1.595 mW
+     - 4.005
+     - 1.917
+     - 6.712
+     - 1.788 mW
      - transistors, extracted comparator
    * - ``bias_iref_headroom``
      - Bias mirror with 10 uA from vdd into iref: vdd less V(iref), so that an on-chip source can deliver the reference
      - at least 0.3 V
-     - 0.9981
-     - 0.7785
-     - 1.218
-     - 0.4785 V
+     - 0.9967
+     - 0.7769
+     - 1.217
+     - 0.4769 V
      - schematic
    * - ``bias_cascode_margin``
      - DAC at codes 0, 10 and 15 with its output at 0.7 V: smallest VDS - VDSAT over the unit sinks, cascodes, on-switches and mirror devices
      - at least 0 mV
-     - 94.14
-     - 93.32
-     - 79.17
-     - 79.17 mV
+     - 80.07
+     - 71.45
+     - 79.35
+     - 71.45 mV
      - schematic
    * - ``dac_dnl``
      - DAC with its bias, output at 0.7 V, all 16 codes: largest differential non-linearity, endpoint LSB
      - at most 0.5 LSB
-     - 8.912e-07
-     - 7.177e-07
-     - 0.0004122
-     - 0.4996 LSB
+     - 6.215e-07
+     - 6.646e-07
+     - 9.939e-05
+     - 0.4999 LSB
      - schematic
    * - ``dac_inl``
      - DAC with its bias, output at 0.7 V, all 16 codes: largest integral non-linearity against the endpoint line
      - at most 1 LSB
-     - 3.694e-06
-     - 2.863e-06
-     - 0.0005726
-     - 0.9994 LSB
+     - 2.314e-06
+     - 2.673e-06
+     - 0.0001428
+     - 0.9999 LSB
      - schematic
    * - ``dac_dnl_mismatch``
      - As dac_dnl, each of 30 fixed-seed mismatch samples (worst of 30 samples)
      - at most 0.5 LSB
-     - 0.09042
-     - 0.1035
-     - 0.07886
-     - 0.3965 LSB
+     - 0.1209
+     - 0.1421
+     - 0.1088
+     - 0.3579 LSB
      - schematic
    * - ``dac_inl_mismatch``
      - As dac_inl, each of 30 fixed-seed mismatch samples (worst of 30 samples)
      - at most 1 LSB
-     - 0.05212
-     - 0.06285
-     - 0.05009
-     - 0.9372 LSB
+     - 0.06046
+     - 0.07103
+     - 0.05453
+     - 0.929 LSB
      - schematic
    * - ``model_early_eye``
      - Model against transistors: vertical eye opening at the slicer input (lim_p - lim_n) 0.5 ns into the bit, magnitude of the difference
      - at most 15 %
-     - 3.079
-     - 8.612
-     - 4.811
-     - 6.388 %
+     - 2.606
+     - 8.209
+     - 4.928
+     - 6.791 %
      - model against transistors, extracted comparator
    * - ``model_tia_eye``
      - Model against transistors: vertical eye opening at the post-amplifier's input (tia_out - ref_out) at the clock edge, magnitude of the difference
      - at most 15 %
-     - 1.068
-     - 1.063
-     - 0.6717
-     - 13.93 %
+     - 1.06
+     - 0.9394
+     - 0.6988
+     - 13.94 %
      - model against transistors, extracted comparator
    * - ``model_tia_early_eye``
      - Model against transistors: vertical eye opening at the post-amplifier's input (tia_out - ref_out) 0.6 ns into the bit, where its tt eye is about half open, magnitude of the difference
      - at most 15 %
-     - 1.813
-     - 3.183
-     - 0.08089
-     - 11.82 %
+     - 2.19
+     - 3.758
+     - 0.2178
+     - 11.24 %
      - model against transistors, extracted comparator
    * - ``model_small_eye``
      - Model against transistors at 10 uA pp and DAC code 2, where the post-amplifier is nearly linear: vertical eye opening at the slicer input at the clock edge, magnitude of the difference
      - at most 15 %
-     - 0.5125
-     - 0.6774
-     - 0.1016
-     - 14.32 %
+     - 0.3868
+     - 0.9482
+     - 0.2175
+     - 14.05 %
      - model against transistors, extracted comparator
    * - ``threshold_sigma``
      - Slice at DAC code 10 on transistors: photocurrent at which data flips, less 25 uA, sigma of 30 fixed-seed mismatch samples
      - at most 2.5 uA
-     - 0.7075
-     - 0.7134
-     - 0.8617
-     - 1.638 uA
+     - 0.6699
+     - 0.7002
+     - 0.7738
+     - 1.726 uA
      - transistors, extracted comparator
    * - ``sensitivity_die (stretch)``
      - Model, each of 30 mismatch samples with its own threshold search, trim code and residual: photocurrent for a bit error ratio of 1e-12; the worst die (worst of 30 samples)
      - at most 20 uA pp
-     - 4.63
-     - 4.02
-     - 4.96
-     - 15.04 uA pp
+     - 4.64
+     - 4.15
+     - 5.07
+     - 14.93 uA pp
      - model
    * - ``model_eye_500``
      - Model against transistors at 500 Mb/s: vertical eye opening at the slicer input at the clock edge, magnitude of the difference
      - at most 15 %
-     - 2.287
-     - 5.611
-     - 2.08
-     - 9.389 %
+     - 2.724
+     - 6.609
+     - 2.573
+     - 8.391 %
      - model against transistors, extracted comparator
    * - ``model_early_eye_500``
      - Model against transistors at 500 Mb/s: vertical eye opening at the slicer input 0.5 ns (0.25 UI) into the bit, magnitude of the difference
      - at most 15 %
-     - 8.482
-     - 2.949
-     - 5.194
-     - 6.518 %
+     - 8.131
+     - 2.339
+     - 4.875
+     - 6.869 %
      - model against transistors, extracted comparator
    * - ``sensitivity_500``
      - Model at 500 Mb/s, die with no mismatch after trim: photocurrent for a bit error ratio of 1e-12, counting a level as failing where the comparator's delay at its overdrive, from the 500 MHz fit, exceeds the window until reset less the SR latch's set time, or the slowest decision that the 500 MHz overdrive bench saw set the latch
      - at most 10 uA pp
-     - 3.6
-     - 3.33
-     - 3.88
-     - 6.12 uA pp
+     - 3.58
+     - 3.3
+     - 3.83
+     - 6.17 uA pp
      - model
+   * - ``wake_ns``
+     - From pdn rising, with nbias and ncas starting at 0 V, to the clock edge that samples the first of 16 consecutive correct bits
+     - at most 200 ns
+     - 2.26
+     - 126.3
+     - 30.26
+     - 73.74 ns
+     - transistors, extracted comparator
+   * - ``wake_held_ns``
+     - As wake_ns, after 10 us of power-down from a running slice, with the levels held on their capacitors
+     - at most 200 ns
+     - 2.26
+     - 38.26
+     - 30.26
+     - 161.7 ns
+     - transistors, extracted comparator
+   * - ``wake_threshold_ns``
+     - From pdn rising, with nbias and ncas starting at 0 V, to the clock edge of the first dark bit from which tia_out - ref_out is below zero at every dark bit
+     - at most 200 ns
+     - 90.26
+     - 142.3
+     - 66.26
+     - 57.74 ns
+     - transistors, extracted comparator
+   * - ``wake_held_threshold_ns``
+     - As wake_threshold_ns, after 10 us of power-down from a running slice
+     - at most 200 ns
+     - 30.26
+     - 30.26
+     - 30.26
+     - 169.7 ns
+     - transistors, extracted comparator
+   * - ``startup_threshold_ns``
+     - As startup_ns, to the clock edge of the first dark bit from which tia_out - ref_out is below zero at every dark bit
+     - at most 200 ns
+     - 70.41
+     - 118.4
+     - 42.41
+     - 81.59 ns
+     - transistors, extracted comparator
+   * - ``pd_current``
+     - Supply current in power-down, the reference resistor's included: the supply charge over 1 us ending 10 ns before pdn rises, integrated in the transient, over 1 us
+     - at most 1 uA
+     - 0.06687
+     - not required
+     - not required
+     - 0.9331 uA
+     - transistors, extracted comparator
+   * - ``pd_current_corners (stretch)``
+     - As pd_current, printed at every corner
+     - at most 1 uA
+     - 0.06687
+     - 0.00459
+     - 10.47
+     - -9.472 uA
+     - transistors, extracted comparator
+   * - ``startup_ns``
+     - From the end of a 0 to vdd supply ramp of 100 ns, every node starting at 0 V, to the clock edge that samples the first of 16 consecutive correct bits
+     - at most 200 ns
+     - 2.41
+     - 114.4
+     - 2.41
+     - 85.59 ns
+     - transistors, extracted comparator
 
 .. end rows generated by doc/datasheet_rows.py
 
@@ -657,25 +724,25 @@ The specification bounds the power at tt only (8.5 mW). The project's own rows a
      - 500 Mb/s, 10 uA pp (mW)
      - main TIA current (mA)
    * - tt
+     - 4.00
+     - 4.47
      - 4.05
-     - 4.51
-     - 4.10
-     - 4.55
-     - 0.719
+     - 4.50
+     - 0.697
    * - ss_cold
-     - 1.90
-     - 2.19
-     - 1.95
-     - 2.30
-     - 0.226
+     - 1.92
+     - 2.21
+     - 1.96
+     - 2.31
+     - 0.222
    * - ff_hot
-     - 6.91
-     - 7.53
-     - 6.97
-     - 7.59
-     - 1.288
+     - 6.71
+     - 7.33
+     - 6.77
+     - 7.39
+     - 1.230
 
-The power columns come from the ``chain``, ``chain500``, ``chain_small`` and ``chain_small500`` benches of the run above. The TIA currents are the main TIA's supply current at the operating point with 25 uA of photocurrent (``tia_ac``, schematic). The two TIAs take most of the power (2.6 of 4.05 mW at tt), and their current spreads over the corners because the inverters use the low-Vt devices to keep their gain at 1.62 V and -40 C. The post-amplifier adds 0.97 mW at tt (0.538 mA, ``limamp``), which leaves 0.95 mW under ``power_design``. At 500 Mb/s the comparator and latch switch twice as often, which adds about 0.46 mW at tt and 0.62 mW at ff_hot.
+The power columns come from the ``chain``, ``chain500``, ``chain_small`` and ``chain_small500`` benches of the run above. The TIA currents are the main TIA's supply current at the operating point with 25 uA of photocurrent (``tia_ac``, schematic). The two TIAs take most of the power (2.5 of 4.00 mW at tt), and their current spreads over the corners because the inverters use the low-Vt devices to keep their gain at 1.62 V and -40 C. The post-amplifier adds 0.97 mW at tt (0.539 mA, ``limamp``), and 1.00 mW is left under ``power_design``. At 500 Mb/s the comparator and latch switch twice as often, which adds about 0.47 mW at tt and 0.62 mW at ff_hot.
 
 Power-down and start-up
 -----------------------
@@ -746,7 +813,7 @@ Offset and threshold
 
 The comparator's input offset is found by a binary search of the input at which ``data`` flips (``offset``, common mode vdd/2, extracted comparator). Its sigma over 30 fixed-seed mismatch samples is 3.99 mV at tt and 3.88 mV at ss_cold, against the 8 mV of the specification, and 3.42 mV and 3.36 mV over 300 samples (``make crossings``). With no mismatch it is 0.13, -0.01 and 0.30 mV at tt, ss_cold and ff_hot.
 
-The whole threshold of the slice is found by the same kind of search on the photocurrent, with the front end at code 10 and the decision read at ``data`` (``bench/threshold.sp``, run by the model bench on each die). Its error from 25 uA has a sigma over 30 samples of 0.71, 0.71 and 0.86 uA at tt, ss_cold and ff_hot, against the project's 2.5 uA, with means of -0.21, -0.20 and -0.20 uA (read from each die's ``command.log``). The worst sample lies at -2.09 uA (ff_hot). With no mismatch it is -0.08, -0.09 and -0.07 uA. Before the post-amplifier the sigma was 1.10, 0.96 and 1.48 uA: the comparator's offset now counts divided by the post-amplifier's gain, and the post-amplifier's own offset sigma is 2.04 and 2.64 mV at tt and ss_cold (``limamp_offset``). The DAC's own spread at code 10 is 0.18 uA sigma (``signoff sim signoff/khurail.toml dac --corner tt --samples 30``, code 10 read from each sample's table).
+The whole threshold of the slice is found by the same kind of search on the photocurrent, with the front end at code 10 and the decision read at ``data`` (``bench/threshold.sp``, run by the model bench on each die). Its error from 25 uA has a sigma over 30 samples of 0.67, 0.70 and 0.77 uA at tt, ss_cold and ff_hot, against the project's 2.5 uA, with means of -0.25, -0.28 and -0.22 uA (read from each die's ``command.log``). The worst sample lies at -1.83 uA (ff_hot). With no mismatch it is -0.09, -0.13 and -0.11 uA. Before the post-amplifier the sigma was 1.10, 0.96 and 1.48 uA: the comparator's offset now counts divided by the post-amplifier's gain, and the post-amplifier's own offset sigma is 2.17 and 3.30 mV at tt and ss_cold (``limamp_offset``). The DAC's own spread at code 10 is 0.18 uA sigma (``signoff sim signoff/khurail.toml dac --corner tt --samples 30``, code 10 read from each sample's table).
 
 DAC linearity
 -------------
@@ -761,27 +828,27 @@ DAC linearity
      - ss_cold
      - ff_hot
    * - LSB, no mismatch (uA)
-     - 2.492
-     - 2.491
-     - 2.491
+     - 2.490
+     - 2.488
+     - 2.486
    * - largest abs DNL, no mismatch (LSB)
-     - 9e-7
+     - 6e-7
      - 7e-7
-     - 4e-4
+     - 1e-4
    * - largest abs INL, no mismatch (LSB)
-     - 4e-6
+     - 2e-6
      - 3e-6
-     - 6e-4
+     - 1.4e-4
    * - largest abs DNL, worst of 30 samples (LSB)
-     - 0.090
-     - 0.103
-     - 0.079
+     - 0.121
+     - 0.142
+     - 0.109
    * - largest abs INL, worst of 30 samples (LSB)
-     - 0.052
-     - 0.063
-     - 0.050
+     - 0.060
+     - 0.071
+     - 0.055
 
-Every sample is monotonic, so a trim search that steps through the codes cannot stall.
+Every sample is monotonic (its DNL stays above -1 LSB), so a trim search that steps through the codes cannot stall. The worst DNL rose from 0.090, 0.103 and 0.079 LSB with the common power-down footer under the sinks, whose drop grows with the code.
 
 Comparator delay against overdrive
 ----------------------------------
@@ -868,33 +935,33 @@ The model
      - ss_cold
      - ff_hot
    * - main TIA Zt0 (dBohm)
-     - 75.03
-     - 75.94
-     - 73.78
+     - 75.01
+     - 75.93
+     - 73.75
    * - main TIA fn (MHz) and Q
-     - 754, 0.736
-     - 621, 0.837
-     - 848, 0.631
+     - 732, 0.743
+     - 607, 0.841
+     - 818, 0.638
    * - TIA difference Zt0 (dBohm), fn (MHz) and Q, as the model uses it
-     - 75.02, 641, 0.808
-     - 75.95, 543, 0.876
-     - 73.77, 706, 0.722
+     - 75.00, 623, 0.815
+     - 75.93, 530, 0.883
+     - 73.74, 679, 0.729
    * - TIA difference poles (MHz)
-     - -396 +/- 504j
-     - -310 +/- 446j
-     - -489 +/- 509j
+     - -382 +/- 492j
+     - -300 +/- 437j
+     - -466 +/- 495j
    * - dummy TIA fn (MHz) and Q
-     - 732, 0.707
-     - 572, 0.797
-     - 868, 0.617
+     - 711, 0.715
+     - 559, 0.801
+     - 837, 0.624
    * - post-amplifier gain at the threshold, response fit / curve (dB)
-     - 13.07 / 13.01
-     - 11.60 / 11.55
-     - 12.09 / 12.01
+     - 13.01 / 12.95
+     - 11.59 / 11.54
+     - 12.08 / 12.00
    * - post-amplifier pole (MHz)
      - 709
-     - 710
-     - 751
+     - 711
+     - 749
    * - Tint (ns)
      - 0.298
      - 0.628
@@ -904,21 +971,21 @@ The model
      - 136
      - 180
    * - post-amplifier input noise to 1/(2 Tint), estimate (uV rms)
-     - 159
+     - 160
      - 125
-     - 228
+     - 229
    * - main TIA input noise to 1/(2 Tint), estimate (nA rms)
      - 82
      - 58
-     - 104
+     - 103
    * - dummy TIA input noise at code 10, estimate (nA rms)
-     - 123
-     - 94
-     - 145
+     - 122
+     - 93
+     - 144
    * - total noise at the post-amplifier's input, estimate (uV rms)
-     - 851
-     - 704
-     - 904
+     - 842
+     - 698
+     - 890
 
 The dummy TIA is noisier than the main one because the ten DAC units at code 10 add their noise at its input. The main TIA's figures here differ from the ``tia_noise`` row (69, 65 and 75 nA), which integrates to 1 GHz with the clock low. The comparator's noise, divided by the post-amplifier's gain, adds only about 30 to 45 uV rms to the total. In the comparator noise bench the held pre-amplifier levels fall slightly outside the rails at tt and ff_hot, because the middle of Tint lies in the reset devices' clock feedthrough. In a run of ``bench/comparator_noise.sp`` at tt on the first TIA with the held levels set by hand to 0.3 V and 1.5 V (extracted comparator), the estimate moved by under 5%.
 
@@ -935,61 +1002,61 @@ Model against transistors
      - ss_cold
      - ff_hot
    * - 250 Mb/s, slicer input: eye at the clock edge, transistors / model (mV)
-     - 1058 / 1115
-     - 887 / 964
-     - 854 / 881
+     - 1051 / 1107
+     - 886 / 962
+     - 853 / 878
    * - difference (``model_eye``, limit 15%)
-     - 5.40%
-     - 8.75%
-     - 3.18%
+     - 5.32%
+     - 8.55%
+     - 2.98%
    * - 250 Mb/s, slicer input: eye 0.5 ns into the bit, transistors / model (mV)
-     - -468 / -454
-     - -575 / -525
-     - -303 / -289
+     - -477 / -465
+     - -582 / -534
+     - -321 / -305
    * - difference (``model_early_eye``, limit 15%)
-     - 3.08%
-     - 8.61%
-     - 4.81%
+     - 2.61%
+     - 8.21%
+     - 4.93%
    * - 250 Mb/s, TIA difference: eye at the clock edge, transistors / model (mV)
-     - 276.1 / 279.0
-     - 302.8 / 306.0
-     - 241.7 / 243.4
+     - 274.9 / 277.8
+     - 302.4 / 305.2
+     - 240.4 / 242.1
    * - difference (``model_tia_eye``, limit 15%)
-     - 1.07%
      - 1.06%
-     - 0.67%
+     - 0.94%
+     - 0.70%
    * - 250 Mb/s, TIA difference: eye 0.6 ns into the bit, transistors / model (mV)
-     - 163.4 / 160.4
-     - 121.8 / 117.9
-     - 149.3 / 149.1
+     - 156.2 / 152.8
+     - 114.2 / 109.9
+     - 141.3 / 141.0
    * - difference (``model_tia_early_eye``, limit 15%)
-     - 1.81%
-     - 3.18%
-     - 0.08%
+     - 2.19%
+     - 3.76%
+     - 0.22%
    * - 250 Mb/s, 10 uA pp, code 2, slicer input: eye at the clock edge, transistors / model (mV)
-     - 259.9 / 261.3
-     - 242.5 / 240.8
-     - 189.0 / 188.8
+     - 259.1 / 260.1
+     - 241.6 / 239.3
+     - 189.8 / 189.4
    * - difference (``model_small_eye``, limit 15%)
-     - 0.51%
-     - 0.68%
-     - 0.10%
+     - 0.39%
+     - 0.95%
+     - 0.22%
    * - 500 Mb/s, slicer input: eye at the clock edge, transistors / model (mV)
-     - 1106 / 1081
-     - 982 / 927
-     - 878 / 860
+     - 1102 / 1072
+     - 988 / 922
+     - 878 / 855
    * - difference (``model_eye_500``, limit 15%)
-     - 2.29%
-     - 5.61%
-     - 2.08%
+     - 2.72%
+     - 6.61%
+     - 2.57%
    * - 500 Mb/s, slicer input: eye 0.5 ns (0.25 UI) into the bit, transistors / model (mV)
-     - -496 / -454
-     - -541 / -525
-     - -305 / -289
+     - -506 / -465
+     - -547 / -534
+     - -321 / -305
    * - difference (``model_early_eye_500``, limit 15%)
-     - 8.48%
-     - 2.95%
-     - 5.19%
+     - 8.13%
+     - 2.34%
+     - 4.87%
 
 A negative early eye is closed: at 0.5 ns into the bit the slicer input is still crossing, and the row compares the magnitudes. The TIA difference is compared 0.6 ns into the bit, where its tt eye is about half open; at 0.5 ns it was at its crossing at ss_cold (``doc/notes.rst``). The settled TIA eye is 50 uA times Zt0, so it checks the gain, and the early TIA eye checks the poles: a model with its poles three times too low closes that eye by more than half, and one with Zt 30% low misses both TIA rows by more than 15% (``tests/test_model.py``). At the slicer input the post-amplifier clips at 50 uA pp, so the 10 uA pp row, where it is nearly linear, is the one that follows the TIA's gain through it.
 
@@ -1006,31 +1073,31 @@ Sensitivity after trim
      - ss_cold
      - ff_hot
    * - 250 Mb/s: sensitivity, die with no mismatch (uA pp)
-     - 3.50
-     - 3.24
-     - 3.74
+     - 3.48
+     - 3.20
+     - 3.69
    * - its trim code and residual (uA)
      - 1, 0.67
-     - 1, 0.79
-     - 1, 0.56
+     - 1, 0.77
+     - 1, 0.54
    * - 250 Mb/s: sensitivity, worst of 30 dies (uA pp)
-     - 4.63
-     - 4.02
-     - 4.96
+     - 4.64
+     - 4.15
+     - 5.07
    * - 500 Mb/s: sensitivity, die with no mismatch (uA pp)
-     - 3.60
-     - 3.33
-     - 3.88
+     - 3.58
+     - 3.30
+     - 3.83
    * - its trim code and residual (uA)
      - 1, 0.62
-     - 1, 0.74
-     - 1, 0.49
+     - 1, 0.72
+     - 1, 0.47
    * - 500 Mb/s: largest comparator overdrive on the grid, against the least in time (mV)
-     - 534 / 2.82
-     - 456 / 3.10
-     - 442 / 2.87
+     - 528 / 2.82
+     - 455 / 3.10
+     - 437 / 2.87
 
-Each die's sensitivity uses its own threshold search, trim code and noise runs, at the post-amplifier's input. The stretch limit at 250 Mb/s is 20 uA pp at the worst corner, and the worst die of the worst corner (ff_hot) needs 4.96 uA pp. The project's ``sensitivity_500`` row allows 10 uA pp on the die with no mismatch, and ff_hot needs 3.88 uA pp. The 500 Mb/s figure now sits only 0.09 to 0.14 uA pp above the 250 Mb/s one (0.5 to 0.6 uA pp before the post-amplifier), because the overdrive that reaches the comparator is the post-amplifier's output, about four times larger for a small signal, against the same 2.8 to 3.1 mV that the comparator needs to decide in time. Near these levels the mid-eye code is 0 or 1, so the trim can lower the threshold by at most 2.5 uA. A die whose error lies above that keeps its residual, which is why the worst dies sit above the die with no mismatch. The model takes its eye share and noise at the 50 uA operating point and the nominal 2.5 uA LSB for every code. The slicer eye at 10 uA pp, code 2, is compared with the transistors in ``model_small_eye`` (0.10 to 0.68%), and ``prbs7_small`` and ``prbs7_small_500`` check 10 uA pp on transistors: no error at any corner, with slicer eyes of 259.9, 242.5 and 189.0 mV at 250 Mb/s and 269.0, 254.1 and 192.9 mV at 500 Mb/s (tt, ss_cold, ff_hot).
+Each die's sensitivity uses its own threshold search, trim code and noise runs, at the post-amplifier's input. The stretch limit at 250 Mb/s is 20 uA pp at the worst corner, and the worst die of the worst corner (ff_hot) needs 5.07 uA pp. The project's ``sensitivity_500`` row allows 10 uA pp on the die with no mismatch, and ff_hot needs 3.83 uA pp. The 500 Mb/s figure now sits only 0.10 to 0.14 uA pp above the 250 Mb/s one (0.5 to 0.6 uA pp before the post-amplifier), because the overdrive that reaches the comparator is the post-amplifier's output, about four times larger for a small signal, against the same 2.8 to 3.1 mV that the comparator needs to decide in time. Near these levels the mid-eye code is 0 or 1, so the trim can lower the threshold by at most 2.5 uA. A die whose error lies above that keeps its residual, which is why the worst dies sit above the die with no mismatch. The model takes its eye share and noise at the 50 uA operating point and the nominal 2.5 uA LSB for every code. The slicer eye at 10 uA pp, code 2, is compared with the transistors in ``model_small_eye`` (0.22 to 0.95%), and ``prbs7_small`` and ``prbs7_small_500`` check 10 uA pp on transistors: no error at any corner, with slicer eyes of 259.1, 241.6 and 189.8 mV at 250 Mb/s and 268.8, 253.9 and 194.2 mV at 500 Mb/s (tt, ss_cold, ff_hot).
 
 Transimpedance
 --------------
@@ -1057,17 +1124,17 @@ Planted faults
    * - ``fault_dac_cascode_gate.patch``: the DAC unit's cascode gate on ``nbias``
      - ``bias_cascode_margin``, -147 mV at ff_hot
    * - ``fault_rf_four_times.patch``: the TIA feedback resistor drawn at four times its length
-     - ``model_tia_early_eye``, at the TIA difference, 57.3% at ss_cold (4.1% at tt and 5.2% at ff_hot). The cell's Rf is 104 um long in the patch, 26 um in the design. In the same faults run the settled eye at the TIA difference missed by 163%, 2711% and 29% at tt, ss_cold and ff_hot (read from the fault run's ``command.log`` files)
+     - ``model_tia_early_eye``, at the TIA difference, 57.7% at ss_cold (5.7% at tt and 6.6% at ff_hot). The cell's Rf is 104 um long in the patch, 26 um in the design. In the same faults run the settled eye at the TIA difference missed by 180%, 2526% and 33% at tt, ss_cold and ff_hot (read from the fault run's ``command.log`` files)
    * - ``fault_level_branch_on.patch``: the gate of the bias's level-branch footer on vdd, so that the branch draws current in power-down
-     - ``pd_current``, FAULTFIG
+     - ``pd_current``, 36.2 uA at tt against 1 uA
    * - ``fault_o1p_route_short.patch``: an ``o1p`` route stops short of two drain strips
      - LVS in ``signoff/comparator.toml``
 
 Not met, not built
 ------------------
 
-* The post-amplifier's ``limamp_gain`` is not met at ff_hot (8.40 dB against the project's 12 dB; 11.90 and 11.09 dB at tt and ss_cold) and its ``limamp_bandwidth`` at tt and ss_cold (667 and 685 MHz against 700 MHz; 706 MHz at ff_hot). Both stay on ``signoff/pending`` with these figures after six recorded designs (``doc/notes.rst``). Every other row of the specification and of the project is met at tt, ss_cold and ff_hot, the stretch sensitivity rows among them, and ``model_early_eye_500``, which missed by 66.6% at ss_cold before the post-amplifier, is met at 2.95%.
-* At the crossings, outside CI, the post-amplifier's nfet tail margin at 0.75 V input common mode is -24.9 mV at ``ss_hot``, -11.3 mV at ``fs_cold_rclow`` and -9.7 mV at ``ss_cold_rclow``, and its swing 385 mV at ``ss_cold_rclow`` against 400 mV (``doc/crossings.rst``). No design change has been tried for them, and ``signoff/pending`` holds them as ``limamp_crossings``.
+* The post-amplifier's ``limamp_gain`` is not met at ff_hot (8.40 dB against the project's 12 dB; 11.91 and 11.01 dB at tt and ss_cold) and its ``limamp_bandwidth`` at tt and ss_cold (668 and 685 MHz against 700 MHz; 706 MHz at ff_hot). Both stay on ``signoff/pending`` with these figures after six recorded designs (``doc/notes.rst``). Every other row of the specification and of the project is met at tt, ss_cold and ff_hot, the stretch sensitivity rows among them, besides the stretch row ``pd_current_corners`` at ff_hot (below), and ``model_early_eye_500``, which missed by 66.6% at ss_cold before the post-amplifier, is met at 2.34%.
+* At the crossings, outside CI, the post-amplifier's nfet tail margin at 0.75 V input common mode is -24.6 mV at ``ss_hot``, -10.6 mV at ``fs_cold_rclow`` and -9.3 mV at ``ss_cold_rclow``, and its swing 388 mV at ``ss_cold_rclow`` against 400 mV (``doc/crossings.rst``). No design change has been tried for them, and ``signoff/pending`` holds them as ``limamp_crossings``.
 * The power-down current at ff_hot, 10.47 uA, is above the 1 uA that ``pd_current`` holds at tt; the stretch row ``pd_current_corners`` prints it and gates nothing, and ``signoff/pending`` lists it as ``pd_current_hot``. It was not broken down by device, and no design change was tried for it (``doc/notes.rst``).
 * The drawn front end, named as later work, is not built yet, and ``signoff/pending`` lists it.
 * signoff's DRC leaves out the kit's front-end rules, so ``signoff/pending`` keeps a 'tool:' row, and ``make frontend-drc`` stands in (0 markers).

@@ -30,6 +30,8 @@ SOURCES = {
     "limamp_offset": "schematic post-amplifier, extracted comparator as load",
     "bias": "schematic",
     "dac": "schematic",
+    "wake": "transistors, extracted comparator",
+    "startup": "transistors, extracted comparator",
 }
 MODEL_SOURCES = {
     "threshold_error_ua": "transistors, extracted comparator",

@@ -96,17 +96,17 @@ The plan of the slice was read against the specification before design work, wit
      - serious
      - The decision threshold is the comparator offset plus the main-to-dummy TIA trip-point mismatch plus the DAC units' error, but only the comparator's part was measured.
      - ``bench/threshold.sp`` finds the photocurrent at which ``data`` flips, with the front end at code 10, by a binary search of one decision per trial (15 trials, 6 nA bracket). The ``model`` bench runs it on each die, and the model takes the die's threshold error from it.
-     - Row ``threshold_sigma`` (model.threshold_error_ua, 30 samples at every corner, at most 2.5 uA): 0.71, 0.71 and 0.86 uA at tt, ss_cold and ff_hot with the post-amplifier in the path. ``tests/test_threshold.py``.
+     - Row ``threshold_sigma`` (model.threshold_error_ua, 30 samples at every corner, at most 2.5 uA): 0.67, 0.70 and 0.77 uA at tt, ss_cold and ff_hot with the post-amplifier in the path. ``tests/test_threshold.py``.
    * - DR18
      - moderate
      - The DAC's steps were judged at codes 0, 10 and 15 only, so a non-monotonic step between them would pass and stall a trim search.
      - ``bench/dac.sp`` steps through all 16 codes with the output at 0.7 V, and ``khurail/dac.py`` gives the endpoint LSB, DNL and INL.
-     - Rows ``dac_dnl`` and ``dac_inl`` at every corner, and ``dac_dnl_mismatch`` and ``dac_inl_mismatch`` on each of 30 samples at every corner: worst 0.103 LSB DNL and 0.063 LSB INL (ss_cold). ``tests/test_dac.py``.
+     - Rows ``dac_dnl`` and ``dac_inl`` at every corner, and ``dac_dnl_mismatch`` and ``dac_inl_mismatch`` on each of 30 samples at every corner: worst 0.142 LSB DNL and 0.071 LSB INL (ss_cold). ``tests/test_dac.py``.
    * - DR19
      - minor
      - Supply power was bound at tt only, so a user sizing a supply could not see its range.
      - The datasheet states the power at every corner.
-     - ``chain`` prints ``power_mw`` at every corner: 4.05, 1.90 and 6.91 mW (``doc/datasheet.rst``).
+     - ``chain`` prints ``power_mw`` at every corner: 4.00, 1.92 and 6.71 mW (``doc/datasheet.rst``).
    * - DR20
      - moderate
      - The delay was read at the first fall of ``s_n`` or ``r_n``, so a comparator deciding the wrong way every cycle still printed about 0.4 ns.
@@ -116,12 +116,12 @@ The plan of the slice was read against the specification before design work, wit
      - serious
      - The settled eye at 250 Mb/s is 50 uA times Zt, so ``model_eye`` judges the DC gain alone. A model with its poles three times too low still agreed.
      - Row ``model_early_eye`` compares model and transistors early in the bit, first 0.4 ns and now 0.5 ns into it at the slicer input, and ``model_tia_early_eye`` 0.6 ns into it at the TIA difference, each where the transistor eye at tt is about half open (``doc/notes.rst``). The model fits a two-pole Zt(s) to the clock-high AC response. The planted fault ``fault_rf_four_times.patch`` draws Rf four times long.
-     - ``model_early_eye``: 3.08, 8.61 and 4.81%, ``model_tia_early_eye``: 1.81, 3.18 and 0.08% at tt, ss_cold and ff_hot, against 15%. ``tests/test_model.py``: poles three times too low close that eye by more than half. The planted fault is caught by ``model_tia_early_eye``, 57.3% at ss_cold.
+     - ``model_early_eye``: 2.61, 8.21 and 4.93%, ``model_tia_early_eye``: 2.19, 3.76 and 0.22% at tt, ss_cold and ff_hot, against 15%. ``tests/test_model.py``: poles three times too low close that eye by more than half. The planted fault is caught by ``model_tia_early_eye``, 57.7% at ss_cold.
    * - DR22
      - serious
      - Rows with no ``samples`` run with mismatch off, so the model's nominal run saw a threshold error of zero and would have given every die a residual of zero width.
      - The ``model`` bench runs on every die of the rows with samples: threshold search, trim code clipped at 0 and 15, residual and that die's sensitivity. The nominal run adds the chain and gives the eye rows and the nominal die's sensitivity.
-     - Rows ``threshold_sigma`` and ``sensitivity_die`` (stretch), 30 samples at every corner: worst die 4.63, 4.02 and 4.96 uA pp at tt, ss_cold and ff_hot.
+     - Rows ``threshold_sigma`` and ``sensitivity_die`` (stretch), 30 samples at every corner: worst die 4.64, 4.15 and 5.07 uA pp at tt, ss_cold and ff_hot.
    * - DR23
      - moderate
      - ``.noise`` has no meaningful operating point for the dynamic comparator, since with the clock high the pre-amplifier outputs sit at the rails and with it low the tails are off.
@@ -136,29 +136,29 @@ The plan of the slice was read against the specification before design work, wit
      - serious
      - With Zt near 7 kohm the post-amplifier's input common mode at ss_cold runs from about 0.79 V to 1.14 V, where a single tailed pair starves or turns off.
      - Complementary nfet_01v8_lvt and pfet_01v8_lvt input pairs (``netlist/limamp.sp``), each with a tail of its own, stacked on one current with keeper pairs that carry a tail's current past a pair with no headroom, and common-mode feedback into the nfet tail. The tails mirror a branch of the post-amplifier's own, fed by four copies of the DAC's unit sink from ``nbias``, so nothing is self-biased. Each input device is two instances, sized for a 6 mV offset budget.
-     - ``limamp`` bench, input common mode swept from 0.75 V to 1.15 V at +-10 mV with the extracted comparator in evaluation as load: worst gain 11.90, 11.09 and 8.40 dB at tt, ss_cold and ff_hot against the project's 12 dB, not met and on the pending list (six designs in ``doc/notes.rst``); each tail's VDS less VDSAT where its pair carries the gain, 3.50, 0.06 and 10.7 mV (met); output common mode 0.905 to 0.997 V over the sweep and the corners, above the comparator's slow region. ``limamp_offset``: 2.04 and 2.64 mV sigma at tt and ss_cold (30 samples). ``make crossings`` runs the bench at the nine crossings: at the cold crossings the nfet tail's margin at 0.75 V input common mode is -9.7 mV at ``ss_cold_rclow`` and -11.3 mV at ``fs_cold_rclow`` (met at ``sf_cold_rclow`` and ``sf_cold_rchigh``), and -24.9 mV at ``ss_hot``; the swing is 385 mV at ``ss_cold_rclow``; these stay on the pending list as ``limamp_crossings`` (``doc/notes.rst``). ``prbs7_small_500``: no error at any corner.
+     - ``limamp`` bench, input common mode swept from 0.75 V to 1.15 V at +-10 mV with the extracted comparator in evaluation as load: worst gain 11.91, 11.01 and 8.40 dB at tt, ss_cold and ff_hot against the project's 12 dB, not met and on the pending list (six designs in ``doc/notes.rst``); each tail's VDS less VDSAT where its pair carries the gain, 4.14, 1.07 and 11.2 mV (met); output common mode 0.905 to 0.996 V over the sweep and the corners, above the comparator's slow region. ``limamp_offset``: 2.17 and 3.30 mV sigma at tt and ss_cold (30 samples). ``make crossings`` runs the bench at the nine crossings: at the cold crossings the nfet tail's margin at 0.75 V input common mode is -9.3 mV at ``ss_cold_rclow`` and -10.6 mV at ``fs_cold_rclow`` (met at ``sf_cold_rclow`` and ``sf_cold_rchigh``), and -24.6 mV at ``ss_hot``; the swing is 388 mV at ``ss_cold_rclow``; these stay on the pending list as ``limamp_crossings`` (``doc/notes.rst``). ``prbs7_small_500``: no error at any corner.
    * - DR26
      - serious
      - Once the post-amplifier clips, the locked eye row compares clip levels, so a TIA model 30% low in Zt and the planted Rf fault pass.
      - The model carries the post-amplifier as its DC transfer curve from a sweep at the same corner (``bench/model_limamp_dc.sp``) and a one-pole fit of its response (``khurail/model.py``, ``LimitingStage``). The locked rows compare ``lim_p - lim_n``; ``model_tia_eye`` and ``model_tia_early_eye`` compare ``tia_out - ref_out``; ``model_small_eye`` compares the slicer input at 10 uA pp and code 2. Sensitivity is computed at the post-amplifier's input, with the comparator's noise divided by its gain and its own noise added.
-     - ``model`` bench: ``model_eye`` 5.40, 8.75 and 3.18%, ``model_tia_eye`` 1.07, 1.06 and 0.67%, ``model_tia_early_eye`` 1.81, 3.18 and 0.08%, ``model_small_eye`` 0.51, 0.68 and 0.10% at tt, ss_cold and ff_hot. ``fault_rf_four_times.patch`` is caught by ``model_tia_early_eye``, 57.3% at ss_cold (faults check of the run). ``tests/test_model.py``: a TIA model with Zt 30% low misses the TIA-output rows by more than 15% on a synthetic chain where the true model is within 1%.
+     - ``model`` bench: ``model_eye`` 5.32, 8.55 and 2.98%, ``model_tia_eye`` 1.06, 0.94 and 0.70%, ``model_tia_early_eye`` 2.19, 3.76 and 0.22%, ``model_small_eye`` 0.39, 0.95 and 0.22% at tt, ss_cold and ff_hot. ``fault_rf_four_times.patch`` is caught by ``model_tia_early_eye``, 57.7% at ss_cold (faults check of the run). ``tests/test_model.py``: a TIA model with Zt 30% low misses the TIA-output rows by more than 15% on a synthetic chain where the true model is within 1%.
    * - DR27
      - serious
      - The post-amplifier needs about 0.6 mA at tt for 12 dB into the comparator at ff_hot, which did not fit in the power limit beside the first TIAs' 1.84 mA each.
      - The TIA is re-sized to 0.72 mA at tt (nfet_01v8_lvt W=9, pfet_01v8_lvt W=24, Rf 6.27 kohm). The post-amplifier takes 0.54 mA at tt with 1.3 kohm loads, and the TIA rows are rerun with its input as load.
-     - ``limamp_current`` 0.538 mA at tt (0.482 and 0.575 mA at ss_cold and ff_hot). ``limamp_bandwidth`` 667, 685 and 706 MHz at tt, ss_cold and ff_hot against the project's 700 MHz, not met at tt and ss_cold and on the pending list; the gain at ff_hot (DR25) is the other half of the same trade. TIA rows with the post-amplifier as load: bandwidth 770, 712 and 735 MHz, phase margin 70.5, 64.4 and 78.4 degrees. ``power_design`` 4.05 mW at tt against 5.0 mW; ``power_corners`` 1.90 and 6.91 mW at ss_cold and ff_hot against 8.5 mW.
+     - ``limamp_current`` 0.539 mA at tt (0.484 and 0.574 mA at ss_cold and ff_hot). ``limamp_bandwidth`` 668, 685 and 706 MHz at tt, ss_cold and ff_hot against the project's 700 MHz, not met at tt and ss_cold and on the pending list; the gain at ff_hot (DR25) is the other half of the same trade. TIA rows with the post-amplifier as load: bandwidth 755, 699 and 716 MHz, phase margin 70.0, 64.2 and 78.0 degrees. ``power_design`` 4.00 mW at tt against 5.0 mW; ``power_corners`` 1.92 and 6.71 mW at ss_cold and ff_hot against 8.5 mW.
    * - DR28
      - moderate
      - At 500 MHz the output latch's least-width reset devices get 1.0 ns instead of 2.0 ns, so decisions, offset and the delay fit measured at 250 MHz may not hold.
      - The model bench runs the overdrive bench at a 500 MHz clock (``bench/overdrive500.sp``) and takes the 500 Mb/s delay fit, the SR latch's set time and the window until reset from it. The chains run at 500 Mb/s at 50 and 10 uA pp.
-     - ``model`` bench: 500 MHz fit t0 0.611, 0.952 and 0.492 ns and tau 38, 80 and 37 ps at tt, ss_cold and ff_hot, equal to the 250 MHz fit within 1 ps. Rows ``prbs7_500`` and ``prbs7_small_500`` with no error at every corner and at the crossings ``ss_cold_rclow`` and ``ss_hot`` (``make crossings``). ``sensitivity_500``: 3.60, 3.33 and 3.88 uA pp.
+     - ``model`` bench: 500 MHz fit t0 0.611, 0.952 and 0.492 ns and tau 38, 80 and 37 ps at tt, ss_cold and ff_hot, equal to the 250 MHz fit within 1 ps. Rows ``prbs7_500`` and ``prbs7_small_500`` with no error at every corner and at the crossings ``ss_cold_rclow`` and ``ss_hot`` (``make crossings``). ``sensitivity_500``: 3.58, 3.30 and 3.83 uA pp.
    * - DR29
      - moderate
      - With the ideal 10 uA bench reference, power-down either keeps 10 uA flowing or drives ``iref`` to tens of volts.
      - Both power-down benches take the reference through 100 kohm from vdd (10 uA at tt), and ``pdn`` opens the reference branch at its footer, so ``iref`` rises to vdd and the resistor carries almost nothing.
-     - ``wake`` bench, the supply's charge over 1 us of power-down, integrated in the transient, the resistor's current included: 0.067 uA at tt against the project's 1 uA (``pd_current``), 0.0046 uA at ss_cold and 10.47 uA at ff_hot (``pd_current_corners``, a stretch row; leakage at 105 C, ``doc/notes.rst``). ``fault_level_branch_on.patch``, the level branch's footer on vdd, is caught by ``pd_current`` (FAULTFIG).
+     - ``wake`` bench, the supply's charge over 1 us of power-down, integrated in the transient, the resistor's current included: 0.067 uA at tt against the project's 1 uA (``pd_current``), 0.0046 uA at ss_cold and 10.47 uA at ff_hot (``pd_current_corners``, a stretch row; leakage at 105 C, ``doc/notes.rst``). ``fault_level_branch_on.patch``, the level branch's footer on vdd, is caught by ``pd_current`` (36.2 uA at tt, faults check of the run).
    * - DR30
      - minor
      - Thirty dies of the model at 500 Mb/s would add about 38 CPU-minutes.
      - The 500 Mb/s model rows run on the die with no mismatch. CI is held to 200 CPU-minutes, measured on a clean clone.
-     - ``.ci/run`` on a clean clone with an empty HOME, with the post-amplifier: 111.1 CPU-minutes of user and system time (108 min 18 s user, 2 min 47 s system) in 18 min 33 s of wall time. The longest benches, by the summed times of their run folders in ``build/signoff/khurail``: ``model`` 48.4 min over 93 dies, ``limamp_offset`` 24.7 min over 60 runs, the planted Rf fault's three ``model`` runs 11.5 min and ``offset`` 7.3 min. An earlier clean-clone run of the same circuits took 117.4 CPU-minutes, and the first one with the post-amplifier 374.7, before the model's post-amplifier deck was split (``doc/notes.rst``). A first clean-clone run with the post-amplifier took 374.7 CPU-minutes, and the model's post-amplifier deck was split (``doc/notes.rst``).
+     - ``.ci/run`` on a clean clone with an empty HOME, with power-down: 183.9 CPU-minutes of user and system time (180 min 33 s user, 3 min 18 s system) in 48 min 57 s of wall time, with ``make crossings`` running beside it on the same machine. The run before power-down took 111.1 CPU-minutes (18 min 33 s of wall time), with ``model`` 48.4 min over 93 dies and ``limamp_offset`` 24.7 min over 60 runs by the summed times of their run folders; power-down adds the ``wake`` bench at three corners, ``startup`` and the level-branch fault's ``wake`` run. An earlier clean-clone run with the post-amplifier took 374.7 CPU-minutes, before the model's post-amplifier deck was split (``doc/notes.rst``).

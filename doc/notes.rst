@@ -173,7 +173,7 @@ The first clean-clone ``.ci/run`` with the post-amplifier took 374.7 CPU-minutes
 Post-amplifier at the crossings
 -------------------------------
 
-``make crossings`` runs the ``limamp`` bench at the nine crossings (schematic post-amplifier, extracted comparator). Besides the gain and bandwidth, which miss at most crossings as at the corners, three rows that hold at tt, ss_cold and ff_hot miss there: the nfet tail's margin at an input common mode of 0.75 V, the low end of the sweep, is -24.9 mV at ``ss_hot``, -11.3 mV at ``fs_cold_rclow`` and -9.7 mV at ``ss_cold_rclow``, and the limiting swing is 385 mV at ``ss_cold_rclow``, where the load resistors are at their low corner, against 400 mV. At ``ss_hot`` the margin is +7.5 mV from 0.80 V up. No design change was tried for them: widening the nfet tails for a lower VDSAT also loads the common-mode loop's mirror node, whose phase margin (55.5 degrees at ss_cold) was the last fix, and larger loads for the swing cost bandwidth. They stay on the pending list as ``limamp_crossings``.
+``make crossings`` runs the ``limamp`` bench at the nine crossings (schematic post-amplifier, extracted comparator). Besides the gain and bandwidth, which miss at most crossings as at the corners, three rows that hold at tt, ss_cold and ff_hot miss there: the nfet tail's margin at an input common mode of 0.75 V, the low end of the sweep, is -24.6 mV at ``ss_hot``, -10.6 mV at ``fs_cold_rclow`` and -9.3 mV at ``ss_cold_rclow``, and the limiting swing is 388 mV at ``ss_cold_rclow`` (the run with power-down; -24.9, -11.3, -9.7 mV and 385 mV before it), where the load resistors are at their low corner, against 400 mV. At ``ss_hot`` the margin was +7.5 mV from 0.80 V up in the run before power-down. No design change was tried for them: widening the nfet tails for a lower VDSAT also loads the common-mode loop's mirror node, whose phase margin (55.5 degrees at ss_cold) was the last fix, and larger loads for the swing cost bandwidth. They stay on the pending list as ``limamp_crossings``.
 
 Filter switch of an nfet alone
 ------------------------------

@@ -296,7 +296,7 @@ def wake_plot(run, output):
             raise PlotError(f"{folder / 'wake.txt'}: pdn rises {rises.size} times, not twice")
         colour = COLOURS[corner]
         for column, (rise, figure) in enumerate(zip(rises, ("wake_ns", "wake_held_ns"))):
-            wake = read_figure(folder / "run.log", figure)
+            wake = read_figure(folder / "post.log", figure)
             keep = (table.time >= rise + WAKE_SPAN[0]) & (table.time <= rise + WAKE_SPAN[1])
             time = (table.time[keep] - rise) * 1e9
             levels, difference = axes[0][column], axes[1][column]
