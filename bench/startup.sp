@@ -35,10 +35,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(clk) v(data) v(vdd) i(vdd) v(x1.xfront.nbias) v(x1.xfront.ncas) v(x1.tia_out) v(x1.ref_out)
+save v(clk) v(data) v(vdd) v(x1.xfront.nbias) v(x1.xfront.ncas) v(x1.tia_out) v(x1.ref_out)
 tran 20p 420n 0 50p
-let supply = -i(vdd)
 let diff = v(x1.tia_out) - v(x1.ref_out)
-wrdata startup.txt v(clk) v(data) v(vdd) supply v(x1.xfront.nbias) v(x1.xfront.ncas) diff
+wrdata startup.txt v(clk) v(data) v(vdd) v(x1.xfront.nbias) v(x1.xfront.ncas) diff
 .endc
 .end

@@ -58,8 +58,7 @@ set wr_vecnames
 option numdgt=7
 save v(clk) v(data) v(pdn) i(vdd) v(qsup) v(x1.xfront.nbias) v(x1.xfront.ncas) v(x1.tia_out) v(x1.ref_out)
 tran 20p 10.68u 0 50p
-let supply = -i(vdd)
 let diff = v(x1.tia_out) - v(x1.ref_out)
-wrdata wake.txt v(clk) v(data) v(pdn) supply v(qsup) v(x1.xfront.nbias) v(x1.xfront.ncas) diff
+wrdata wake.txt v(clk) v(data) v(pdn) v(qsup) v(x1.xfront.nbias) v(x1.xfront.ncas) diff
 .endc
 .end

@@ -51,23 +51,27 @@ def bits_after(table, vdd, start, bits, unit):
     return edges[:count], number[:count], received
 
 
-def time_to_good(table, vdd, start, reference, bits, unit):
-    """From `reference` to the clock edge that samples the first of RUN consecutive correct bits of a
-    pattern that begins at `start`, counting only bits sampled after `reference`."""
+def sampled(table, vdd, start, reference, bits, unit):
+    """Edges, expected bits and received bits of a pattern that begins at `start`, keeping only the
+    bits sampled after `reference`."""
     edges, number, received = bits_after(table, vdd, start, bits, unit)
     late = edges > reference
-    first = first_good_run(received[late], np.asarray(bits)[number[late]])
-    return float(edges[late][first] - reference)
+    return edges[late], np.asarray(bits)[number[late]], received[late]
 
 
-def threshold_up(table, vdd, start, reference, bits, unit):
-    """From `reference` to the clock edge of the first dark bit from which tia_out - ref_out is below
-    zero at every dark bit's edge to the end of the record: the DAC's current has risen past the
-    dark photocurrent. Counts only bits sampled after `reference`."""
-    edges, number, _ = bits_after(table, vdd, start, bits, unit)
-    late = edges > reference
-    dark = late & (np.asarray(bits)[number] == 0)
-    dark_edges = edges[dark]
+def time_to_good(burst, reference):
+    """From `reference` to the clock edge that samples the first of RUN consecutive correct bits of a
+    sampled burst."""
+    edges, expected, received = burst
+    return float(edges[first_good_run(received, expected)] - reference)
+
+
+def threshold_up(table, burst, reference):
+    """From `reference` to the clock edge of the first dark bit of a sampled burst from which
+    tia_out - ref_out is below zero at every dark bit's edge to the end of the record: the DAC's
+    current has risen past the dark photocurrent."""
+    edges, expected, _ = burst
+    dark_edges = edges[expected == 0]
     below = table.at("diff", dark_edges) < 0
     if below.size == 0 or not below[-1]:
         raise MeasureError("the TIA difference at the last dark bit is not below zero")
@@ -104,12 +108,12 @@ def measure_wake(table, vdd, bits, unit=stimulus.UNIT_INTERVAL):
     if rises[1] - falls[0] < 2 * PD_WINDOW:
         raise MeasureError("the power-down is too short for its current window")
     awake = _until(table, falls[0])
-    first = time_to_good(awake, vdd, rises[0], rises[0], bits, unit)
-    held = time_to_good(table, vdd, rises[1], rises[1], bits, unit)
+    first = sampled(awake, vdd, rises[0], rises[0], bits, unit)
+    held = sampled(table, vdd, rises[1], rises[1], bits, unit)
     current = window_current(table, rises[1] - PD_GUARD - PD_WINDOW, rises[1] - PD_GUARD)
-    return {"wake": first, "wake_held": held, "pd_current": current,
-            "wake_threshold": threshold_up(awake, vdd, rises[0], rises[0], bits, unit),
-            "wake_held_threshold": threshold_up(table, vdd, rises[1], rises[1], bits, unit)}
+    return {"wake": time_to_good(first, rises[0]), "wake_held": time_to_good(held, rises[1]),
+            "pd_current": current, "wake_threshold": threshold_up(awake, first, rises[0]),
+            "wake_held_threshold": threshold_up(table, held, rises[1])}
 
 
 def ramp_end(table, vdd):
@@ -128,8 +132,8 @@ def measure_startup(table, vdd, bits, unit=stimulus.UNIT_INTERVAL):
     of the pattern that began at 0, and to the threshold's rise, counting only bits sampled after
     the ramp's end."""
     end = ramp_end(table, vdd)
-    return {"startup": time_to_good(table, vdd, 0.0, end, bits, unit),
-            "startup_threshold": threshold_up(table, vdd, 0.0, end, bits, unit)}
+    burst = sampled(table, vdd, 0.0, end, bits, unit)
+    return {"startup": time_to_good(burst, end), "startup_threshold": threshold_up(table, burst, end)}
 
 
 def _until(table, stop):

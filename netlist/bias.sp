@@ -44,12 +44,12 @@ xdropfoot dropfoot en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16
 xcncas ncas vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF; with the cascode and switch gates on it, charged from 0.05 to 1 V in about 35 ns by the 10 uA (wake bench, tt)
 
 * WIRE LOADS
-cwrefmid refmid vss 2f
-cwpgate pgate vss 2f
-cwlevelmid levelmid vss 0.5f
-cwdropmid dropmid vss 1f
+cwrefmid refmid vss 2f $ estimated route joining the four reference cascodes and sinks
+cwpgate pgate vss 2f $ estimated route joining the level mirror's gates and feeds
+cwlevelmid levelmid vss 0.5f $ the short joint under the level cascodes
+cwdropmid dropmid vss 1f $ the joint between the triode FET and the drop resistor's head
 cwfiltin filtin vss 0.5f $ the switch sits at the filter resistor's head
 cwrefsrc refsrc vss 1f $ the footer sits under the reference sinks
 cwfeedsrc feedsrc vss 1f $ as cwrefsrc
-cwdropfoot dropfoot vss 0.5f
+cwdropfoot dropfoot vss 0.5f $ the joint between the drop resistor and its footer
 .ends bias

@@ -11,8 +11,8 @@ xon out on node vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 nf=2 ad=0.435 as=0.87 
 xoff dump off node vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ matches xon so node does not move with the code
 
 * WIRE LOADS
-cwtail tail vss 0.5f
-cwnode node vss 1f
+cwtail tail vss 0.5f $ the short joint between a unit's sink and cascode
+cwnode node vss 1f $ the joint under a unit's steering pair
 .ends dac_unit
 
 .subckt dac out d3 d2 d1 d0 nbias ncas en vdd vss
@@ -62,14 +62,14 @@ xbit1_2 out vdd on1 off1 nbias ncas src vss dac_unit
 xbit0_1 out vdd on0 off0 nbias ncas src vss dac_unit
 
 * WIRE LOADS
-cwon3 on3 vss 3f
-cwoff3 off3 vss 3f
-cwon2 on2 vss 2f
-cwoff2 off2 vss 2f
-cwon1 on1 vss 1.5f
-cwoff1 off1 vss 1.5f
-cwon0 on0 vss 1f
-cwoff0 off0 vss 1f
-cwout out vss 3f
+cwon3 on3 vss 3f $ estimated route to the eight MSB units' switch gates
+cwoff3 off3 vss 3f $ as cwon3
+cwon2 on2 vss 2f $ estimated route to four units' switch gates
+cwoff2 off2 vss 2f $ as cwon2
+cwon1 on1 vss 1.5f $ estimated route to two units' switch gates
+cwoff1 off1 vss 1.5f $ as cwon1
+cwon0 on0 vss 1f $ estimated route to the LSB unit's switch gates
+cwoff0 off0 vss 1f $ as cwon0
+cwout out vss 3f $ estimated route joining the 15 units' outputs
 cwsrc src vss 3f $ the footer's route under the 16 units
 .ends dac

@@ -28,14 +28,14 @@ xcomp lim_p lim_n clk_g s_n r_n vdd vss comparator
 xlatch s_n r_n data data_n vdd vss sr_latch
 
 * WIRE LOADS
-cw_pd_in pd_in vss 5f
-cw_ref_in ref_in vss 5f
+cw_pd_in pd_in vss 5f $ estimated route from the pad to the main TIA's input
+cw_ref_in ref_in vss 5f $ estimated route joining the dummy TIA's input, cdum and the DAC output
 cw_tia_out tia_out vss 5f $ short route from the TIA to the post-amplifier beside it
 cw_ref_out ref_out vss 5f $ as cw_tia_out
 cw_lim_p lim_p vss 10f $ the route to the comparator, which the TIA outputs carried before
 cw_lim_n lim_n vss 10f $ as cw_lim_p
-cw_s_n s_n vss 3f
-cw_r_n r_n vss 3f
+cw_s_n s_n vss 3f $ estimated route from the comparator to the SR latch
+cw_r_n r_n vss 3f $ as cw_s_n
 cw_clk_g clk_g vss 3f $ the gate sits beside the comparator's clock input
 cw_en en vss 20f $ the route to the footers and switches across the slice
 cw_pd pd vss 10f $ the route to the post-amplifier

@@ -42,7 +42,7 @@ xgnn gn clk_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xgnp gn clk_g vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet
 
 * WIRE LOADS
-cw_m m vss 0.5f
-cw_gn gn vss 0.5f
-cw_kx kx vss 0.2f
+cw_m m vss 0.5f $ estimated route of the enable between its stacks, keeper and the pass gate's gates
+cw_gn gn vss 0.5f $ estimated route from the small inverter to xdn1's gate
+cw_kx kx vss 0.2f $ the short joint between the keeper's two nfets
 .ends pdctl

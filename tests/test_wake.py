@@ -65,9 +65,8 @@ def wake_record(first_from, held_from, wrong=(), pd_spike=5e-6, rises=(40e-9, 2.
     stop = rises[1] - 10e-9 + window_shift
     qsup = charge(time, supply, stop - 1e-6, stop)
     diff = difference(time, rises[0], up_from[0], fall, late_above) + difference(time, rises[1], up_from[1])
-    names = ["time", "v(clk)", "v(data)", "v(pdn)", "supply", "v(qsup)", "diff"]
-    return waves.Waves(names, np.column_stack([time, clock(time, VDD), shown(time, decisions), pdn, supply, qsup,
-                                               diff]))
+    names = ["time", "v(clk)", "v(data)", "v(pdn)", "v(qsup)", "diff"]
+    return waves.Waves(names, np.column_stack([time, clock(time, VDD), shown(time, decisions), pdn, qsup, diff]))
 
 
 def first_dark(up_from):
