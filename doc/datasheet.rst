@@ -747,7 +747,7 @@ The power columns come from the ``chain``, ``chain500``, ``chain_small`` and ``c
 Power-down and start-up
 -----------------------
 
-``pdn`` low opens a footer under each TIA's nfet, the post-amplifier's bias branch and the bias's reference and level branches, and the common footer under the DAC's sinks; it parts ``iref`` from the ``nbias`` filter, pulls the level mirror's gate and the post-amplifier's bias nodes to their rails, and stops the comparator's clock inside the slice (``netlist/pdctl.sp``). The clock passes to the comparator through a transmission gate whose enable is set as soon as ``pdn`` rises and cleared only while the gated clock is low, so that by design a power-down does not cut an evaluation short and the SR latch holds the last whole decision; a wake-up may start the first evaluation late. No bench moves ``pdn`` against the clock edge to show it. The pass gate delays the clock by 9 ps rising and 27 ps falling at tt into 15 fF (ngspice on the kit's models, outside CI). ``nbias`` and ``ncas`` float on ``xcnbias`` (0.5 pF) and ``xcncas`` (0.25 pF). For a restart from 0 V the level branch runs at 10 uA, four times the DAC unit's current.
+``pdn`` low opens a footer under each TIA's nfet, the post-amplifier's bias branch and the bias's reference and level branches, and the common footer under the DAC's sinks; it parts ``iref`` from the ``nbias`` filter, pulls the level mirror's gate and the post-amplifier's bias nodes to their rails, and stops the comparator's clock inside the slice (``netlist/pdctl.sp``). The clock passes to the comparator through a transmission gate whose enable is set as soon as ``pdn`` rises and cleared only while the gated clock is low, so that by design a power-down does not cut an evaluation short and the SR latch holds the last whole decision; a wake-up may start the first evaluation late. No bench moves ``pdn`` against the clock edge to show it. The pass gate delays the clock by 9 ps rising and 27 ps falling at tt into 15 fF (an ngspice run of the ``pdctl`` schematic alone on the kit's models, outside CI). ``nbias`` and ``ncas`` float on ``xcnbias`` (0.5 pF) and ``xcncas`` (0.25 pF). For a restart from 0 V the level branch runs at 10 uA, four times the DAC unit's current.
 
 Two benches time the wake-up, both at code 10 with PRBS7 at 50 uA pp and 250 Mb/s, the reference current through 100 kohm from ``vdd`` and a clock that follows the supply. ``wake`` (``bench/wake.sp``) raises ``pdn`` with ``nbias`` and ``ncas`` at 0 V, runs 80 bits, powers down for 10 us and wakes again, with the light dark in power-down and a PRBS7 burst from each rising ``pdn``. ``startup`` (``bench/startup.sp``) ramps the supply from 0 V to vdd in 100 ns with every node at 0 V and ``pdn`` tied to the supply. Each times the first of 16 consecutive correct bits at ``data``, from the rising ``pdn`` or from the end of the ramp (99.9% of vdd), to the clock edge that samples it. Both benches also draw 2.5 uA from ``pd_in``, the sign of a lit bit (one LSB, about three sigma of the threshold error), as a die whose offset leans toward a one: until the DAC's current has risen, the TIA difference at a dark bit is near zero, and the slicer's offset would decide it. The threshold rows time the DAC itself: the clock edge of the first dark bit from which ``tia_out - ref_out`` is below zero at every dark bit to the end of the burst. The power-down current is the supply's charge over 1 us ending 10 ns before the second rising ``pdn``, which the bench integrates in the transient, divided by 1 us, with the reference resistor's current included.
 

@@ -131,7 +131,7 @@ The plan of the slice was read against the specification before design work, wit
      - serious
      - A wake-up within 200 ns cannot be met once the bias has been off, because ``ncas`` charges from the 2.5 uA level branch into 1 pF and ``nbias`` recovers through 21 kohm and 2 pF. A supply ramp of the first slice gave its first correct bit 0.44 us after the ramp.
      - The pin ``pdn`` (``netlist/pdctl.sp``): footers under both TIAs' nfets, the post-amplifier's bias branch, the bias's reference and level branches and the DAC's sinks; a transmission gate parts ``iref`` from the ``nbias`` filter; the level mirror's gate and the post-amplifier's bias nodes go to their rails; the comparator's clock passes a transmission gate inside the slice, whose enable is set as soon as ``pdn`` rises and cleared only while the gated clock is low. ``xcnbias`` and ``xcncas`` float and hold the levels. For a restart from 0 V the level branch runs at 10 uA through four copies of each device, with ``xcncas`` at 0.25 pF and ``xcnbias`` at 0.5 pF. The post-amplifier's bias branch is its own (DR25).
-     - ``wake`` bench (``bench/wake.sp``), from ``nbias`` and ``ncas`` at 0 V, then after 10 us of power-down, PRBS7 at 50 uA pp, code 10, a 2.5 uA offset stand-in on ``pd_in``: first of 16 consecutive correct bits at 2.26, 126.26 and 30.26 ns from 0 V and 2.26, 38.26 and 30.26 ns after the power-down at tt, ss_cold and ff_hot (``wake_ns``, ``wake_held_ns``, own limit 200 ns); the DAC's threshold above the dark level at 90.26, 142.26 and 66.26 ns from 0 V (``wake_threshold_ns``). ``startup`` bench, a 100 ns supply ramp from 0 V: 2.41, 114.41 and 2.41 ns, threshold at 70.41, 118.41 and 42.41 ns (``startup_ns``, ``startup_threshold_ns``). ``make crossings`` runs both at ``ss_cold_rclow`` and ``ff_hot_rchigh`` (``doc/crossings.rst``). After the change the noise, threshold and DAC rows hold: ``tia_noise`` prints the DAC's noise at code 10 beside the dummy TIA's (102.1 and 110.8 nA rms at tt), and the ``model`` bench's threshold and sensitivity rows are in the run. ``tests/test_wake.py``.
+     - ``wake`` bench (``bench/wake.sp``), from ``nbias`` and ``ncas`` at 0 V, then after 10 us of power-down, PRBS7 at 50 uA pp, code 10, a 2.5 uA offset stand-in on ``pd_in``: first of 16 consecutive correct bits at 2.26, 126.26 and 30.26 ns from 0 V and 2.26, 38.26 and 30.26 ns after the power-down at tt, ss_cold and ff_hot (``wake_ns``, ``wake_held_ns``, own limit 200 ns); the DAC's threshold above the dark level at 90.26, 142.26 and 66.26 ns from 0 V (``wake_threshold_ns``). ``startup`` bench, a 100 ns supply ramp from 0 V: 2.41, 114.41 and 2.41 ns, threshold at 70.41, 118.41 and 42.41 ns (``startup_ns``, ``startup_threshold_ns``). ``make crossings`` runs both at ``ss_cold_rclow`` and ``ff_hot_rchigh`` (``doc/crossings.rst``). After the change the noise, threshold and DAC rows hold: ``tia_noise`` prints the DAC's noise at code 10 beside the dummy TIA's (102.6 and 110.5 nA rms at tt), and the ``model`` bench's threshold and sensitivity rows are in the run. ``tests/test_wake.py``.
    * - DR25
      - serious
      - With Zt near 7 kohm the post-amplifier's input common mode at ss_cold runs from about 0.79 V to 1.14 V, where a single tailed pair starves or turns off.
@@ -161,4 +161,4 @@ The plan of the slice was read against the specification before design work, wit
      - minor
      - Thirty dies of the model at 500 Mb/s would add about 38 CPU-minutes.
      - The 500 Mb/s model rows run on the die with no mismatch. CI is held to 200 CPU-minutes, measured on a clean clone.
-     - ``.ci/run`` on a clean clone with an empty HOME, with power-down: 183.9 CPU-minutes of user and system time (180 min 33 s user, 3 min 18 s system) in 48 min 57 s of wall time, with ``make crossings`` running beside it on the same machine. The run before power-down took 111.1 CPU-minutes (18 min 33 s of wall time), with ``model`` 48.4 min over 93 dies and ``limamp_offset`` 24.7 min over 60 runs by the summed times of their run folders; power-down adds the ``wake`` bench at three corners, ``startup`` and the level-branch fault's ``wake`` run. An earlier clean-clone run with the post-amplifier took 374.7 CPU-minutes, before the model's post-amplifier deck was split (``doc/notes.rst``).
+     - ``.ci/run`` on a clean clone with an empty HOME, with power-down: 181.4 CPU-minutes of user and system time (177 min 58 s user, 3 min 25 s system) in 36 min 59 s of wall time; the run before it, of the same circuits, took 183.9 CPU-minutes with ``make crossings`` running beside it. The run before power-down took 111.1 CPU-minutes (18 min 33 s of wall time), with ``model`` 48.4 min over 93 dies and ``limamp_offset`` 24.7 min over 60 runs by the summed times of their run folders; power-down adds the ``wake`` bench at three corners, ``startup`` and the level-branch fault's ``wake`` run. An earlier clean-clone run with the post-amplifier took 374.7 CPU-minutes, before the model's post-amplifier deck was split (``doc/notes.rst``).

@@ -80,13 +80,13 @@ Power-down and start-up, on transistors (schematic TIAs, DAC, bias, post-amplifi
 
 | figure | limit | tt | ss_cold | ff_hot | source | run |
 |---|---|---|---|---|---|---|
-| wake from `nbias`, `ncas` at 0 V (ns) | own: 200 max | 2.26 | 126.26 | 30.26 | transistors | `wake` |
-| the same, threshold risen (ns) | own: 200 max | 90.26 | 142.26 | 66.26 | transistors | `wake` |
-| wake after 10 us of power-down (ns) | own: 200 max | 2.26 | 38.26 | 30.26 | transistors | `wake` |
-| the same, threshold risen (ns) | own: 200 max | 30.26 | 30.26 | 30.26 | transistors | `wake` |
-| start-up after a 100 ns supply ramp from 0 V (ns) | own: 200 max | 2.41 | 114.41 | 2.41 | transistors | `startup` |
-| the same, threshold risen (ns) | own: 200 max | 70.41 | 118.41 | 42.41 | transistors | `startup` |
-| supply current in power-down (uA) | own: 1 max at tt; printed at every corner (stretch) | 0.067 | 0.0046 | **10.47, stretch not met** | transistors | `wake` |
+| wake from `nbias`, `ncas` at 0 V (ns) | own: 200 max | 2.26 | 126.26 | 30.26 | schematic slice, extracted comparator | `wake` |
+| the same, threshold risen (ns) | own: 200 max | 90.26 | 142.26 | 66.26 | schematic slice, extracted comparator | `wake` |
+| wake after 10 us of power-down (ns) | own: 200 max | 2.26 | 38.26 | 30.26 | schematic slice, extracted comparator | `wake` |
+| the same, threshold risen (ns) | own: 200 max | 30.26 | 30.26 | 30.26 | schematic slice, extracted comparator | `wake` |
+| start-up after a 100 ns supply ramp from 0 V (ns) | own: 200 max | 2.41 | 114.41 | 2.41 | schematic slice, extracted comparator | `startup` |
+| the same, threshold risen (ns) | own: 200 max | 70.41 | 118.41 | 42.41 | schematic slice, extracted comparator | `startup` |
+| supply current in power-down (uA) | own: 1 max at tt; printed at every corner (stretch) | 0.067 | 0.0046 | **10.47, stretch not met** | schematic slice, extracted comparator | `wake` |
 
 At tt and ff_hot the first 16 bits after a wake from 0 V, and at tt and ff_hot those after a start-up, come right before the DAC's threshold has risen, because the half-biased post-amplifier leans toward a zero by more than the stand-in; the threshold rows do not rest on that. The first dark bit of a burst is bit 7, at 30.26 ns, so the held levels give the threshold from the first dark bit. At ff_hot, 105 C, the held levels leak up to near vdd over the 10 us, the first seven (lit) bits after that wake read dark, and the power-down current is leakage of 10.47 uA (`doc/notes.rst`); the pending list holds it as `pd_current_hot`.
 
@@ -122,7 +122,7 @@ Four planted faults guard the design. `tests/cases/fault_dac_cascode_gate.patch`
 
 `signoff/pending`, which CI prints, holds six rows: the post-amplifier's `limamp_gain` and `limamp_bandwidth` with their best figures and reasons; its misses at the crossings outside CI (`limamp_crossings`); the power-down current at ff_hot, which the stretch row `pd_current_corners` prints and no limit holds (`pd_current_hot`); the drawn front end, not built yet; and signoff's DRC, which leaves out the kit's front-end rules, so that `make frontend-drc` stands in.
 
-CI (`.ci/run`) on a clean clone with an empty HOME took 183.9 CPU-minutes of user and system time (180 min 33 s user, 3 min 18 s system) in 48 min 57 s of wall time, against the project's budget of 200 CPU-minutes, with `make crossings` running beside it on the same machine. The figures above come from that run, which ended SIGNOFF OPEN with 3 of 3 planted faults caught. Power-down added the `wake` bench at three corners (each a 10.7 us transient at steps of at most 50 ps), the `startup` bench and the level-branch fault's `wake` run to the 111.1 CPU-minutes of the last run before it. The `model` bench, over its 93 dies, and `limamp_offset`, over its 60 samples, are still the largest; the run folders' times are wall-clock spans of runs that overlapped on a shared machine and are not summed here as CPU time. The first clean-clone run with power-down failed (`doc/notes.rst`), and a second was stopped once the post-amplifier's tail margin and the model's closed-eye case needed changes.
+CI (`.ci/run`) on a clean clone of the final circuits and benches, with an empty HOME, took 181.4 CPU-minutes of user and system time (177 min 58 s user, 3 min 25 s system) in 36 min 59 s of wall time, against the project's budget of 200 CPU-minutes. It ended SIGNOFF OPEN with 58 of 60 spec items and 3 of 3 planted faults, and its `values.csv` is identical to that of the run before it, which made the figures above (183.9 CPU-minutes, with `make crossings` running beside it); the two differ only in measurement code that samples each burst once and in a column the wake benches no longer write. Power-down added the `wake` bench at three corners (each a 10.7 us transient at steps of at most 50 ps), the `startup` bench and the level-branch fault's `wake` run to the 111.1 CPU-minutes of the last run before it. The `model` bench, over its 93 dies, and `limamp_offset`, over its 60 samples, are still the largest. The first clean-clone run with power-down failed (`doc/notes.rst`), and a second was stopped once the post-amplifier's tail margin and the model's closed-eye case needed changes.
 
 ## Plots
 
