@@ -1,12 +1,11 @@
-"""Picture of the drawn comparator for the datasheet. Run with $PYTHON_EXE, which has KLayout."""
+"""Picture of a drawn cell for the datasheet. Run with $PYTHON_EXE, which has KLayout."""
 
 import pathlib
+import sys
 
 import klayout.lay as lay
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-GDS = ROOT / "build/gds/comparator.gds"
-PICTURE = ROOT / "doc/comparator_layout.png"
 
 # LAYERS
 # layer, datatype, fill, frame, dither pattern (0 solid, 1 hollow, 5 and up hatched)
@@ -20,18 +19,24 @@ STYLE = [
     (68, 20, 0x4070E0, 0x2040A0, 9),  # met1
     (69, 20, 0xE0A020, 0xA06010, 13),  # met2
     (70, 20, 0x20C0C0, 0x108080, 1),  # met3
+    (86, 20, 0xF08080, 0xC04040, 1),  # rpm, high-sheet poly
+    (89, 44, 0x909090, 0x505050, 1),  # capm
+    (71, 20, 0x8060C0, 0x503090, 1),  # met4
     (68, 44, 0x202020, 0x202020, 0),  # via
     (69, 44, 0x202020, 0x202020, 0),  # via2
+    (70, 44, 0x202020, 0x202020, 0),  # via3
 ]
 
 
-def main():
+def main(name):
+    gds = ROOT / f"build/gds/{name}.gds"
+    picture = ROOT / f"doc/{name}_layout.png"
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
     view.set_config("default-text-size", "0.6")
-    view.load_layout(str(GDS), False)
+    view.load_layout(str(gds), False)
     for layer, datatype, fill, frame, dither in STYLE:
         props = lay.LayerPropertiesNode()
         props.source = f"{layer}/{datatype}@1"
@@ -46,9 +51,10 @@ def main():
     view.insert_layer(view.end_layers(), labels)
     view.max_hier()
     view.zoom_fit()
-    PICTURE.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(PICTURE), 1100, 1000)
+    picture.parent.mkdir(parents=True, exist_ok=True)
+    view.save_image(str(picture), 1100, 1000)
 
 
 if __name__ == "__main__":
-    main()
+    for name in sys.argv[1:] or ["comparator"]:
+        main(name)
