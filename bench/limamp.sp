@@ -1,37 +1,6 @@
-Khurail limiting post-amplifier: gain over the input common mode, bandwidth, swing, tail margins, noise, current and the common-mode loop
+Khurail limiting post-amplifier: gain over the input common mode, bandwidth, swing, noise, current and the common-mode loop
 
-* SUPPLY
-* The post-amplifier has a supply source of its own for its current.
-vdd vdd 0 {vdd}
-vlim vdd vdd_lim 0
-
-* BIAS
-iref vdd iref 10u
-xbias iref nbias ncas vdd 0 vdd 0 bias
-
-* INPUT
-* vd is the differential input, split about the common mode cm; 300 ohm stands for each TIA's output
-* impedance, noiseless so that the noise figure is the post-amplifier's own.
-vcm cm 0 0.95
-vd diff 0 dc 0 ac 1
-ep inp_src cm diff 0 0.5
-en inn_src cm diff 0 -0.5
-rsp inp_src inp 300 noisy=0
-rsn inn_src inn 300 noisy=0
-
-* POST-AMPLIFIER
-* vinj opens the common-mode loop between the load's centre tap and the feedback pair's input.
-xdut inp inn outp outn centre sense nbias vdd 0 vdd_lim 0 limamp
-vinj sense centre dc 0 ac 0
-cw_outp outp 0 10f
-cw_outn outn 0 10f
-
-* COMPARATOR IN EVALUATION
-vclk clk_source 0 {vdd}
-rclk clk_source clk 200
-xcomp outp outn clk s_n r_n vdd 0 comparator
-cw_s_n s_n 0 3f
-cw_r_n r_n 0 3f
+.include $ROOT/bench/limamp_circuit.inc
 
 .control
 set num_threads=1
@@ -44,30 +13,15 @@ meas tran idd avg i(vlim) from=30n to=40n
 let idd_ma = 1e3 * idd
 print idd_ma
 
-* OUTPUT COMMON MODE AND TAIL MARGINS OVER THE INPUT COMMON MODE
-* A tail counts where its pair carries the gain, that is where its pair's gm is the larger.
+* OUTPUT COMMON MODE OVER THE INPUT COMMON MODE, +10 MV
 save v(outp) v(outn) v(centre) v(sense)
-+ @m.xdut.xn1a.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xdut.xp1a.msky130_fd_pr__pfet_01v8_lvt[gm]
-+ @m.xdut.xtn.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xtn.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xtc.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xtc.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xtp.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xtp.msky130_fd_pr__pfet_01v8[vdsat]
 alter vd dc = 0.01
 dc vcm 0.75 1.15 0.05
 let up = v(outp) - v(outn)
-let gm_n = @m.xdut.xn1a.msky130_fd_pr__nfet_01v8_lvt[gm]
-let gm_p = @m.xdut.xp1a.msky130_fd_pr__pfet_01v8_lvt[gm]
-let margin_n = mv * min(@m.xdut.xtn.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xtn.msky130_fd_pr__nfet_01v8[vdsat], @m.xdut.xtc.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xtc.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_p = mv * (@m.xdut.xtp.msky130_fd_pr__pfet_01v8[vdsat] - @m.xdut.xtp.msky130_fd_pr__pfet_01v8[vds])
-let carries_n = gm_n ge gm_p
-let carries_p = gm_p gt gm_n
-let tail_margin_n_mv = vecmin(margin_n * carries_n + 1e4 * (1 - carries_n))
-let tail_margin_p_mv = vecmin(margin_p * carries_p + 1e4 * (1 - carries_p))
-let tail_margin_mv = min(tail_margin_n_mv, tail_margin_p_mv)
 let cm_out = (v(outp) + v(outn)) / 2
 let cm_out_min_v = vecmin(cm_out)
 let cm_out_max_v = vecmax(cm_out)
-print tail_margin_n_mv tail_margin_p_mv tail_margin_mv cm_out_min_v cm_out_max_v
-print margin_n margin_p gm_n gm_p
+print cm_out_min_v cm_out_max_v
 
 * GAIN OVER THE INPUT COMMON MODE, +-10 MV
 alter vd dc = -0.01

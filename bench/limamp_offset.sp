@@ -21,12 +21,8 @@ xdut inp inn outp outn cm_out cm_out nbias vdd 0 vdd 0 limamp
 cw_outp outp 0 10f
 cw_outn outn 0 10f
 
-* COMPARATOR IN EVALUATION
-vclk clk_source 0 {vdd}
-rclk clk_source clk 200
-xcomp outp outn clk s_n r_n vdd 0 comparator
-cw_s_n s_n 0 3f
-cw_r_n r_n 0 3f
+* The comparator is left out: its gates draw no DC current, and in evaluation its latch made each
+* point of the sweep about 50 times slower.
 
 .control
 set num_threads=1

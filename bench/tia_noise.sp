@@ -60,12 +60,10 @@ let zt_dummy_high = mag(v(ref_high))
 
 * OUTPUT NOISE, 1 kHz TO 1 GHz
 * The bench's photocurrent and reference current carry no noise in ngspice. The poly resistor, the
-* devices and the DAC do, and the resistor's share of the main TIA's output noise is printed to show it.
-noise v(out_low) ipd_low dec 20 1k 1g 1
+* devices and the DAC do; bench/tia_rf_noise.sp prints the resistor's share on the schematic.
+noise v(out_low) ipd_low dec 20 1k 1g
 let rms = onoise_total / ac1.zt_main_low
 set main_low = "$&rms"
-let rf_noise_pct = 100 * (onoise_total_r.xlow.xmain.xrf.rbody^2 + onoise_total_r.xlow.xmain.xrf.rhead^2) / onoise_total^2
-print rf_noise_pct
 noise v(out_high) ipd_high dec 20 1k 1g
 let rms = onoise_total / ac1.zt_main_high
 set main_high = "$&rms"

@@ -224,3 +224,80 @@ Planted Rf fault and a closed model eye
 ---------------------------------------
 
 In the first clean-clone ``.ci/run`` with power-down, the planted fault ``fault_rf_four_times.patch`` was not counted as caught. At ss_cold, where it had been caught at 57.3%, the model's settled eye under the fault came out closed (-0.28% of the signal), and the model bench stopped on "not a plausible share of the signal" before it printed anything, so ``model_tia_early_eye`` gave no value there. A closed eye is a state that the model can reach, not a broken input: the sensitivity is now left out where the eye is closed, as it already was at 500 Mb/s where no level decides in time, so that the sensitivity rows read as not measured and fail, while the eyes are printed. An eye larger than the signal still stops the bench.
+
+Drawn TIA: pfet strips left open
+--------------------------------
+
+The first ``tia`` GDS failed LVS with six pfet_01v8_lvt devices against one and 14 nets against 7, because every pfet strip was a net of its own. The straps began 0.2 um inside the 4 um strips, but on a strip that tall the mcon column, and with it the strip's metal1, ends 0.235 um from the diffusion edge, which left a 0.035 um gap. On the 4.5 and 5 um nfet strips the gap happened to close. Every strap in ``layout/tia.py`` now starts 1 um into its strip.
+
+Drawn TIA: via3 enclosure
+-------------------------
+
+The via3 that takes ``out`` from metal3 up to the MIM's top plate on metal4 had 0.07 um of metal3 on every side and failed via3.5 (0.09 um on two adjacent edges) in both the KLayout deck and Magic. The metal3 pad is now 0.09 um round the cut.
+
+licon.7 on poly-resistor contacts
+---------------------------------
+
+With its front-end rules on, the kit's KLayout deck flagged all four licon slots of Rf under licon.7, a tap's enclosure of its licon. The slots are the 0.19 by 2.0 um that licon.1b/c require on a poly resistor, and the deck's licon.7 passes only licons that have two opposite edges less than 0.17 um apart, tap or not. The res_high_po_1p41 that the kit's own Magic generator draws gets the same four markers. Narrowing the slots would clear the deck and break licon.1b, so ``layout/frontend_drc.py`` now takes the licons of a poly resistor out of licon.7 in its edited copy of the deck, by the same expression with which the deck's licon.1 takes them out. A licon 0.06 um inside its tap still fails licon.7 (``tests/test_frontend_drc.py``), and the comparator, TIA and post-amplifier show 0 markers.
+
+Drawn post-amplifier
+--------------------
+
+- MIM over the MOS capacitor. The kit's deck with front-end rules flags every poly, diffusion, li1 or metal1 edge under a MIM (capm.10), so ``xccmos`` cannot sit under ``xccm``. It stands beside the MIM, and the cell is about 1,100 um2 larger for it.
+- MIM size. The kit's MIM is generated up to 30 um a side, so the 44.7 um square ``xccm`` is four 22.35 um units, repeated in ``netlist/limamp.sp`` as ``xccm1`` to ``xccm4`` (the same area, 4.07 pF with the longer perimeter).
+- Pair rows of twice the width. LVS gave the nfet halves W = 64 against 32, because ``xn1a`` and ``xn1b`` are two fingers each and four a half. Each nfet row now has four fingers.
+- Resistor segments. The divider and keeper-level resistors are too long for one straight piece, and LVS compares the summed length of series segments. Segments that summed to the netlist's length gave the extraction one more pair of heads for each added segment (0.984 um of body each by the kit's model), 4 to 5% more resistance than the netlist, and the keeper levels about 4% higher. ``netlist/limamp.sp`` now repeats the segments, each of the netlist's length less its share of the added heads (``xrref1`` 16 of 17.015 um for 287 um, ``xrref2`` 6 of 15.18 um, ``xrkp`` 4 of 16.76 um, ``xrkn`` 2 of 11.76 um), and the drawn segments are the same. Two 11.76 um segments read 25.33 kohm against 25.34 kohm for one of 24.5 um at tt. The nfet tail margin on the schematic is 1.09 mV at ss_cold (1.07 mV in one piece).
+- Strap gaps, resistor implants and island spacing. Straps that started 0.2 um inside a 4 um strip left metal1 slivers (met1.2, met1.6) and now start at the end mcon. RPM, PSDM and NPC drawn for each chain left notches between chains of different lengths (rpm.2, psdm.1), so one rectangle covers the bank. Islands 0.6 um apart left 0.35 um between their nsdm (nsdm.1), so they are now 0.7 um apart.
+- Wide diffusion and metal. licon.12 flags diffusion wider than 5.7 um both ways, so the 22 um ``xtp``, the 15 um tail row and the 40 um MOS capacitor are split into islands. The deck measures metal over 3 um wide against the rest at 0.4 um, and a 3.0 um vss bar counted as the rest (m3.3ab, m4.5ab). Both bars are now 3.2 um.
+- Latch-up. The MOS capacitor's inner fingers were over 15 um from a p tap (Magic's LU.2), so a tap column stands between its third and fourth fingers.
+
+Drawn post-amplifier bandwidth
+------------------------------
+
+``limamp_drawn_bandwidth`` (``signoff/limamp.toml``, at least 700 MHz) loads the extracted cell with 115 fF of kit MIM on each output, the comparator's input with its route, and takes the worst of input common modes 0.75, 0.95 and 1.15 V. It is not met, and it stays on the pending list with its best figure after three attempts:
+
+.. list-table::
+   :header-rows: 1
+
+   * - design
+     - tt
+     - ss_cold
+     - ff_hot
+     - source
+   * - schematic, as drawn
+     - 719
+     - 619
+     - 845
+     - ``signoff sim signoff/limamp.toml limamp_drawn --schematic``
+   * - first layout, 40.1 fF of wiring on each output
+     - 592
+     - 512
+     - 685
+     - extracted, ``signoff run signoff/limamp.toml``
+   * - 1: output trunks nearest the core, keepers beside the loads, 35.4 fF on each output
+     - 593
+     - 516
+     - 687
+     - extracted, ``signoff run signoff/limamp.toml``
+   * - 2: input pairs at half width (nfet W = 8, pfet W = 13 an instance)
+     - not read
+     - 594
+     - 828
+     - schematic with 30 fF on each output for the wiring; gain 8.48, 6.31 and 3.95 dB in ``limamp``
+   * - 3: loads of 1.1 kohm (l = 4.55)
+     - 689
+     - 598
+     - 803
+     - schematic with 30 fF on each output; gain 10.97, 10.14 and 7.69 dB in ``limamp``
+   * - 3, with the pfet tail 9% wider (0.58 mA at tt)
+     - 695
+     - 603
+     - 808
+     - schematic with 30 fF on each output; gain 11.30, 10.03 and 6.64 dB in ``limamp``
+   * - kept, segments repeated in the netlist
+     - 592
+     - 514
+     - 686
+     - extracted, ``signoff run signoff/limamp.toml``
+
+Attempts 2 and 3 were runs of copies of ``netlist/limamp.sp`` with ``signoff sim`` of the ``limamp_drawn`` and ``limamp`` benches, and were not drawn. The schematic itself misses 700 MHz at ss_cold on this bench, where the MIM load is at its high corner. At ss_cold the output node holds about 115 fF of MIM at cap high, 35 fF of wiring and the drains of the pairs and keepers behind 1.3 kohm, and 700 MHz needs either about 175 fF in all or loads near 1.1 kohm, which cost 0.9 dB of a gain that is already under 12 dB at every corner. Halving the pairs took them out of weak inversion at the low end of the common-mode range and cost 3.4 dB. The drawn outputs carry about 30 fF more than the schematic's 5 fF estimate, half of it to ``tailp`` and ``tailn`` through the li1 strips of the pair and keeper fingers beside the tail strips. The way out is more gm for the same capacitance, that is current beyond the 0.6 mA budget of ``limamp_current``.

@@ -42,6 +42,24 @@ def check_period(edges, unit):
         raise MeasureError(f"clock period is off the {unit * 1e9:g} ns bit by up to {worst * 1e9:.3f} ns")
 
 
+def disturbance(table, edges, bits, counted):
+    """Largest excursion of the TIA difference from its value at a clock edge before the next edge,
+    over the periods whose bit and both neighbours are equal, where no data edge moves it.
+
+    The comparator's kickback is what remains there; a settling tail of the TIA would show as well."""
+    quiet = [k for k in counted if 0 < k < len(bits) - 1 and bits[k - 1] == bits[k] == bits[k + 1]]
+    if not quiet:
+        raise MeasureError("no period with three equal bits to read the disturbance in")
+    worst = 0.0
+    for k in quiet:
+        start, stop = edges[k], edges[k + 1]
+        inside = (table.time > start) & (table.time < stop)
+        reference = table.at("diff", [start])[0]
+        values = np.concatenate((table["diff"][inside], table.at("diff", [stop])))
+        worst = max(worst, float(np.max(np.abs(values - reference))))
+    return worst
+
+
 def measure(table, vdd, bits, settling, unit=stimulus.UNIT_INTERVAL):
     """Errors, bits, eyes (V) and power (W) of one chain run: the eye of the TIA difference
     (tia_out - ref_out) and of the slicer input (lim_p - lim_n), both at the clock edges.
@@ -59,6 +77,7 @@ def measure(table, vdd, bits, settling, unit=stimulus.UNIT_INTERVAL):
     lim_eye = eye_opening(table.at("lim", edges[counted]), expected)
     power = average_power(table.time, table["supply"], vdd, edges[settling], edges[len(bits)])
     return {
+        "disturbance": disturbance(table, edges, list(bits), counted),
         "errors": bit_errors(received, expected),
         "bits": int(counted.size),
         "eye": eye,
@@ -83,6 +102,7 @@ def main(argv=None):
     print(f"bits = {result['bits']}")
     print(f"eye_mv = {result['eye'] * 1e3:.3f}")
     print(f"lim_eye_mv = {result['lim_eye'] * 1e3:.3f}")
+    print(f"disturbance_mv = {result['disturbance'] * 1e3:.3f}")
     print(f"power_mw = {result['power'] * 1e3:.4f}")
     return 0
 

@@ -171,19 +171,27 @@ def read_trials(path):
 
 
 def flip_point(inputs, decisions):
-    """Midpoint between the highest input decided low and the lowest decided high."""
+    """Midpoint between the highest input decided low and the lowest decided high.
+
+    A trial that leaves data undecided when it is read sat so near the flip point that the comparator
+    had not resolved it in time, as at a 500 MHz clock and ss_cold within tens of uV. Such trials are
+    taken as the flip point itself, the midpoint of their span, but only where every one of them lies
+    between the decided trials; anywhere else an undecided trial fails the search."""
     inputs = np.asarray(inputs, dtype=float)
     decisions = np.asarray(decisions, dtype=int)
     if inputs.shape != decisions.shape:
         raise MeasureError("inputs and decisions differ in number")
-    if np.any(decisions < 0):
-        raise MeasureError("a trial left data undecided")
     highs = inputs[decisions == 1]
     lows = inputs[decisions == 0]
+    undecided = inputs[decisions < 0]
     if not highs.size or not lows.size:
         raise MeasureError("the search range does not bracket the flip point")
     if lows.max() >= highs.min():
         raise MeasureError("decisions are not monotonic in the input")
+    if undecided.size:
+        if undecided.min() <= lows.max() or undecided.max() >= highs.min():
+            raise MeasureError("a trial left data undecided away from the flip point")
+        return (undecided.min() + undecided.max()) / 2
     return (lows.max() + highs.min()) / 2
 
 

@@ -20,10 +20,15 @@ class DeckError(RuntimeError):
 
 
 def switch_on(text):
-    """The deck with FEOL true and one thread; each edit must hit exactly one line."""
+    """The deck with FEOL true and one thread; each edit must hit exactly one line.
+
+    The deck's licon.7, a tap's enclosure of its licon, also flags every 0.19 by 2.0 um licon of a
+    poly resistor, which licon.1b/c require, so those are taken out of it as licon.1 takes them out."""
     edits = [
         (r"^FEOL\s*=\s*false\b", "FEOL    = true"),
         (r"^threads\(\d+\)", "threads(1)"),
+        (r"^licon\.not_interacting\(opposite1\)\.output\(\"licon\.7\"",
+         'licon.not(poly.interacting(poly_rs).and(rpm)).not_interacting(opposite1).output("licon.7"'),
     ]
     for pattern, replacement in edits:
         text, count = re.subn(pattern, replacement, text, flags=re.M)

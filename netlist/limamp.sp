@@ -50,36 +50,56 @@ xkn2 outn vkn tailn vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.5 nf=4 ad=2.61 as=3
 * Each keeper gate sits an lvt VGS and a resistor drop inside its rail, so that the keepers take over
 * just before the tail runs out of headroom, at every corner.
 xkpdiode kpd kpd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, tracks the keepers' VSG
-xrkp kpd vkp vss sky130_fd_pr__res_high_po w=0.35 l=70 $ 65 kohm, 0.33 V at 5 uA; 0.2 V starved the pfet tail at ss_cold
+xrkp_1 kpd rkp_1 vss sky130_fd_pr__res_high_po w=0.35 l=16.76 $ 65 kohm in four segments, 0.33 V at 5 uA; 0.2 V starved the pfet tail at ss_cold. 70 um of body less three added heads of 0.984 um
+xrkp_2 rkp_1 rkp_2 vss sky130_fd_pr__res_high_po w=0.35 l=16.76 $ as xrkp_1
+xrkp_3 rkp_2 rkp_3 vss sky130_fd_pr__res_high_po w=0.35 l=16.76 $ as xrkp_1
+xrkp_4 rkp_3 vkp vss sky130_fd_pr__res_high_po w=0.35 l=16.76 $ as xrkp_1
 xkpsink vkp ndiode vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half an nfet tail finger, 5 uA
 xknsource vkn pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a pfet tail finger, 5 uA
-xrkn vkn knd vss sky130_fd_pr__res_high_po w=0.35 l=24.5 $ 22.5 kohm, 0.11 V at 5 uA; 0.18 V robbed the nfet pair of 3 dB at ss_cold, and at L = 24 the nfet tail margin there read -0.024 mV
+xrkn_1 vkn rkn_1 vss sky130_fd_pr__res_high_po w=0.35 l=11.76 $ 22.5 kohm in two segments, 0.11 V at 5 uA; 0.18 V robbed the nfet pair of 3 dB at ss_cold, and at L = 24 in one piece the nfet tail margin there read -0.024 mV. 24.5 um less one added head
+xrkn_2 rkn_1 knd vss sky130_fd_pr__res_high_po w=0.35 l=11.76 $ as xrkn_1
 xkndiode knd knd vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, tracks the keepers' VGS
 
 * COMMON-MODE FEEDBACK
 * An nfet pair compares the centre tap with vref. The sense side's current, mirrored and 11.25 times larger,
 * joins the nfet tail. vref is a quarter of the way from an lvt VGS to vdd, 0.84 to 0.97 V over the corners,
 * which keeps the comparator out of its slow region at ss_cold and the pfet pair out of triode at ff_hot.
-xrref1 vrtop vref vss sky130_fd_pr__res_high_po w=0.35 l=287 $ 0.27 Mohm
-xrref2 vref knd vss sky130_fd_pr__res_high_po w=0.35 l=96 $ a quarter of the divider
+xrref1_1 vrtop rref1_1 vss sky130_fd_pr__res_high_po w=0.35 l=17.015 $ 0.27 Mohm in sixteen segments, 287 um of body less fifteen added heads
+xrref1_2 rref1_1 rref1_2 vss sky130_fd_pr__res_high_po w=0.35 l=17.015 $ as xrref1_1
+xrref1_3 rref1_2 rref1_3 vss sky130_fd_pr__res_high_po w=0.35 l=17.015 $ as xrref1_1
+xrref1_4 rref1_3 rref1_4 vss sky130_fd_pr__res_high_po w=0.35 l=17.015 $ as xrref1_1
+xrref1_5 rref1_4 rref1_5 vss sky130_fd_pr__res_high_po w=0.35 l=17.015 $ as xrref1_1
+xrref1_6 rref1_5 rref1_6 vss sky130_fd_pr__res_high_po w=0.35 l=17.015 $ as xrref1_1
+xrref1_7 rref1_6 rref1_7 vss sky130_fd_pr__res_high_po w=0.35 l=17.015 $ as xrref1_1
+xrref1_8 rref1_7 rref1_8 vss sky130_fd_pr__res_high_po w=0.35 l=17.015 $ as xrref1_1
+xrref1_9 rref1_8 rref1_9 vss sky130_fd_pr__res_high_po w=0.35 l=17.015 $ as xrref1_1
+xrref1_10 rref1_9 rref1_10 vss sky130_fd_pr__res_high_po w=0.35 l=17.015 $ as xrref1_1
+xrref1_11 rref1_10 rref1_11 vss sky130_fd_pr__res_high_po w=0.35 l=17.015 $ as xrref1_1
+xrref1_12 rref1_11 rref1_12 vss sky130_fd_pr__res_high_po w=0.35 l=17.015 $ as xrref1_1
+xrref1_13 rref1_12 rref1_13 vss sky130_fd_pr__res_high_po w=0.35 l=17.015 $ as xrref1_1
+xrref1_14 rref1_13 rref1_14 vss sky130_fd_pr__res_high_po w=0.35 l=17.015 $ as xrref1_1
+xrref1_15 rref1_14 rref1_15 vss sky130_fd_pr__res_high_po w=0.35 l=17.015 $ as xrref1_1
+xrref1_16 rref1_15 vref vss sky130_fd_pr__res_high_po w=0.35 l=17.015 $ as xrref1_1
+xrref2_1 vref rref2_1 vss sky130_fd_pr__res_high_po w=0.35 l=15.18 $ a quarter of the divider in six segments, 96 um less five added heads
+xrref2_2 rref2_1 rref2_2 vss sky130_fd_pr__res_high_po w=0.35 l=15.18 $ as xrref2_1
+xrref2_3 rref2_2 rref2_3 vss sky130_fd_pr__res_high_po w=0.35 l=15.18 $ as xrref2_1
+xrref2_4 rref2_3 rref2_4 vss sky130_fd_pr__res_high_po w=0.35 l=15.18 $ as xrref2_1
+xrref2_5 rref2_4 rref2_5 vss sky130_fd_pr__res_high_po w=0.35 l=15.18 $ as xrref2_1
+xrref2_6 rref2_5 knd vss sky130_fd_pr__res_high_po w=0.35 l=15.18 $ as xrref2_1
 xtea tailea ndiode vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ four nfet tail fingers, 40 uA, so that xncm's pole sits well above the loop's unity gain
 xeas pm sense tailea vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ weak inversion for loop gain
 xear vdd vref tailea vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ as xeas
 xpm pm pm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ mirror for the sense side
 xpmc ncm pm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matches xpm
 xncm ncm ncm vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ xtc is 11.25 times larger
-xccm cm vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ 4 pF, dominant pole of the common-mode loop; 0.5 pF left it ringing
-xccmos vss cm vss vss sky130_fd_pr__nfet_01v8_lvt w=240 l=4 nf=6 ad=34.8 as=34.8 pd=242 ps=242 $ about 7 pF of gate, inverted at cm, fits under xccm; with 4 pF alone the output common mode wandered 180 mV with the bit pattern at ss_cold and the loop had 36 degrees
+xccm1 cm vss sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35 $ a quarter of 4 pF, dominant pole of the common-mode loop; 0.5 pF left it ringing; the kit's MIM is at most 30 um a side
+xccm2 cm vss sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35 $ as xccm1
+xccm3 cm vss sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35 $ as xccm1
+xccm4 cm vss sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35 $ as xccm1
+xccmos vss cm vss vss sky130_fd_pr__nfet_01v8_lvt w=240 l=4 nf=6 ad=34.8 as=34.8 pd=242 ps=242 $ about 7 pF of gate, inverted at cm, beside the MIM; with 4 pF alone the output common mode wandered 180 mV with the bit pattern at ss_cold and the loop had 36 degrees
 
 * LOAD
 xrp outp cm vss sky130_fd_pr__res_high_po w=1.41 l=5.4 $ 1.3 kohm, 728 MHz at ss_cold with the comparator as load
 xrn outn cm vss sky130_fd_pr__res_high_po w=1.41 l=5.4 $ as xrp
 
-* WIRE LOADS
-cw_tailn tailn vss 3f $ estimated route joining the nfet pair's sources and tails
-cw_tailp tailp vss 3f $ as cw_tailn, pfet side
-cw_outp outp vss 5f $ estimated route from the pairs and keepers to the load
-cw_outn outn vss 5f $ as cw_outp
-cw_cm cm vss 2f $ estimated route from the centre tap to the feedback pair
-cw_feedsrc feedsrc vss 1f $ the footer sits under the four feeds
 .ends limamp

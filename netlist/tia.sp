@@ -14,8 +14,4 @@ xfoot foot en vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd
 xrf out in vss sky130_fd_pr__res_high_po w=1.41 l=26 $ 6.27 kohm at tt; 5.16 kohm at ss, res low, -40 C keeps 73.3 dBohm
 xcf out in sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9 fF, 12 fF with Cgd, for 59 deg at ss, 1.62 V, -40 C, res and cap low; 485 MHz at ff, res and cap high
 
-* WIRE LOADS
-cw_gate gate vss 3f $ estimated route joining the inverter's gates to Rf and Cf
-cw_out out vss 3f $ estimated route from the inverter's drains to Rf, Cf and the next stage
-cw_foot foot vss 2f $ the footer sits beside the inverter's nfet
 .ends tia

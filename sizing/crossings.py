@@ -18,7 +18,11 @@ CONFIG = "crossings/khurail.toml"
 OUT = ROOT / "build" / "crossings"
 DOC = ROOT / "doc" / "crossings.rst"
 
-BLOCK_BENCHES = ["tia_ac", "tia_loop", "tia_noise", "bias", "dac", "limamp", "comparator_sweep"]
+BLOCK_BENCHES = ["tia_ac", "tia_loop", "tia_noise", "tia_rf_noise", "bias", "dac", "limamp", "limamp_margin",
+                 "comparator_sweep"]
+# These read devices by name, which a drawn cell's renumbered devices cannot give, so they always
+# run on the schematic, as in signoff/schematic.toml.
+SCHEMATIC_BENCHES = ["tia_rf_noise", "limamp_margin"]
 CHAIN_BENCHES = ["chain", "chain500", "chain_small500"]
 OFFSET_CORNERS = ["tt", "ss_cold"]
 OFFSET_SAMPLES = 300
@@ -81,7 +85,7 @@ class Run:
                      "--out", str(self.folder.relative_to(ROOT))]
         if samples:
             self.argv += ["--samples", str(samples)]
-        if self.schematic:
+        if self.schematic or bench in SCHEMATIC_BENCHES:
             self.argv.append("--schematic")
         self.code = None
         self.seconds = 0.0
@@ -329,7 +333,7 @@ def rst(runs, corners, chosen, started, seconds):
     rows = spec_rows()
     by_key = {(run.corner, run.bench): run for run in runs}
     names = [corner["name"] for corner in corners]
-    netlists = sorted({run.comparator for run in runs if run.comparator}) or ["unknown"]
+    netlists = sorted({run.comparator for run in drawn(runs)}) or ["unknown"]
     command = " ".join(["python3", "sizing/crossings.py", *sys.argv[1:]])
     flags = " --schematic" * Run.schematic
     out = [BEGIN, "", ""]
@@ -352,7 +356,8 @@ def rst(runs, corners, chosen, started, seconds):
                             corner.get("res", "nominal"), corner.get("cap", "nominal")] for corner in corners]))
 
     heading("Block benches")
-    out.append(f"Each column is ``signoff sim {CONFIG} BENCH --corner CORNER -j 1{flags}``.")
+    out.append(f"Each column is ``signoff sim {CONFIG} BENCH --corner CORNER -j 1{flags}``, "
+               f"with ``--schematic`` for {', '.join(f'``{bench}``' for bench in SCHEMATIC_BENCHES)}.")
     out.append("")
     for bench in BLOCK_BENCHES:
         out.extend([f"``{bench}``", "", figure_table(by_key, bench, names, rows)])
@@ -390,10 +395,10 @@ def rst(runs, corners, chosen, started, seconds):
 def failure_lines(runs, chosen):
     lines = [] if len(chosen) == 2 else [f"the chain ran at {len(chosen)} crossings, not 2"]
     # a layout key that enters the configuration during a pass splits it between netlists
-    netlists = sorted({run.comparator for run in runs if run.comparator})
+    netlists = sorted({run.comparator for run in drawn(runs)})
     if len(netlists) > 1:
         lines.append("the comparator netlist changed during the pass: " + "; ".join(
-            f"{word} in {', '.join(f'{run.bench} {run.corner}' for run in runs if run.comparator == word)}" for word in netlists))
+            f"{word} in {', '.join(f'{run.bench} {run.corner}' for run in drawn(runs) if run.comparator == word)}" for word in netlists))
     for run in runs:
         if run.faults:
             lines.append(f"``{run.bench}`` at ``{run.corner}``, run failed: {'; '.join(run.faults)}.")
@@ -401,6 +406,11 @@ def failure_lines(runs, chosen):
             lines.append(f"``{run.bench}`` at ``{run.corner}``: row ``{row['name']}``, {row['status']}, "
                          f"{row['value']} {row['unit']} ({row['limit'] or row['note']}).")
     return lines
+
+
+def drawn(runs):
+    """Runs that simulate the drawn cells where they have a layout."""
+    return [run for run in runs if run.comparator and run.bench not in SCHEMATIC_BENCHES]
 
 
 def paste(tables):
@@ -456,7 +466,7 @@ def main():
     # SUMMARY
     print()
     print(f"{len(runs)} runs in {seconds / 60:.1f} min; comparator "
-          + ", ".join(sorted({run.comparator for run in runs if run.comparator})))
+          + ", ".join(sorted({run.comparator for run in drawn(runs)})))
     for corner, why in chosen:
         print(f"chain at {corner}: {why}")
     for run in chains + wakes + offsets:

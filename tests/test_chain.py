@@ -204,10 +204,49 @@ def test_main_reads_at_the_rate_it_is_given(tmp_path, monkeypatch, capsys):
     write_chain(path, synthetic_chain(bits, unit=FAST, flipped=(100,)))
     assert chain.main(["--rate", "500", str(path)]) == 0
     printed = capsys.readouterr().out.split("\n")
-    assert printed[:5] == ["errors = 1", "bits = 254", "eye_mv = 100.000", "lim_eye_mv = 500.000",
-                           "power_mw = 3.6000"]
+    assert printed[:6] == ["errors = 1", "bits = 254", "eye_mv = 100.000", "lim_eye_mv = 500.000",
+                           "disturbance_mv = 0.000", "power_mw = 3.6000"]
     with pytest.raises(chain.MeasureError):
         chain.main([str(path)])
+
+
+def kicked(record, dips, unit=UI):
+    """The record with a dip of the TIA difference 0.2 UI after the clock edge of each bit in dips."""
+    diff = record["diff"]
+    position = record.time / unit
+    for bit, depth in dips.items():
+        diff[np.abs(position - (bit + 0.7)) < 0.1] -= depth
+    return record
+
+
+def quiet_and_busy(bits):
+    quiet = [k for k in range(20, len(bits) - 1) if bits[k - 1] == bits[k] == bits[k + 1]]
+    busy = [k for k in range(20, len(bits) - 1) if bits[k] != bits[k + 1]]
+    return quiet, busy
+
+
+def test_disturbance_in_quiet_periods():
+    bits = stimulus.chain_bits()
+    quiet, busy = quiet_and_busy(bits)
+    record = kicked(synthetic_chain(bits), {quiet[0]: 0.03, busy[0]: 0.08})
+    result = chain.measure(record, VDD, bits, 16)
+    assert result["disturbance"] == pytest.approx(0.03)
+    assert result["eye"] == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("order", [(0.02, 0.05), (0.05, 0.02)])
+def test_disturbance_takes_the_largest(order):
+    bits = stimulus.chain_bits()
+    quiet, _ = quiet_and_busy(bits)
+    record = kicked(synthetic_chain(bits), {quiet[0]: order[0], quiet[-1]: order[1]})
+    assert chain.measure(record, VDD, bits, 16)["disturbance"] == pytest.approx(0.05)
+
+
+def test_disturbance_needs_a_quiet_period():
+    bits = [0, 1] * 40
+    record = synthetic_chain(bits)
+    with pytest.raises(chain.MeasureError):
+        chain.disturbance(record, measure.crossings(record.time, record["v(clk)"], VDD / 2), bits, range(16, 80))
 
 
 def test_garbled_and_incomplete_files_fail(tmp_path):

@@ -220,11 +220,22 @@ def test_flip_point_keeps_its_sign():
     assert comparator.flip_point([-0.04, 0.04, -0.003, -0.002], [0, 1, 0, 1]) == pytest.approx(-0.0025)
 
 
+def test_flip_point_at_undecided_trials():
+    # as the 500 MHz search at ss_cold: 0 and 19.5 uV left data undecided, 39 uV and up decided high
+    inputs = [-0.04, 0.04, 0.0, 0.02, 0.01, 0.000039, 0.0000195]
+    decisions = [0, 1, -1, 1, 1, 1, -1]
+    assert comparator.flip_point(inputs, decisions) == pytest.approx(0.00000975)
+    assert comparator.flip_point(inputs[::-1], decisions[::-1]) == pytest.approx(0.00000975)
+    assert comparator.flip_point([-0.04, 0.04, -0.003, -0.002], [0, 1, -1, 1]) == pytest.approx(-0.003)
+
+
 def test_flip_point_refuses_bad_searches():
     with pytest.raises(comparator.MeasureError):
         comparator.flip_point([-0.04, 0.04], [1, 1])
     with pytest.raises(comparator.MeasureError):
-        comparator.flip_point([-0.04, 0.04, 0.01], [0, 1, -1])
+        comparator.flip_point([-0.04, 0.04, 0.0, 0.02], [0, 1, 1, -1])
+    with pytest.raises(comparator.MeasureError):
+        comparator.flip_point([-0.04, 0.04, 0.0, -0.04], [0, 1, 1, -1])
     with pytest.raises(comparator.MeasureError):
         comparator.flip_point([-0.04, 0.04, 0.01, -0.01], [0, 1, 0, 1])
 

@@ -45,6 +45,31 @@ def test_garbled_report_fails(tmp_path):
         frontend_drc.markers(report)
 
 
+LICON_7 = 'licon.not_interacting(opposite1).output("licon.7", "licon.7 : min. tap enclosure")\n'
+
+
 def test_deck_without_feol_switch_fails():
     with pytest.raises(frontend_drc.DeckError):
-        frontend_drc.switch_on("BEOL = true\nthreads(4)\n")
+        frontend_drc.switch_on("BEOL = true\nthreads(4)\n" + LICON_7)
+
+
+def test_deck_edits():
+    edited = frontend_drc.switch_on("FEOL = false\nthreads(4)\n" + LICON_7)
+    assert "FEOL    = true" in edited and "threads(1)" in edited
+    assert 'licon.not(poly.interacting(poly_rs).and(rpm)).not_interacting(opposite1).output("licon.7"' in edited
+    with pytest.raises(frontend_drc.DeckError):
+        frontend_drc.switch_on("FEOL = false\nthreads(4)\n")
+
+
+def test_short_tap_enclosure_still_fails(tmp_path, capsys):
+    """A licon 0.06 um inside its tap on every side breaks licon.7 after the deck's edit."""
+    library = gdstk.Library()
+    cell = library.new_cell("tap")
+    cell.add(gdstk.rectangle((0, 0), (0.29, 0.29), layer=65, datatype=44))
+    cell.add(gdstk.rectangle((0.06, 0.06), (0.23, 0.23), layer=66, datatype=44))
+    cell.add(gdstk.rectangle((-0.02, -0.02), (0.31, 0.31), layer=67, datatype=20))
+    cell.add(gdstk.rectangle((-0.125, -0.125), (0.415, 0.415), layer=94, datatype=20))
+    gds = tmp_path / "tap.gds"
+    library.write_gds(gds)
+    assert frontend_drc.main([str(gds), "--report", str(tmp_path / "tap.lyrdb")]) == 1
+    assert "licon.7" in capsys.readouterr().out
