@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the slice was read against the specification before design work, with hand calculation and no simulation, and a second reading added DR13. A review of the landed slice then added DR14 to DR23, which are all fixed below. A review of the plan beyond the specification (the TIA re-sized for 250 and 500 Mb/s, a limiting post-amplifier, power-down and start-up) added DR24 to DR30. Each finding gives its fix and the bench or run that covers it. Benches are in ``bench/`` and run in CI through ``signoff``, and a run outside CI is named as a make target or script. Unless a row says otherwise, a figure below comes from the ``signoff run signoff/khurail.toml`` that CI makes, with the comparator extracted.
+The plan of the slice was read against the specification before design work, with hand calculation and no simulation, and a second reading added DR13. A review of the landed slice then added DR14 to DR23, which are all fixed below. A review of the plan beyond the specification (the TIA re-sized for 250 and 500 Mb/s, a limiting post-amplifier, power-down and start-up) added DR24 to DR30. A reading of the plan for the drawn front end and threshold control against the landed benches and signoff's rules for drawn cells added DR31 to DR35. Each finding gives its fix and the bench or run that covers it. Benches are in ``bench/`` and run in CI through ``signoff``, and a run outside CI is named as a make target or script. Unless a row says otherwise, a figure below comes from the ``signoff run signoff/khurail.toml`` that CI makes, with the comparator extracted, and from DR31 on with the TIA and post-amplifier extracted as well.
 
 .. list-table::
    :header-rows: 1
@@ -162,3 +162,28 @@ The plan of the slice was read against the specification before design work, wit
      - Thirty dies of the model at 500 Mb/s would add about 38 CPU-minutes.
      - The 500 Mb/s model rows run on the die with no mismatch. CI is held to 200 CPU-minutes, measured on a clean clone.
      - ``.ci/run`` on a clean clone with an empty HOME, with power-down: 181.4 CPU-minutes of user and system time (177 min 58 s user, 3 min 25 s system) in 36 min 59 s of wall time; the run before it, of the same circuits, took 183.9 CPU-minutes with ``make crossings`` running beside it. The run before power-down took 111.1 CPU-minutes (18 min 33 s of wall time), with ``model`` 48.4 min over 93 dies and ``limamp_offset`` 24.7 min over 60 runs by the summed times of their run folders; power-down adds the ``wake`` bench at three corners, ``startup`` and the level-branch fault's ``wake`` run. An earlier clean-clone run with the post-amplifier took 374.7 CPU-minutes, before the model's post-amplifier deck was split (``doc/notes.rst``).
+   * - DR31
+     - serious
+     - Once a cell is drawn, signoff renumbers its devices, so a bench that reads a device by name stops with "no such vector": ``bench/tia_noise.sp`` read the Rf noise share from ``onoise_total_r.xlow.xmain.xrf.rbody``, which would void the locked ``tia_noise`` row, and ``bench/limamp.sp`` read the tails' VDS and VDSAT.
+     - No bench of ``signoff/khurail.toml`` that simulates a drawn cell reads a device by name. The Rf noise share (``bench/tia_rf_noise.sp``) and the post-amplifier's tail margins (``bench/limamp_margin.sp``, row ``limamp_tail_margin``) move to ``signoff/schematic.toml``, a configuration of kind models in which every cell stays schematic, which also holds the TIA's rows on the schematic under their own names at the specification's limits. ``bench/bias.sp`` still reads the DAC's and bias's devices by name, which holds until those cells are drawn.
+     - ``signoff run signoff/khurail.toml`` with the TIA and post-amplifier drawn, and ``signoff run signoff/schematic.toml`` (SIGNOFF PASS): ``limamp_tail_margin`` 4.13, 1.09 and 11.2 mV at tt, ss_cold and ff_hot on the schematic.
+   * - DR32
+     - serious
+     - A planted fault that patches only a netlist stops acting once its cell is drawn, because the slice simulates the extraction of the unchanged GDS: ``rf_four_times`` would leave the model rows unmoved.
+     - ``fault_rf_four_times.patch`` patches ``RF_LENGTH`` in ``layout/tia.py`` (26 to 104 um) and Rf's ``l`` in ``netlist/tia.sp`` together, and the fault rebuilds the GDS (``build = "python3 layout/tia.py build/gds/tia.gds"``). The TIA keeps Magic's own extraction in the slice, so that the rebuilt GDS alone carries the fault.
+     - Faults check of ``signoff run signoff/khurail.toml``: RF_FAULT_FIGURE.
+   * - DR33
+     - serious
+     - The assembled slice cannot pass LVS while ``front`` in ``netlist/khurail.sp`` holds the estimated route capacitors, since signoff's LVS refuses a schematic with ideal elements, and deleting them strips the route loads from every row.
+     - Not built yet. Before the slice is assembled, the route estimates move to a bench-side wrapper that the benches include and the slice's schematic does not. The drawn cells' own wire loads are gone from ``netlist/tia.sp`` and ``netlist/limamp.sp`` already, and ``netlist/khurail.sp`` keeps only those of the top-level routes.
+     - Not built yet; ``signoff/pending`` lists it under ``frontend_layout``.
+   * - DR34
+     - serious
+     - The post-amplifier's drawn offset is invisible, because extraction is capacitance only: unequal source routes (10 squares of li1 against 1 at 0.15 mA, about 17 mV) would change no figure, and a gain row on its own does not depend on the load it is given.
+     - Each input pair is drawn ABBA over BAAB, each row the other turned half a turn with the halves exchanged, so that both halves meet the same strips, tracks and trunks. ``make limamp-rc`` extracts the post-amplifier with resistance (``layout/limamp_rc.toml``, outside ``signoff/``) and prints its offset with no mismatch. The block-alone row is its bandwidth with 115 fF of MIM on each output (``signoff/limamp.toml``).
+     - ``make limamp-rc``: 0.0097 mV at tt and 0.0263 mV at ss_cold with resistance, under 1e-10 mV capacitance only (``doc/notes.rst``). ``limamp_drawn_bandwidth`` 592, 514 and 686 MHz at tt, ss_cold and ff_hot against 700 MHz, not met and on the pending list.
+   * - DR35
+     - serious
+     - The threshold search's midpoint code can sit a whole LSB from mid-eye: with 2.5 uA steps at 10 uA pp, a die at +2.475 uA offset finds codes 3 and 0 and rounds 1.5 to 2.
+     - Not built yet. The search needs the fifth DAC bit and resolves the midpoint to half an LSB, and the model takes the search's residual.
+     - Not built yet; to be reviewed again when threshold control is planned in full.
