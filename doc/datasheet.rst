@@ -22,7 +22,7 @@ A shunt-feedback inverter TIA turns the photocurrent into a voltage at ``tia_out
           ^ nbias, ncas                           |
         [bias] <-- iref (10 uA) ------------------+
 
-The same cell, ``tia``, serves both TIAs, so their trip points and feedback resistors cancel in the difference. It was re-sized for both rates at 0.72 mA each at tt (``doc/notes.rst``), and takes 0.70 mA with its power-down footer (``tia_ac``). Every figure below names the run that made it and says whether it comes from the schematic, the extracted layout or the model. Only the comparator is drawn. In every run of ``signoff/khurail.toml`` the comparator is its Magic extraction (capacitance only), while the TIAs, DAC, bias, post-amplifier, SR latch and power-down control are their netlists with junction areas and estimated wire loads. signoff's own table labels every row of that configuration "on the schematic", although its decks include the extracted comparator.
+The same cell, ``tia``, serves both TIAs, so their trip points and feedback resistors cancel in the difference. It was re-sized for both rates at 0.72 mA each at tt (``doc/notes.rst``), and takes 0.70 mA with its power-down footer (``tia_ac``). Every figure below names the run that made it and says whether it comes from the schematic, the extracted layout or the model. The comparator, the TIA and the post-amplifier are drawn. In every run of ``signoff/khurail.toml`` they are their Magic extractions (capacitance only; the comparator's and the post-amplifier's with their parallel fingers merged by ``layout/fingers.py``), while the DAC, bias, SR latch and power-down control are their netlists with junction areas on every device, and ``netlist/khurail.sp`` adds estimated loads for the top-level routes. signoff's own table labels every row of that configuration "on the schematic", although its decks include the extracted cells. ``signoff/schematic.toml`` keeps every cell schematic for the TIA's rows as the specification states them and for the figures read by device name.
 
 Pins
 ----
@@ -121,7 +121,7 @@ Limiting post-amplifier
      - supply
      - the slice's supply and ground
 
-.. list-table:: Post-amplifier bench (``bench/limamp.sp``, ``bench/limamp_offset.sp``), schematic post-amplifier, extracted comparator in evaluation as load, 300 ohm source per input
+.. list-table:: Post-amplifier benches (``bench/limamp.sp``, ``bench/limamp_offset.sp`` and, on the schematic in ``signoff/schematic.toml``, ``bench/limamp_margin.sp``), extracted post-amplifier, extracted comparator in evaluation as load, 300 ohm source per input
    :header-rows: 1
 
    * - figure
@@ -131,51 +131,51 @@ Limiting post-amplifier
      - ff_hot
    * - gain, worst over an input common mode of 0.75 V to 1.15 V at +-10 mV (dB)
      - 12 min
-     - 11.91
-     - 11.01
+     - **11.91, not met**
+     - **10.92, not met**
      - **8.40, not met**
    * - -3 dB bandwidth, worst of common modes 0.75, 0.95 and 1.15 V (MHz)
      - 700 min
-     - **668, not met**
-     - **685, not met**
-     - 706
+     - **568, not met**
+     - **574, not met**
+     - **602, not met**
    * - output swing when limiting at +-300 mV, differential (mV)
      - 400 min
      - 754
-     - 532
-     - 554
-   * - each tail's VDS less VDSAT where its pair carries the gain (mV)
+     - 541
+     - 552
+   * - each tail's VDS less VDSAT where its pair carries the gain, schematic (mV)
      - 0 min
-     - 4.14
-     - 1.07
+     - 4.13
+     - 1.09
      - 11.2
    * - output common mode over the input common-mode sweep (V)
      - none
      - 0.921 to 0.973
-     - 0.905 to 0.965
-     - 0.943 to 0.996
+     - 0.907 to 0.969
+     - 0.942 to 0.994
    * - input noise, 1 kHz to 1 GHz, estimate (uV rms)
      - 200 max
-     - 122.9
-     - 144.0
-     - 144.0
+     - 124.2
+     - 145.1
+     - 146.1
    * - supply current (mA)
      - 0.6 max at tt
      - 0.539
-     - 0.484
-     - 0.574
+     - 0.495
+     - 0.566
    * - common-mode loop phase margin (deg)
      - 45 min
-     - 56.5
-     - 55.5
-     - 60.2
+     - 58.6
+     - 57.9
+     - 61.9
    * - input offset sigma, 30 samples (mV)
      - 6 max, tt and ss_cold
-     - 2.17
-     - 3.30
+     - 1.89
+     - 2.79
      - not required
 
-The output common mode stays above the comparator's slow region (0.65 V to 0.75 V at ss_cold) at every corner. The pfet tail's margin is not judged: over the sweep the pfet pair never carries the larger gm, and the bench prints 1e4 mV for it. The gain at ff_hot and the bandwidth at tt and ss_cold are not met after six designs (``doc/notes.rst``). Larger loads would raise the gain and lower the bandwidth, and more current is outside the 0.6 mA budget. Both rows stay on ``signoff/pending`` with these figures. The chains decide with no error at every corner through it, at both rates and at 10 uA pp.
+The output common mode stays above the comparator's slow region (0.65 V to 0.75 V at ss_cold) at every corner. The pfet tail's margin is not judged: over the sweep the pfet pair never carries the larger gm, and the bench prints 1e4 mV for it. The gain and the bandwidth are not met at any corner after six designs and three attempts on the drawn cell (``doc/notes.rst``). Larger loads would raise the gain and lower the bandwidth, and more current is outside the 0.6 mA budget. Drawn, each output carries about 35 fF of wiring, where the schematic's estimate was 5 fF, and the bandwidth fell from 668, 685 and 706 MHz. Both rows stay on ``signoff/pending`` with these figures. The chains decide with no error at every corner through it, at both rates and at 10 uA pp.
 
 .. image:: limamp_curve.png
 
@@ -184,7 +184,7 @@ The post-amplifier on the slice's own TIAs at code 10, from the model bench (``b
 Results
 -------
 
-All figures come from one ``signoff run signoff/khurail.toml`` (the run that ``make test`` and CI make, here the clean-clone ``.ci/run`` with power-down), with the comparator extracted. It ended SIGNOFF OPEN: 58 of 60 spec items, 2 of 2 goals and 3 of 3 planted faults. The two open items are the post-amplifier's ``limamp_gain`` and ``limamp_bandwidth``, which stay on ``signoff/pending`` (below, under "Not met, not built"). The table below is generated from that run's ``values.csv`` by ``doc/datasheet_rows.py`` (``make datasheet``). A sigma row gives the sigma of its 30 samples at each corner, and a sample row without a statistic gives its worst sample. The least margin is the smallest distance to the limit over the corners, so it is negative for a row that is missed. Stretch rows gate nothing.
+All figures come from one ``signoff run signoff/khurail.toml`` (the run that ``make test`` and CI make, here the clean-clone ``.ci/run`` of the drawn signal path), with the TIA, post-amplifier and comparator extracted. It ended SIGNOFF OPEN: 57 of 59 spec items, 2 of 2 goals and 3 of 3 planted faults. The two open items are the post-amplifier's ``limamp_gain`` and ``limamp_bandwidth``, which stay on ``signoff/pending`` (below, under "Not met, not built"). The locked TIA rows' texts say "schematic", as the specification states them; here they are judged on the extracted TIA, the stricter test, and ``signoff/schematic.toml`` judges them on the schematic (SIGNOFF PASS: transimpedance 74.97, 75.89 and 73.71 dBohm, bandwidth 761, 706 and 721 MHz, noise 69.6, 65.1 and 75.4 nA rms, phase margin 70.0, 64.2 and 78.0 degrees main and 71.3, 65.3 and 79.1 dummy at tt, ss_cold and ff_hot). The table below is generated from that run's ``values.csv`` by ``doc/datasheet_rows.py`` (``make datasheet``). A sigma row gives the sigma of its 30 samples at each corner, and a sample row without a statistic gives its worst sample. The least margin is the smallest distance to the limit over the corners, so it is negative for a row that is missed. Stretch rows gate nothing.
 
 .. begin rows generated by doc/datasheet_rows.py
 
@@ -209,7 +209,7 @@ Run: ``signoff run signoff/khurail.toml``, verdict OPEN.
      - not required
      - not required
      - 0 bits
-     - transistors, extracted comparator
+     - transistors, extracted TIA, post-amplifier and comparator
    * - ``prbs7``
      - Whole slice on transistors with the extracted comparator, PRBS7 at 50 uA pp and 250 Mb/s, one fixed DAC code: bit errors
      - at most 0 bits
@@ -217,7 +217,7 @@ Run: ``signoff run signoff/khurail.toml``, verdict OPEN.
      - 0
      - 0
      - 0 bits
-     - transistors, extracted comparator
+     - transistors, extracted TIA, post-amplifier and comparator
    * - ``prbs7_bits``
      - Bits compared against PRBS7 in the same run: two whole patterns
      - at least 254 bits
@@ -225,15 +225,15 @@ Run: ``signoff run signoff/khurail.toml``, verdict OPEN.
      - 254
      - 254
      - 0 bits
-     - transistors, extracted comparator
+     - transistors, extracted TIA, post-amplifier and comparator
    * - ``power``
      - Supply power of the whole slice at 250 Mb/s
      - at most 8.5 mW
-     - 4.005
+     - 4.004
      - not required
      - not required
-     - 4.495 mW
-     - transistors, extracted comparator
+     - 4.496 mW
+     - transistors, extracted TIA, post-amplifier and comparator
    * - ``comparator_decisions``
      - Extracted comparator at +10 mV and -10 mV differential, common modes 0.2 V, vdd/2 and vdd-0.2 V: wrong decisions, read at the SR latch output
      - at most 0 decisions
@@ -246,33 +246,33 @@ Run: ``signoff run signoff/khurail.toml``, verdict OPEN.
      - Extracted comparator at 10 mV differential, common mode 0.2 V: clock-to-output delay, worse sign
      - at most 2 ns
      - 0.6735
-     - 0.9364
-     - 0.5987
-     - 1.064 ns
+     - 0.9175
+     - 0.6041
+     - 1.083 ns
      - extracted comparator
    * - ``comparator_delay_mid``
      - Extracted comparator at 10 mV differential, common mode vdd/2: clock-to-output delay, worse sign
      - at most 2 ns
      - 0.6002
-     - 0.9447
-     - 0.485
-     - 1.055 ns
+     - 0.9249
+     - 0.4903
+     - 1.075 ns
      - extracted comparator
    * - ``comparator_delay_high``
      - Extracted comparator at 10 mV differential, common mode vdd-0.2 V: clock-to-output delay, worse sign
      - at most 2 ns
      - 0.6018
-     - 0.9096
-     - 0.509
-     - 1.09 ns
+     - 0.8873
+     - 0.5143
+     - 1.113 ns
      - extracted comparator
    * - ``comparator_offset``
      - Comparator input offset before trim, sigma of 30 fixed-seed mismatch samples
      - at most 8 mV
-     - 3.991
-     - 3.882
+     - 3.556
+     - 3.877
      - not required
-     - 4.009 mV
+     - 4.123 mV
      - extracted comparator
    * - ``tia_gain``
      - Main TIA with the 200 fF photodiode, schematic: midband transimpedance
@@ -280,55 +280,55 @@ Run: ``signoff run signoff/khurail.toml``, verdict OPEN.
      - 74.97
      - 75.89
      - 73.71
-     - 7.712 dBohm
-     - schematic TIA, post-amplifier as load
+     - 7.709 dBohm
+     - extracted TIA, extracted post-amplifier as load
    * - ``tia_bandwidth``
      - Main TIA with the 200 fF photodiode, schematic: -3 dB bandwidth of the transimpedance
      - at least 180 MHz
-     - 755.3
-     - 699.4
-     - 716.5
-     - 519.4 MHz
-     - schematic TIA, post-amplifier as load
+     - 703.9
+     - 637.9
+     - 679
+     - 457.9 MHz
+     - extracted TIA, extracted post-amplifier as load
    * - ``tia_noise``
      - Main TIA, schematic, an estimate: output noise from .noise integrated to 1 GHz over the midband transimpedance
      - at most 200 nA rms
-     - 69.45
-     - 64.84
-     - 75.25
-     - 124.8 nA rms
-     - schematic TIA, post-amplifier as load, estimate
+     - 66.99
+     - 61.1
+     - 73.64
+     - 126.4 nA rms
+     - extracted TIA, extracted post-amplifier as load, estimate
    * - ``tia_phase_margin``
      - Main TIA feedback loop with the 200 fF photodiode: phase margin of the loop gain
      - at least 45 deg
-     - 70.04
-     - 64.17
-     - 77.99
-     - 19.17 deg
-     - schematic TIA, post-amplifier as load
+     - 69.43
+     - 63.26
+     - 77.35
+     - 18.26 deg
+     - extracted TIA, extracted post-amplifier as load
    * - ``dummy_phase_margin``
      - Dummy TIA feedback loop with its input capacitor and the DAC: phase margin of the loop gain
      - at least 45 deg
-     - 71.32
-     - 65.29
-     - 79.14
-     - 20.29 deg
-     - schematic TIA, post-amplifier as load
+     - 70.49
+     - 63.98
+     - 78.38
+     - 18.98 deg
+     - extracted TIA, extracted post-amplifier as load
    * - ``model_eye``
      - Model against transistors: vertical eye opening at the slicer input, magnitude of the difference
      - at most 15 %
-     - 5.325
-     - 8.547
-     - 2.981
-     - 6.453 %
-     - model against transistors, extracted comparator
+     - 5.133
+     - 7.99
+     - 3.026
+     - 7.01 %
+     - model against transistors, extracted TIA, post-amplifier and comparator
    * - ``sensitivity (stretch)``
      - Model: photocurrent for a bit error ratio of 1e-12 after trim; the worst corner is the row's worst value
      - at most 20 uA pp
-     - 3.48
-     - 3.2
-     - 3.69
-     - 16.31 uA pp
+     - 3.43
+     - 3.16
+     - 3.61
+     - 16.39 uA pp
      - model
    * - ``prbs7_500``
      - Whole slice on transistors with the extracted comparator, PRBS7 at 50 uA pp and 500 Mb/s, DAC code 10: bit errors
@@ -337,7 +337,7 @@ Run: ``signoff run signoff/khurail.toml``, verdict OPEN.
      - 0
      - 0
      - 0 bits
-     - transistors, extracted comparator
+     - transistors, extracted TIA, post-amplifier and comparator
    * - ``prbs7_500_bits``
      - Bits compared against PRBS7 in the 500 Mb/s run: two whole patterns
      - at least 254 bits
@@ -345,15 +345,15 @@ Run: ``signoff run signoff/khurail.toml``, verdict OPEN.
      - 254
      - 254
      - 0 bits
-     - transistors, extracted comparator
+     - transistors, extracted TIA, post-amplifier and comparator
    * - ``power_500``
      - Supply power of the whole slice at 500 Mb/s
      - at most 5.5 mW
-     - 4.466
+     - 4.465
      - not required
      - not required
-     - 1.034 mW
-     - transistors, extracted comparator
+     - 1.035 mW
+     - transistors, extracted TIA, post-amplifier and comparator
    * - ``prbs7_small``
      - Whole slice on transistors with the extracted comparator, PRBS7 at 10 uA pp and 250 Mb/s, DAC code 2: bit errors
      - at most 0 bits
@@ -361,7 +361,7 @@ Run: ``signoff run signoff/khurail.toml``, verdict OPEN.
      - 0
      - 0
      - 0 bits
-     - transistors, extracted comparator
+     - transistors, extracted TIA, post-amplifier and comparator
    * - ``prbs7_small_500``
      - Whole slice on transistors with the extracted comparator, PRBS7 at 10 uA pp and 500 Mb/s, DAC code 2: bit errors
      - at most 0 bits
@@ -369,55 +369,47 @@ Run: ``signoff run signoff/khurail.toml``, verdict OPEN.
      - 0
      - 0
      - 0 bits
-     - transistors, extracted comparator
+     - transistors, extracted TIA, post-amplifier and comparator
    * - ``limamp_gain``
      - Post-amplifier: small-signal differential gain, worst over an input common mode from 0.75 V to 1.15 V at +-10 mV
      - at least 12 dB
      - 11.91
-     - 11.01
-     - 8.396
-     - -3.604 dB
-     - schematic post-amplifier, extracted comparator as load
+     - 10.92
+     - 8.399
+     - -3.601 dB
+     - extracted post-amplifier, extracted comparator as load
    * - ``limamp_bandwidth``
      - Post-amplifier: -3 dB bandwidth, worst of input common modes 0.75, 0.95 and 1.15 V
      - at least 700 MHz
-     - 667.6
-     - 685.1
-     - 705.9
-     - -32.38 MHz
-     - schematic post-amplifier, extracted comparator as load
+     - 568.2
+     - 574.4
+     - 601.7
+     - -131.8 MHz
+     - extracted post-amplifier, extracted comparator as load
    * - ``limamp_swing``
      - Post-amplifier: differential output swing when limiting at +-300 mV in, worst over the input common-mode range
      - at least 400 mV
-     - 754.1
-     - 532.1
-     - 554.2
-     - 132.1 mV
-     - schematic post-amplifier, extracted comparator as load
-   * - ``limamp_tail_margin``
-     - Post-amplifier: each tail's VDS less VDSAT, worst over the input common-mode range where its pair has the larger gm
-     - at least 0 mV
-     - 4.14
-     - 1.07
-     - 11.24
-     - 1.07 mV
-     - schematic post-amplifier, extracted comparator as load
+     - 754.2
+     - 541.3
+     - 551.9
+     - 141.3 mV
+     - extracted post-amplifier, extracted comparator as load
    * - ``limamp_offset``
      - Post-amplifier: input offset at an input common mode of 0.95 V, sigma of 30 fixed-seed mismatch samples
      - at most 6 mV
-     - 2.171
-     - 3.302
+     - 1.887
+     - 2.789
      - not required
-     - 2.698 mV
-     - schematic post-amplifier, extracted comparator as load
+     - 3.211 mV
+     - extracted post-amplifier
    * - ``limamp_noise``
      - Post-amplifier: input-referred noise from .noise, integrated from 1 kHz to 1 GHz at an input common mode of 0.95 V; an estimate
      - at most 200 uV
-     - 122.9
-     - 144
-     - 144
-     - 55.98 uV
-     - schematic post-amplifier, extracted comparator as load
+     - 124.2
+     - 145.1
+     - 146.1
+     - 53.9 uV
+     - extracted post-amplifier, extracted comparator as load
    * - ``limamp_current``
      - Post-amplifier: supply current
      - at most 0.6 mA
@@ -425,20 +417,20 @@ Run: ``signoff run signoff/khurail.toml``, verdict OPEN.
      - not required
      - not required
      - 0.06086 mA
-     - schematic post-amplifier, extracted comparator as load
+     - extracted post-amplifier, extracted comparator as load
    * - ``limamp_cm_phase_margin``
      - Post-amplifier: phase margin of the common-mode feedback loop, opened at the feedback pair's gate
      - at least 45 deg
-     - 56.48
-     - 55.53
-     - 60.23
-     - 10.53 deg
-     - schematic post-amplifier, extracted comparator as load
+     - 58.58
+     - 57.89
+     - 61.9
+     - 12.89 deg
+     - extracted post-amplifier, extracted comparator as load
    * - ``comparator_offset_nominal``
      - Comparator input offset with no mismatch, common mode vdd/2
      - -2 to 2 mV
-     - 0.127
-     - -0.009766
+     - 0.166
+     - 0.009766
      - 0.3027
      - 1.697 mV
      - extracted comparator
@@ -454,9 +446,9 @@ Run: ``signoff run signoff/khurail.toml``, verdict OPEN.
      - Comparator at 10 mV, common mode swept from 0.2 V to vdd-0.2 V in 50 mV steps: worst clock-to-output delay
      - at most 2 ns
      - 0.6735
-     - 1.204
-     - 0.5987
-     - 0.7964 ns
+     - 1.173
+     - 0.6041
+     - 0.8274 ns
      - extracted comparator
    * - ``tia_loop_closed_gain``
      - Main TIA in the loop bench with the injection zeroed: midband transimpedance
@@ -464,16 +456,16 @@ Run: ``signoff run signoff/khurail.toml``, verdict OPEN.
      - 74.97
      - 75.89
      - 73.71
-     - 7.712 dBohm
-     - schematic TIA, post-amplifier as load
+     - 7.709 dBohm
+     - extracted TIA, extracted post-amplifier as load
    * - ``tia_loop_closed_bandwidth``
      - Main TIA in the loop bench with the injection zeroed: -3 dB bandwidth
      - at least 180 MHz
-     - 755.3
-     - 699.4
-     - 716.5
-     - 519.4 MHz
-     - schematic TIA, post-amplifier as load
+     - 703.9
+     - 637.9
+     - 679
+     - 457.9 MHz
+     - extracted TIA, extracted post-amplifier as load
    * - ``tia_current``
      - Main TIA supply current at its mid-eye operating point (25 uA)
      - at most 0.8 mA
@@ -481,47 +473,47 @@ Run: ``signoff run signoff/khurail.toml``, verdict OPEN.
      - not required
      - not required
      - 0.1029 mA
-     - schematic TIA, post-amplifier as load
+     - extracted TIA, extracted post-amplifier as load
    * - ``tia_gain_design``
-     - Main TIA with the 200 fF photodiode, schematic: midband transimpedance, design target
+     - Main TIA with the 200 fF photodiode, extracted: midband transimpedance, design target
      - at least 72 dBohm
      - 74.97
      - 75.89
      - 73.71
-     - 1.712 dBohm
-     - schematic TIA, post-amplifier as load
+     - 1.709 dBohm
+     - extracted TIA, extracted post-amplifier as load
    * - ``tia_bandwidth_500``
-     - Main TIA with the 200 fF photodiode, schematic: -3 dB bandwidth, 0.7 of 500 Mb/s with margin for the drawn Rf
+     - Main TIA with the 200 fF photodiode, extracted: -3 dB bandwidth, 0.7 of 500 Mb/s
      - at least 360 MHz
-     - 755.3
-     - 699.4
-     - 716.5
-     - 339.4 MHz
-     - schematic TIA, post-amplifier as load
+     - 703.9
+     - 637.9
+     - 679
+     - 277.9 MHz
+     - extracted TIA, extracted post-amplifier as load
    * - ``tia_noise_design``
-     - Main TIA, schematic, an estimate: output noise from .noise integrated to 1 GHz over the midband transimpedance, design target
+     - Main TIA, extracted, an estimate: output noise from .noise integrated to 1 GHz over the midband transimpedance, design target
      - at most 100 nA rms
-     - 69.45
-     - 64.84
-     - 75.25
-     - 24.75 nA rms
-     - schematic TIA, post-amplifier as load, estimate
+     - 66.99
+     - 61.1
+     - 73.64
+     - 26.36 nA rms
+     - extracted TIA, extracted post-amplifier as load, estimate
    * - ``power_design``
      - Supply power of the whole slice at 250 Mb/s, design target
      - at most 5 mW
-     - 4.005
+     - 4.004
      - not required
      - not required
-     - 0.9951 mW
-     - transistors, extracted comparator
+     - 0.9956 mW
+     - transistors, extracted TIA, post-amplifier and comparator
    * - ``power_corners``
      - Supply power of the whole slice at 250 Mb/s, at every corner
      - at most 8.5 mW
-     - 4.005
-     - 1.917
-     - 6.712
-     - 1.788 mW
-     - transistors, extracted comparator
+     - 4.004
+     - 1.92
+     - 6.715
+     - 1.785 mW
+     - transistors, extracted TIA, post-amplifier and comparator
    * - ``bias_iref_headroom``
      - Bias mirror with 10 uA from vdd into iref: vdd less V(iref), so that an on-chip source can deliver the reference
      - at least 0.3 V
@@ -573,91 +565,91 @@ Run: ``signoff run signoff/khurail.toml``, verdict OPEN.
    * - ``model_early_eye``
      - Model against transistors: vertical eye opening at the slicer input (lim_p - lim_n) 0.5 ns into the bit, magnitude of the difference
      - at most 15 %
-     - 2.606
-     - 8.209
-     - 4.928
-     - 6.791 %
-     - model against transistors, extracted comparator
+     - 3.219
+     - 7.428
+     - 4.403
+     - 7.572 %
+     - model against transistors, extracted TIA, post-amplifier and comparator
    * - ``model_tia_eye``
      - Model against transistors: vertical eye opening at the post-amplifier's input (tia_out - ref_out) at the clock edge, magnitude of the difference
      - at most 15 %
-     - 1.06
-     - 0.9394
-     - 0.6988
-     - 13.94 %
-     - model against transistors, extracted comparator
+     - 0.4903
+     - 0.1838
+     - 0.4748
+     - 14.51 %
+     - model against transistors, extracted TIA, post-amplifier and comparator
    * - ``model_tia_early_eye``
      - Model against transistors: vertical eye opening at the post-amplifier's input (tia_out - ref_out) 0.6 ns into the bit, where its tt eye is about half open, magnitude of the difference
      - at most 15 %
-     - 2.19
-     - 3.758
-     - 0.2178
-     - 11.24 %
-     - model against transistors, extracted comparator
+     - 2.584
+     - 5.301
+     - 0.07942
+     - 9.699 %
+     - model against transistors, extracted TIA, post-amplifier and comparator
    * - ``model_small_eye``
      - Model against transistors at 10 uA pp and DAC code 2, where the post-amplifier is nearly linear: vertical eye opening at the slicer input at the clock edge, magnitude of the difference
      - at most 15 %
-     - 0.3868
-     - 0.9482
-     - 0.2175
-     - 14.05 %
-     - model against transistors, extracted comparator
+     - 0.6303
+     - 0.4568
+     - 0.4401
+     - 14.37 %
+     - model against transistors, extracted TIA, post-amplifier and comparator
    * - ``threshold_sigma``
      - Slice at DAC code 10 on transistors: photocurrent at which data flips, less 25 uA, sigma of 30 fixed-seed mismatch samples
      - at most 2.5 uA
-     - 0.6699
-     - 0.7002
-     - 0.7738
-     - 1.726 uA
-     - transistors, extracted comparator
+     - 0.8431
+     - 0.8258
+     - 0.9646
+     - 1.535 uA
+     - transistors, extracted TIA, post-amplifier and comparator
    * - ``sensitivity_die (stretch)``
      - Model, each of 30 mismatch samples with its own threshold search, trim code and residual: photocurrent for a bit error ratio of 1e-12; the worst die (worst of 30 samples)
      - at most 20 uA pp
-     - 4.64
-     - 4.15
-     - 5.07
-     - 14.93 uA pp
+     - 4.55
+     - 4.05
+     - 4.72
+     - 15.28 uA pp
      - model
    * - ``model_eye_500``
      - Model against transistors at 500 Mb/s: vertical eye opening at the slicer input at the clock edge, magnitude of the difference
      - at most 15 %
-     - 2.724
-     - 6.609
-     - 2.573
-     - 8.391 %
-     - model against transistors, extracted comparator
+     - 6.552
+     - 9.532
+     - 5.71
+     - 5.468 %
+     - model against transistors, extracted TIA, post-amplifier and comparator
    * - ``model_early_eye_500``
      - Model against transistors at 500 Mb/s: vertical eye opening at the slicer input 0.5 ns (0.25 UI) into the bit, magnitude of the difference
      - at most 15 %
-     - 8.131
-     - 2.339
-     - 4.875
-     - 6.869 %
-     - model against transistors, extracted comparator
+     - 6.968
+     - 5.167
+     - 4.412
+     - 8.032 %
+     - model against transistors, extracted TIA, post-amplifier and comparator
    * - ``sensitivity_500``
      - Model at 500 Mb/s, die with no mismatch after trim: photocurrent for a bit error ratio of 1e-12, counting a level as failing where the comparator's delay at its overdrive, from the 500 MHz fit, exceeds the window until reset less the SR latch's set time, or the slowest decision that the 500 MHz overdrive bench saw set the latch
      - at most 10 uA pp
-     - 3.58
-     - 3.3
-     - 3.83
-     - 6.17 uA pp
+     - 3.52
+     - 3.27
+     - 3.75
+     - 6.25 uA pp
      - model
    * - ``wake_ns``
      - From pdn rising, with nbias and ncas starting at 0 V, to the clock edge that samples the first of 16 consecutive correct bits
      - at most 200 ns
      - 2.26
      - 126.3
-     - 30.26
+     - 26.26
      - 73.74 ns
-     - transistors, extracted comparator
+     - transistors, extracted TIA, post-amplifier and comparator
    * - ``wake_held_ns``
      - As wake_ns, after 10 us of power-down from a running slice, with the levels held on their capacitors
      - at most 200 ns
      - 2.26
-     - 38.26
-     - 30.26
-     - 161.7 ns
-     - transistors, extracted comparator
+     - 42.26
+     - 58.26
+     - 141.7 ns
+     - transistors, extracted TIA, post-amplifier and comparator
    * - ``wake_threshold_ns``
      - From pdn rising, with nbias and ncas starting at 0 V, to the clock edge of the first dark bit from which tia_out - ref_out is below zero at every dark bit
      - at most 200 ns
@@ -665,7 +657,7 @@ Run: ``signoff run signoff/khurail.toml``, verdict OPEN.
      - 142.3
      - 66.26
      - 57.74 ns
-     - transistors, extracted comparator
+     - transistors, extracted TIA, post-amplifier and comparator
    * - ``wake_held_threshold_ns``
      - As wake_threshold_ns, after 10 us of power-down from a running slice
      - at most 200 ns
@@ -673,7 +665,7 @@ Run: ``signoff run signoff/khurail.toml``, verdict OPEN.
      - 30.26
      - 30.26
      - 169.7 ns
-     - transistors, extracted comparator
+     - transistors, extracted TIA, post-amplifier and comparator
    * - ``startup_threshold_ns``
      - As startup_ns, to the clock edge of the first dark bit from which tia_out - ref_out is below zero at every dark bit
      - at most 200 ns
@@ -681,31 +673,31 @@ Run: ``signoff run signoff/khurail.toml``, verdict OPEN.
      - 118.4
      - 42.41
      - 81.59 ns
-     - transistors, extracted comparator
+     - transistors, extracted TIA, post-amplifier and comparator
    * - ``pd_current``
-     - Supply current in power-down, the reference resistor's included: the supply charge over 1 us ending 10 ns before pdn rises, integrated in the transient, over 1 us
+     - Supply current in power-down, the reference resistor's included: the supply charge over the 1 us ending 10 ns before pdn rises, integrated in the transient, divided by 1 us
      - at most 1 uA
-     - 0.06687
+     - 0.06722
      - not required
      - not required
-     - 0.9331 uA
-     - transistors, extracted comparator
+     - 0.9328 uA
+     - transistors, extracted TIA, post-amplifier and comparator
    * - ``pd_current_corners (stretch)``
      - As pd_current, printed at every corner
      - at most 1 uA
-     - 0.06687
-     - 0.00459
-     - 10.47
-     - -9.472 uA
-     - transistors, extracted comparator
+     - 0.06722
+     - 0.00495
+     - 10.06
+     - -9.061 uA
+     - transistors, extracted TIA, post-amplifier and comparator
    * - ``startup_ns``
      - From the end of a 0 to vdd supply ramp of 100 ns, every node starting at 0 V, to the clock edge that samples the first of 16 consecutive correct bits
      - at most 200 ns
      - 2.41
      - 114.4
-     - 2.41
+     - 34.41
      - 85.59 ns
-     - transistors, extracted comparator
+     - transistors, extracted TIA, post-amplifier and comparator
 
 .. end rows generated by doc/datasheet_rows.py
 
@@ -725,24 +717,24 @@ The specification bounds the power at tt only (8.5 mW). The project's own rows a
      - main TIA current (mA)
    * - tt
      - 4.00
-     - 4.47
+     - 4.46
      - 4.05
      - 4.50
      - 0.697
    * - ss_cold
      - 1.92
-     - 2.21
+     - 2.20
      - 1.96
      - 2.31
-     - 0.222
+     - 0.218
    * - ff_hot
-     - 6.71
-     - 7.33
-     - 6.77
-     - 7.39
-     - 1.230
+     - 6.72
+     - 7.34
+     - 6.78
+     - 7.40
+     - 1.235
 
-The power columns come from the ``chain``, ``chain500``, ``chain_small`` and ``chain_small500`` benches of the run above. The TIA currents are the main TIA's supply current at the operating point with 25 uA of photocurrent (``tia_ac``, schematic). The two TIAs take most of the power (2.5 of 4.00 mW at tt), and their current spreads over the corners because the inverters use the low-Vt devices to keep their gain at 1.62 V and -40 C. The post-amplifier adds 0.97 mW at tt (0.539 mA, ``limamp``), and 1.00 mW is left under ``power_design``. At 500 Mb/s the comparator and latch switch twice as often, which adds about 0.47 mW at tt and 0.62 mW at ff_hot.
+The power columns come from the ``chain``, ``chain500``, ``chain_small`` and ``chain_small500`` benches of the run above. The TIA currents are the main TIA's supply current at the operating point with 25 uA of photocurrent (``tia_ac``, extracted TIA). The two TIAs take most of the power (2.5 of 4.00 mW at tt), and their current spreads over the corners because the inverters use the low-Vt devices to keep their gain at 1.62 V and -40 C. The post-amplifier adds 0.97 mW at tt (0.539 mA, ``limamp``), and 1.00 mW is left under ``power_design``. At 500 Mb/s the comparator and latch switch twice as often, which adds about 0.47 mW at tt and 0.62 mW at ff_hot.
 
 Power-down and start-up
 -----------------------
@@ -763,7 +755,7 @@ Two benches time the wake-up, both at code 10 with PRBS7 at 50 uA pp and 250 Mb/
      - 200
      - 2.26
      - 126.26
-     - 30.26
+     - 26.26
    * - the same: the DAC's threshold above the dark level (ns)
      - 200
      - 90.26
@@ -783,7 +775,7 @@ Two benches time the wake-up, both at code 10 with PRBS7 at 50 uA pp and 250 Mb/
      - 200
      - 2.41
      - 114.41
-     - 2.41
+     - 34.41
    * - the same: the DAC's threshold above the dark level (ns)
      - 200
      - 70.41
@@ -792,12 +784,12 @@ Two benches time the wake-up, both at code 10 with PRBS7 at 50 uA pp and 250 Mb/
    * - supply current in power-down (uA)
      - 1 at tt; printed at every corner
      - 0.067
-     - 0.0046
-     - 10.47, not limited
+     - 0.0050
+     - 10.06, not limited
 
-Source: the ``wake`` and ``startup`` benches of the run above (schematic TIAs, DAC, bias, post-amplifier, SR latch and power-down control, extracted comparator).
+Source: the ``wake`` and ``startup`` benches of the run above (extracted TIAs, post-amplifier and comparator, schematic DAC, bias, SR latch and power-down control).
 
-The first burst of the ``wake`` bench opens with seven lit bits, so its first dark bit is bit 7, sampled 30.26 ns after ``pdn`` rises; a threshold figure of 30.26 ns means that the threshold stood above the dark level from the first dark bit. At tt and ff_hot the first 16 bits after a wake from 0 V or a start-up are right before the DAC's threshold has risen: the half-biased post-amplifier leans toward a zero by more than the 14 mV that the 2.5 uA give at the TIA outputs. That lean is a property of this design at these corners, not a margin that the rows rely on, and the threshold rows hold the wake-up to 200 ns without it. At ss_cold the slower restart of ``nbias`` through the reference resistor and ``xrfilt`` sets both figures: ``ncas``, and with it the DAC, waits for ``nbias`` to reach the level branch's threshold. After 10 us of power-down at ss_cold the levels are held, and the 38.26 ns are the post-amplifier's own restart. At ff_hot the held levels leak upward, to 1.98 V and 1.95 V by the end of the power-down; the DAC then sinks far more than 25 uA at first, the seven lit bits read dark, and the wake takes 30.26 ns (``doc/notes.rst``).
+The first burst of the ``wake`` bench opens with seven lit bits, so its first dark bit is bit 7, sampled 30.26 ns after ``pdn`` rises; a threshold figure of 30.26 ns means that the threshold stood above the dark level from the first dark bit. At tt and ff_hot the first 16 bits after a wake from 0 V or a start-up are right before the DAC's threshold has risen: the half-biased post-amplifier leans toward a zero by more than the 14 mV that the 2.5 uA give at the TIA outputs. That lean is a property of this design at these corners, not a margin that the rows rely on, and the threshold rows hold the wake-up to 200 ns without it. At ss_cold the slower restart of ``nbias`` through the reference resistor and ``xrfilt`` sets both figures: ``ncas``, and with it the DAC, waits for ``nbias`` to reach the level branch's threshold. After 10 us of power-down at ss_cold the levels are held, and the 42.26 ns are the post-amplifier's own restart (38.26 ns with the schematic TIAs and post-amplifier). At ff_hot the held levels leak upward, to 1.98 V and 1.95 V by the end of the power-down; the DAC then sinks far more than 25 uA at first, the lit bits read dark, and the wake takes 58.26 ns, against 30.26 ns with the schematic TIAs and post-amplifier; the threshold row there is 30.26 ns either way (``doc/notes.rst``). The cause of the longer held wake with the drawn cells was not traced.
 
 The power-down current at ff_hot, 105 C, is leakage that no row limits: ``pd_current`` holds 1 uA at tt, and ``pd_current_corners``, a stretch row, prints it at every corner. ``doc/notes.rst`` gives what is known of its source.
 
@@ -811,9 +803,9 @@ Offset and threshold
 
 .. image:: offset_threshold.png
 
-The comparator's input offset is found by a binary search of the input at which ``data`` flips (``offset``, common mode vdd/2, extracted comparator). Its sigma over 30 fixed-seed mismatch samples is 3.99 mV at tt and 3.88 mV at ss_cold, against the 8 mV of the specification, and 3.42 mV and 3.36 mV over 300 samples (``make crossings``). With no mismatch it is 0.13, -0.01 and 0.30 mV at tt, ss_cold and ff_hot.
+The comparator's input offset is found by a binary search of the input at which ``data`` flips (``offset``, common mode vdd/2, extracted comparator with its fingers merged). Its sigma over 30 fixed-seed mismatch samples is 3.56 mV at tt and 3.88 mV at ss_cold, against the 8 mV of the specification, and 3.52 mV and 3.76 mV over 300 samples (``make crossings``). With no mismatch it is 0.17, 0.01 and 0.30 mV at tt, ss_cold and ff_hot. On Magic's netlist with one device a finger the same figures were 3.99 and 3.88 mV over 30 samples, 3.42 and 3.36 mV over 300, and 0.13, -0.01 and 0.30 mV (``doc/notes.rst``).
 
-The whole threshold of the slice is found by the same kind of search on the photocurrent, with the front end at code 10 and the decision read at ``data`` (``bench/threshold.sp``, run by the model bench on each die). Its error from 25 uA has a sigma over 30 samples of 0.67, 0.70 and 0.77 uA at tt, ss_cold and ff_hot, against the project's 2.5 uA, with means of -0.25, -0.28 and -0.22 uA (read from each die's ``command.log``). The worst sample lies at -1.83 uA (ff_hot). With no mismatch it is -0.09, -0.13 and -0.11 uA. Before the post-amplifier the sigma was 1.10, 0.96 and 1.48 uA: the comparator's offset now counts divided by the post-amplifier's gain, and the post-amplifier's own offset sigma is 2.17 and 3.30 mV at tt and ss_cold (``limamp_offset``). The DAC's own spread at code 10 is 0.18 uA sigma (``signoff sim signoff/khurail.toml dac --corner tt --samples 30``, code 10 read from each sample's table).
+The whole threshold of the slice is found by the same kind of search on the photocurrent, with the front end at code 10 and the decision read at ``data`` (``bench/threshold.sp``, run by the model bench on each die). Its error from 25 uA has a sigma over 30 samples of 0.84, 0.83 and 0.96 uA at tt, ss_cold and ff_hot, against the project's 2.5 uA, with means of -0.15, -0.20 and -0.24 uA (read from each die's ``command.log``). The worst sample lies at -2.47 uA (ss_cold). With no mismatch it is -0.09, -0.13 and -0.11 uA. With the schematic TIAs and post-amplifier the sigma was 0.67, 0.70 and 0.77 uA. Before the post-amplifier the sigma was 1.10, 0.96 and 1.48 uA: the comparator's offset now counts divided by the post-amplifier's gain, and the post-amplifier's own offset sigma is 1.89 and 2.79 mV at tt and ss_cold (``limamp_offset``, extracted). The DAC's own spread at code 10 is 0.18 uA sigma (``signoff sim signoff/khurail.toml dac --corner tt --samples 30``, code 10 read from each sample's table).
 
 DAC linearity
 -------------
@@ -855,7 +847,7 @@ Comparator delay against overdrive
 
 .. image:: delay_overdrive.png
 
-The overdrive bench first finds the run's own offset and then applies 3 to 100 mV beyond it on either side, one decision from a fresh operating point each, common mode vdd/2, extracted comparator. It runs with a 250 MHz clock (``bench/overdrive.sp``) and with a 500 MHz clock (``bench/overdrive500.sp``), both in the ``model`` bench. The delay runs from the rising clock edge to the fall of the output that the sign calls for, and the worse side is plotted. The model fits t(Vod) = t0 + tau ln(10 mV/Vod) at each clock.
+The overdrive bench first finds the run's own offset and then applies 3 to 100 mV beyond it on either side, one decision from a fresh operating point each, common mode vdd/2, extracted comparator. It runs with a 250 MHz clock (``bench/overdrive.sp``) and with a 500 MHz clock (``bench/overdrive500.sp``), both in the ``model`` bench. The plot is from the run above, with the comparator's fingers merged, and the tables below from the run before the TIA and post-amplifier were drawn, on Magic's comparator netlist with one device a finger. In the run above the 250 MHz fit is t0 0.607, 0.926 and 0.496 ns and tau 35.3, 74.5 and 38.3 ps at tt, ss_cold and ff_hot, and the 500 MHz fit is the same within 0.2 ps of t0 and 0.1 ps of tau. The delay runs from the rising clock edge to the fall of the output that the sign calls for, and the worse side is plotted. The model fits t(Vod) = t0 + tau ln(10 mV/Vod) at each clock.
 
 .. list-table:: 250 MHz clock
    :header-rows: 1
@@ -913,7 +905,7 @@ At 500 MHz every delay is within 0.3 ps of the 250 MHz one, and so is the fit (t
 
 The window runs from the rising clock edge until the comparator's reset pulls the called-for output back through vdd/2, shortest over the decisions. The set time runs from that output's fall through vdd/2 to the crossing of the latch's q and qb, longest over the decisions. The pre-amplifier resets as soon as the clock falls, so the model credits no decision later than the slowest one that the bench saw set the latch. The least overdrive is where the 500 MHz fit reaches the smaller of the window less the set time and that slowest decision, and the model at 500 Mb/s counts a level below it as an error.
 
-The specification allows 2.0 ns. We design to 1.0 ns at ss_cold so that the SR latch sets before reset, and the 3 mV delay at ss_cold is 45 ps over that budget, while the common-mode sweep's worst is 1.204 ns at 0.70 V. Every decision in the three benches set the latch.
+The specification allows 2.0 ns. We design to 1.0 ns at ss_cold so that the SR latch sets before reset, and the 3 mV delay at ss_cold is 45 ps over that budget, while the common-mode sweep's worst is 1.173 ns (1.204 ns on the netlist with one device a finger). Every decision in the three benches set the latch.
 
 The model
 ---------
@@ -935,66 +927,68 @@ The model
      - ss_cold
      - ff_hot
    * - main TIA Zt0 (dBohm)
-     - 75.01
-     - 75.93
-     - 73.75
+     - 75.00
+     - 75.92
+     - 73.74
    * - main TIA fn (MHz) and Q
-     - 732, 0.743
-     - 607, 0.841
-     - 818, 0.638
+     - 664, 0.763
+     - 545, 0.860
+     - 741, 0.662
    * - TIA difference Zt0 (dBohm), fn (MHz) and Q, as the model uses it
-     - 75.00, 623, 0.815
-     - 75.93, 530, 0.883
-     - 73.74, 679, 0.729
+     - 75.00, 574, 0.821
+     - 75.93, 481, 0.892
+     - 73.73, 629, 0.736
    * - TIA difference poles (MHz)
-     - -382 +/- 492j
-     - -300 +/- 437j
-     - -466 +/- 495j
+     - -350 +/- 455j
+     - -270 +/- 399j
+     - -427 +/- 462j
    * - dummy TIA fn (MHz) and Q
-     - 711, 0.715
-     - 559, 0.801
-     - 837, 0.624
+     - 643, 0.736
+     - 500, 0.827
+     - 755, 0.648
    * - post-amplifier gain at the threshold, response fit / curve (dB)
-     - 13.01 / 12.95
-     - 11.59 / 11.54
-     - 12.08 / 12.00
+     - 13.01 / 12.96
+     - 11.63 / 11.58
+     - 12.03 / 11.96
    * - post-amplifier pole (MHz)
-     - 709
-     - 711
-     - 749
+     - 603
+     - 598
+     - 638
    * - Tint (ns)
      - 0.298
-     - 0.628
-     - 0.179
+     - 0.616
+     - 0.180
    * - comparator input noise, estimate (uV rms)
-     - 135
      - 136
+     - 135
      - 180
    * - post-amplifier input noise to 1/(2 Tint), estimate (uV rms)
      - 160
-     - 125
+     - 126
      - 229
    * - main TIA input noise to 1/(2 Tint), estimate (nA rms)
-     - 82
-     - 58
-     - 103
+     - 77
+     - 57
+     - 95
    * - dummy TIA input noise at code 10, estimate (nA rms)
-     - 122
-     - 93
-     - 144
+     - 116
+     - 90
+     - 136
    * - total noise at the post-amplifier's input, estimate (uV rms)
-     - 842
-     - 698
-     - 890
+     - 797
+     - 679
+     - 838
 
-The dummy TIA is noisier than the main one because the ten DAC units at code 10 add their noise at its input. The main TIA's figures here differ from the ``tia_noise`` row (69, 65 and 75 nA), which integrates to 1 GHz with the clock low. The comparator's noise, divided by the post-amplifier's gain, adds only about 30 to 45 uV rms to the total. In the comparator noise bench the held pre-amplifier levels fall slightly outside the rails at tt and ff_hot, because the middle of Tint lies in the reset devices' clock feedthrough. In a run of ``bench/comparator_noise.sp`` at tt on the first TIA with the held levels set by hand to 0.3 V and 1.5 V (extracted comparator), the estimate moved by under 5%.
+Source: the model bench's nominal runs in the run above (extracted TIAs, post-amplifier and comparator).
+
+The dummy TIA is noisier than the main one because the ten DAC units at code 10 add their noise at its input. The main TIA's figures here differ from the ``tia_noise`` row (67.0, 61.1 and 73.6 nA), which integrates to 1 GHz with the clock low. The comparator's noise, divided by the post-amplifier's gain, adds only about 30 to 45 uV rms to the total. In the comparator noise bench the held pre-amplifier levels fall slightly outside the rails at tt and ff_hot, because the middle of Tint lies in the reset devices' clock feedthrough. In a run of ``bench/comparator_noise.sp`` at tt on the first TIA with the held levels set by hand to 0.3 V and 1.5 V (extracted comparator), the estimate moved by under 5%.
 
 Model against transistors
 -------------------------
 
 .. image:: eye_model.png
 
-.. list-table:: Model bench, nominal runs (schematic TIAs and post-amplifier, extracted comparator)
+.. list-table:: Model bench, nominal runs (extracted TIAs, post-amplifier and comparator)
    :header-rows: 1
 
    * - figure
@@ -1002,65 +996,65 @@ Model against transistors
      - ss_cold
      - ff_hot
    * - 250 Mb/s, slicer input: eye at the clock edge, transistors / model (mV)
-     - 1051 / 1107
-     - 886 / 962
-     - 853 / 878
+     - 1052 / 1106
+     - 899 / 971
+     - 847 / 873
    * - difference (``model_eye``, limit 15%)
-     - 5.32%
-     - 8.55%
-     - 2.98%
+     - 5.13%
+     - 7.99%
+     - 3.03%
    * - 250 Mb/s, slicer input: eye 0.5 ns into the bit, transistors / model (mV)
-     - -477 / -465
-     - -582 / -534
-     - -321 / -305
+     - -616 / -597
+     - -700 / -648
+     - -427 / -408
    * - difference (``model_early_eye``, limit 15%)
-     - 2.61%
-     - 8.21%
-     - 4.93%
+     - 3.22%
+     - 7.43%
+     - 4.40%
    * - 250 Mb/s, TIA difference: eye at the clock edge, transistors / model (mV)
-     - 274.9 / 277.8
-     - 302.4 / 305.2
-     - 240.4 / 242.1
+     - 275.4 / 276.8
+     - 308.6 / 309.1
+     - 240.4 / 241.5
    * - difference (``model_tia_eye``, limit 15%)
-     - 1.06%
-     - 0.94%
-     - 0.70%
+     - 0.49%
+     - 0.18%
+     - 0.47%
    * - 250 Mb/s, TIA difference: eye 0.6 ns into the bit, transistors / model (mV)
-     - 156.2 / 152.8
-     - 114.2 / 109.9
-     - 141.3 / 141.0
+     - 123.5 / 120.3
+     - 69.8 / 66.1
+     - 117.6 / 117.5
    * - difference (``model_tia_early_eye``, limit 15%)
-     - 2.19%
-     - 3.76%
-     - 0.22%
+     - 2.58%
+     - 5.30%
+     - 0.08%
    * - 250 Mb/s, 10 uA pp, code 2, slicer input: eye at the clock edge, transistors / model (mV)
-     - 259.1 / 260.1
-     - 241.6 / 239.3
-     - 189.8 / 189.4
+     - 261.9 / 260.3
+     - 240.9 / 239.8
+     - 189.2 / 188.3
    * - difference (``model_small_eye``, limit 15%)
-     - 0.39%
-     - 0.95%
-     - 0.22%
+     - 0.63%
+     - 0.46%
+     - 0.44%
    * - 500 Mb/s, slicer input: eye at the clock edge, transistors / model (mV)
-     - 1102 / 1072
-     - 988 / 922
-     - 878 / 855
+     - 1101 / 1029
+     - 969 / 877
+     - 874 / 824
    * - difference (``model_eye_500``, limit 15%)
-     - 2.72%
-     - 6.61%
-     - 2.57%
+     - 6.55%
+     - 9.53%
+     - 5.71%
    * - 500 Mb/s, slicer input: eye 0.5 ns (0.25 UI) into the bit, transistors / model (mV)
-     - -506 / -465
-     - -547 / -534
-     - -321 / -305
+     - -641 / -596
+     - -683 / -648
+     - -427 / -408
    * - difference (``model_early_eye_500``, limit 15%)
-     - 8.13%
-     - 2.34%
-     - 4.87%
+     - 6.97%
+     - 5.17%
+     - 4.41%
 
 A negative early eye is closed: at 0.5 ns into the bit the slicer input is still crossing, and the row compares the magnitudes. The TIA difference is compared 0.6 ns into the bit, where its tt eye is about half open; at 0.5 ns it was at its crossing at ss_cold (``doc/notes.rst``). The settled TIA eye is 50 uA times Zt0, so it checks the gain, and the early TIA eye checks the poles: a model with its poles three times too low closes that eye by more than half, and one with Zt 30% low misses both TIA rows by more than 15% (``tests/test_model.py``). At the slicer input the post-amplifier clips at 50 uA pp, so the 10 uA pp row, where it is nearly linear, is the one that follows the TIA's gain through it.
 
-The model does not follow the comparator's kickback on the post-amplifier's outputs, visible after each clock edge in the plot, which settles before the next edge at both rates. The transistor levels at the slicer input also move with the bit pattern: at ss_cold by 92 mV for light and 81 mV for dark at the clock edge, as the post-amplifier's output common mode follows its input common mode, which moves by half the TIA swing with each bit, faster than the common-mode loop. The model's levels come from the DC curve and are flat, while the transistor eye is set by its worst bits, so the spread narrows it against the model. A 4 pF loop capacitor alone left the row at 15.95% (``doc/notes.rst``). ``doc/notes.rst`` also records why the early instants sit where they do.
+The model does not follow the comparator's kickback on the post-amplifier's outputs, visible after each clock edge in the plot, which settles before the next edge at both rates. The transistor levels at the slicer input also move with the bit pattern: at ss_cold by 92 mV for light and 81 mV for dark at the clock edge in the run before power-down (schematic post-amplifier, not read again since), as the post-amplifier's output common mode follows its input common mode, which moves by half the TIA swing with each bit, faster than the common-mode loop. The model's levels come from the DC curve and are flat, while the transistor eye is set by its worst bits, so the spread narrows it against the model. A 4 pF loop capacitor alone left the row at 15.95% (``doc/notes.rst``). ``doc/notes.rst`` also records why the early instants sit where they do.
 
 Sensitivity after trim
 ----------------------
@@ -1097,7 +1091,7 @@ Sensitivity after trim
      - 455 / 3.10
      - 437 / 2.87
 
-Each die's sensitivity uses its own threshold search, trim code and noise runs, at the post-amplifier's input. The stretch limit at 250 Mb/s is 20 uA pp at the worst corner, and the worst die of the worst corner (ff_hot) needs 5.07 uA pp. The project's ``sensitivity_500`` row allows 10 uA pp on the die with no mismatch, and ff_hot needs 3.83 uA pp. The 500 Mb/s figure now sits only 0.10 to 0.14 uA pp above the 250 Mb/s one (0.5 to 0.6 uA pp before the post-amplifier), because the overdrive that reaches the comparator is the post-amplifier's output, about four times larger for a small signal, against the same 2.8 to 3.1 mV that the comparator needs to decide in time. Near these levels the mid-eye code is 0 or 1, so the trim can lower the threshold by at most 2.5 uA. A die whose error lies above that keeps its residual, which is why the worst dies sit above the die with no mismatch. The model takes its eye share and noise at the 50 uA operating point and the nominal 2.5 uA LSB for every code. The slicer eye at 10 uA pp, code 2, is compared with the transistors in ``model_small_eye`` (0.22 to 0.95%), and ``prbs7_small`` and ``prbs7_small_500`` check 10 uA pp on transistors: no error at any corner, with slicer eyes of 259.1, 241.6 and 189.8 mV at 250 Mb/s and 268.8, 253.9 and 194.2 mV at 500 Mb/s (tt, ss_cold, ff_hot).
+Each die's sensitivity uses its own threshold search, trim code and noise runs, at the post-amplifier's input. The stretch limit at 250 Mb/s is 20 uA pp at the worst corner, and the worst die of the worst corner (ff_hot) needs 4.72 uA pp. The project's ``sensitivity_500`` row allows 10 uA pp on the die with no mismatch, and ff_hot needs 3.75 uA pp. The 500 Mb/s figure now sits only 0.09 to 0.14 uA pp above the 250 Mb/s one (0.5 to 0.6 uA pp before the post-amplifier), because the overdrive that reaches the comparator is the post-amplifier's output, about four times larger for a small signal, against the same 2.8 to 3.1 mV that the comparator needs to decide in time. Near these levels the mid-eye code is 0 or 1, so the trim can lower the threshold by at most 2.5 uA. A die whose error lies above that keeps its residual, which is why the worst dies sit above the die with no mismatch. The model takes its eye share and noise at the 50 uA operating point and the nominal 2.5 uA LSB for every code. The slicer eye at 10 uA pp, code 2, is compared with the transistors in ``model_small_eye`` (0.44 to 0.63%), and ``prbs7_small`` and ``prbs7_small_500`` check 10 uA pp on transistors: no error at any corner, with slicer eyes of 261.9, 240.9 and 189.2 mV at 250 Mb/s and 269.1, 248.9 and 193.7 mV at 500 Mb/s (tt, ss_cold, ff_hot).
 
 Transimpedance
 --------------
@@ -1109,9 +1103,51 @@ The main TIA's transimpedance with the 200 fF photodiode and the post-amplifier'
 Layout
 ------
 
+Three cells are drawn, each by a short gdstk script on the shared primitives of ``layout/draw.py``, which also writes each cell's LEF (CLASS BLOCK, each pin on the metal under its label, OBS over the rest). ``make layout`` builds them into ``build/gds/``. Each has a configuration of kind analog that signs it off as a block: DRC in KLayout and Magic, LVS in netgen, extraction, the LEF check and one row on the cell alone. ``make frontend-drc`` runs the kit's front-end rules over all three (0 markers).
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - size (um)
+     - area (um2)
+     - wiring in the extraction (fF)
+     - row on the cell alone
+     - tt / ss_cold / ff_hot
+   * - ``comparator``
+     - 37.1 by 38.6
+     - 1431
+     - 245
+     - ``comparator_delay_mid`` (ns, 2.0 max)
+     - 0.600 / 0.945 / 0.485
+   * - ``tia``
+     - 11.6 by 30.6
+     - 354
+     - 30.8
+     - ``tia_drawn_bandwidth`` (MHz, 360 min)
+     - 754 / 630 / 731
+   * - ``limamp``
+     - 99.4 by 129.5
+     - 12865
+     - 706 (about 35 on each output)
+     - ``limamp_drawn_bandwidth`` (MHz, 700 min)
+     - **592 / 514 / 686, not met**
+
+Source: ``signoff run`` of ``signoff/comparator.toml``, ``signoff/tia.toml`` and ``signoff/limamp.toml`` in the clean-clone ``.ci/run`` above, on each cell's Magic extraction.
+
 .. image:: comparator_layout.png
 
-The comparator is drawn by ``layout/comparator.py`` in gdstk: 37.1 um by 38.6 um (1431 um2) with 245 fF of wiring in the Magic extraction of ``signoff run signoff/comparator.toml``. Its input pairs are common-centroid with end dummies, the side devices are mirrored about the vertical axis, and the clocks run on the axis. ``signoff/comparator.toml`` signs it off as a block (DRC, LVS, extraction and its delay row), and ``make frontend-drc`` runs the kit's front-end rules over it.
+The comparator's input pairs are common-centroid with end dummies, the side devices are mirrored about the vertical axis, and the clocks run on the axis.
+
+.. image:: tia_layout.png
+
+The TIA (``layout/tia.py``) serves the main and the dummy TIA. Rf runs straight up the left side as one res_high_po, 1.41 um wide and 26 um long (``RF_LENGTH``), with ``cf``, a MIM whose top plate is on ``out``, beside its ``in`` head. The nfet and its power-down footer sit side by side above the vss tap, with the pfet above them, and the ``gate`` node is two poly bars and two short metal1 straps. ``in`` comes down to a port about 2 um from ``gate``, where the level above joins them. Its row loads the cell with the 200 fF photodiode at 25 uA and, at ``out``, 155 fF of MIM for the post-amplifier's input, the imaginary part of the schematic post-amplifier's input current at 100 MHz with both inputs at 0.95 V.
+
+.. image:: limamp_layout.png
+
+The post-amplifier (``layout/limamp.py``) has its core rows about the vertical axis: the nfet tails, the nfet pair, the nfet keepers, the loads, the pfet keepers, the pfet pair and the pfet tail. The bias branch, keeper levels and common-mode feedback sit to the left, and the four MIM units of ``xccm`` and the MOS capacitor to the right; the kit's front-end rules keep devices from under a MIM. Each input pair is two rows, ABBA over BAAB with dummies at both ends, each row the other turned half a turn with the halves exchanged, so that both halves meet the same strips, tracks and trunks. The divider and keeper-level resistors are series segments that the netlist repeats. The row loads each output with 115 fF of MIM, the comparator's input with its route, and is not met: each output carries about 35 fF of wiring, and the schematic itself reaches only 619 MHz at ss_cold there (``doc/notes.rst``).
+
+Capacitance-only extraction cannot see an offset from unequal routes, so ``make limamp-rc`` extracts the post-amplifier once with resistance (``layout/limamp_rc.toml``, outside ``signoff/``) and prints its offset with no mismatch: 0.0097 mV at tt and 0.0263 mV at ss_cold, against under 1e-10 mV from the capacitance-only extraction. The resistance-extracted runs took 3.6 and 5.4 min.
 
 Planted faults
 --------------
@@ -1123,22 +1159,23 @@ Planted faults
      - caught by
    * - ``fault_dac_cascode_gate.patch``: the DAC unit's cascode gate on ``nbias``
      - ``bias_cascode_margin``, -147 mV at ff_hot
-   * - ``fault_rf_four_times.patch``: the TIA feedback resistor drawn at four times its length
-     - ``model_tia_early_eye``, at the TIA difference, 57.7% at ss_cold (5.7% at tt and 6.6% at ff_hot). The cell's Rf is 104 um long in the patch, 26 um in the design. In the same faults run the settled eye at the TIA difference missed by 180%, 2526% and 33% at tt, ss_cold and ff_hot (read from the fault run's ``command.log`` files)
+   * - ``fault_rf_four_times.patch``: the TIA feedback resistor drawn at four times its length, in ``layout/tia.py`` and ``netlist/tia.sp`` together, the GDS rebuilt
+     - ``model_tia_early_eye``, at the TIA difference, 50.3% at ss_cold (5.2% at tt and at ff_hot). The cell's Rf is 104 um long in the patch, 26 um in the design
    * - ``fault_level_branch_on.patch``: the gate of the bias's level-branch footer on vdd, so that the branch draws current in power-down
      - ``pd_current``, 36.2 uA at tt against 1 uA
    * - ``fault_o1p_route_short.patch``: an ``o1p`` route stops short of two drain strips
      - LVS in ``signoff/comparator.toml``
+   * - ``fault_tia_footer_shorted.patch``: the TIA footer's vss straps drawn on every strip, which ties ``foot`` to vss
+     - LVS in ``signoff/tia.toml`` (``foot`` unmatched)
 
 Not met, not built
 ------------------
 
-* The post-amplifier's ``limamp_gain`` is not met at ff_hot (8.40 dB against the project's 12 dB; 11.91 and 11.01 dB at tt and ss_cold) and its ``limamp_bandwidth`` at tt and ss_cold (668 and 685 MHz against 700 MHz; 706 MHz at ff_hot). Both stay on ``signoff/pending`` with these figures after six recorded designs (``doc/notes.rst``). Every other row of the specification and of the project is met at tt, ss_cold and ff_hot, the stretch sensitivity rows among them, besides the stretch row ``pd_current_corners`` at ff_hot (below), and ``model_early_eye_500``, which missed by 66.6% at ss_cold before the post-amplifier, is met at 2.34%.
-* At the crossings, outside CI, the post-amplifier's nfet tail margin at 0.75 V input common mode is -24.6 mV at ``ss_hot``, -10.6 mV at ``fs_cold_rclow`` and -9.3 mV at ``ss_cold_rclow``, and its swing 388 mV at ``ss_cold_rclow`` against 400 mV (``doc/crossings.rst``). No design change has been tried for them, and ``signoff/pending`` holds them as ``limamp_crossings``.
-* The power-down current at ff_hot, 10.47 uA, is above the 1 uA that ``pd_current`` holds at tt; the stretch row ``pd_current_corners`` prints it and gates nothing, and ``signoff/pending`` lists it as ``pd_current_hot``. It was not broken down by device, and no design change was tried for it (``doc/notes.rst``).
-* The drawn front end, named as later work, is not built yet, and ``signoff/pending`` lists it.
-* signoff's DRC leaves out the kit's front-end rules, so ``signoff/pending`` keeps a 'tool:' row, and ``make frontend-drc`` stands in (0 markers).
-* Only the comparator is drawn. The TIAs, DAC, bias, post-amplifier, SR latch and power-down control are simulated from their netlists with estimated wire loads.
+* The post-amplifier's ``limamp_gain`` is not met at any corner (11.91, 10.92 and 8.40 dB at tt, ss_cold and ff_hot against the project's 12 dB), nor its ``limamp_bandwidth`` (568, 574 and 602 MHz against 700 MHz), and on the cell alone ``limamp_drawn_bandwidth`` (592, 514 and 686 MHz against 700 MHz, ``signoff/limamp.toml``, which ends SIGNOFF OPEN for it). They stay on ``signoff/pending`` with these figures after six recorded designs and three attempts on the drawn cell (``doc/notes.rst``). Every other row of the specification and of the project is met at tt, ss_cold and ff_hot, the stretch sensitivity rows among them, besides the stretch row ``pd_current_corners`` at ff_hot (below).
+* At the crossings, outside CI, the post-amplifier's nfet tail margin at 0.75 V input common mode is -24.6 mV at ``ss_hot``, -10.6 mV at ``fs_cold_rclow`` and -9.3 mV at ``ss_cold_rclow`` (schematic), and its swing 388 mV at ``sf_cold_rclow`` and 396 mV at ``ss_cold_rclow`` against 400 mV (``doc/crossings.rst``). No design change has been tried for them, and ``signoff/pending`` holds them as ``limamp_crossings``.
+* The power-down current at ff_hot, 10.06 uA, is above the 1 uA that ``pd_current`` holds at tt; the stretch row ``pd_current_corners`` prints it and gates nothing, and ``signoff/pending`` lists it as ``pd_current_hot``. It was not broken down by device, and no design change was tried for it (``doc/notes.rst``).
+* The DAC, bias, SR latch and power-down control are not drawn yet, and the slice is not assembled and extracted whole; ``signoff/pending`` lists them under ``frontend_layout``. They are simulated from their netlists, and ``netlist/khurail.sp`` holds estimated loads for the top-level routes. ``bench/bias.sp`` reads the DAC's and bias's devices by name, which holds until they are drawn.
+* signoff's DRC leaves out the kit's front-end rules, so ``signoff/pending`` keeps a 'tool:' row, and ``make frontend-drc`` stands in (0 markers over the three drawn cells). Its copy of the kit's deck keeps licon.7 off poly-resistor contacts, as the deck's own licon.1 does (``doc/notes.rst``).
 * The slice has no logic block. The DAC code and ``pdn`` come from static pins, the clock and reference current come from the bench, and the sequential elements are the transistor-level SR latch and the clock gate's enable, so there is no logic bench, flow, slack or logic fault to judge.
 * Noise figures are estimates from ``.noise``, because ngspice has no periodic noise analysis and its devices are silent in transient.
 * The model's 500 Mb/s rows run on the die with no mismatch only, and the model's rows are not run at the crossings.

@@ -161,17 +161,17 @@ The plan of the slice was read against the specification before design work, wit
      - minor
      - Thirty dies of the model at 500 Mb/s would add about 38 CPU-minutes.
      - The 500 Mb/s model rows run on the die with no mismatch. CI is held to 200 CPU-minutes, measured on a clean clone.
-     - ``.ci/run`` on a clean clone with an empty HOME, with power-down: 181.4 CPU-minutes of user and system time (177 min 58 s user, 3 min 25 s system) in 36 min 59 s of wall time; the run before it, of the same circuits, took 183.9 CPU-minutes with ``make crossings`` running beside it. The run before power-down took 111.1 CPU-minutes (18 min 33 s of wall time), with ``model`` 48.4 min over 93 dies and ``limamp_offset`` 24.7 min over 60 runs by the summed times of their run folders; power-down adds the ``wake`` bench at three corners, ``startup`` and the level-branch fault's ``wake`` run. An earlier clean-clone run with the post-amplifier took 374.7 CPU-minutes, before the model's post-amplifier deck was split (``doc/notes.rst``).
+     - ``.ci/run`` on a clean clone with an empty HOME, with power-down: 181.4 CPU-minutes of user and system time (177 min 58 s user, 3 min 25 s system) in 36 min 59 s of wall time; the run before it, of the same circuits, took 183.9 CPU-minutes with ``make crossings`` running beside it. The run before power-down took 111.1 CPU-minutes (18 min 33 s of wall time), with ``model`` 48.4 min over 93 dies and ``limamp_offset`` 24.7 min over 60 runs by the summed times of their run folders; power-down adds the ``wake`` bench at three corners, ``startup`` and the level-branch fault's ``wake`` run. An earlier clean-clone run with the post-amplifier took 374.7 CPU-minutes, before the model's post-amplifier deck was split (``doc/notes.rst``). With the TIA and post-amplifier drawn, the clean-clone ``.ci/run`` took 122.5 CPU-minutes (119 min 36 s user, 2 min 52 s system, 32 min 38 s of wall time, with ``make crossings`` beside it for its first 20 minutes), because the slice simulates the comparator's and post-amplifier's extractions with their fingers merged and ``bench/limamp_offset.sp`` leaves out the comparator (``doc/notes.rst``); the longest benches by their run folders were ``model`` (73.3 min), ``wake`` (18.9 min) and ``limamp_offset`` (13.1 min).
    * - DR31
      - serious
      - Once a cell is drawn, signoff renumbers its devices, so a bench that reads a device by name stops with "no such vector": ``bench/tia_noise.sp`` read the Rf noise share from ``onoise_total_r.xlow.xmain.xrf.rbody``, which would void the locked ``tia_noise`` row, and ``bench/limamp.sp`` read the tails' VDS and VDSAT.
      - No bench of ``signoff/khurail.toml`` that simulates a drawn cell reads a device by name. The Rf noise share (``bench/tia_rf_noise.sp``) and the post-amplifier's tail margins (``bench/limamp_margin.sp``, row ``limamp_tail_margin``) move to ``signoff/schematic.toml``, a configuration of kind models in which every cell stays schematic, which also holds the TIA's rows on the schematic under their own names at the specification's limits. ``bench/bias.sp`` still reads the DAC's and bias's devices by name, which holds until those cells are drawn.
-     - ``signoff run signoff/khurail.toml`` with the TIA and post-amplifier drawn, and ``signoff run signoff/schematic.toml`` (SIGNOFF PASS): ``limamp_tail_margin`` 4.13, 1.09 and 11.2 mV at tt, ss_cold and ff_hot on the schematic.
+     - ``signoff run signoff/khurail.toml`` with the TIA and post-amplifier drawn, and ``signoff run signoff/schematic.toml`` (SIGNOFF PASS): ``limamp_tail_margin`` 4.13, 1.09 and 11.2 mV at tt, ss_cold and ff_hot on the schematic. The TIA's rows there: transimpedance 74.97, 75.89 and 73.71 dBohm, bandwidth 761, 706 and 721 MHz, noise 69.6, 65.1 and 75.4 nA rms, phase margin 70.0, 64.2 and 78.0 degrees (dummy 71.3, 65.3 and 79.1), against 704, 638 and 679 MHz and 63.3 degrees at ss_cold on the extracted TIA in ``signoff/khurail.toml``.
    * - DR32
      - serious
      - A planted fault that patches only a netlist stops acting once its cell is drawn, because the slice simulates the extraction of the unchanged GDS: ``rf_four_times`` would leave the model rows unmoved.
      - ``fault_rf_four_times.patch`` patches ``RF_LENGTH`` in ``layout/tia.py`` (26 to 104 um) and Rf's ``l`` in ``netlist/tia.sp`` together, and the fault rebuilds the GDS (``build = "python3 layout/tia.py build/gds/tia.gds"``). The TIA keeps Magic's own extraction in the slice, so that the rebuilt GDS alone carries the fault.
-     - Faults check of ``signoff run signoff/khurail.toml``: RF_FAULT_FIGURE.
+     - Faults check of ``signoff run signoff/khurail.toml`` in the clean-clone ``.ci/run``: ``model_tia_early_eye`` 50.3% at ss_cold with the fault (5.2% at tt and ff_hot), against 5.30% without it; before the TIA was drawn, 57.7%.
    * - DR33
      - serious
      - The assembled slice cannot pass LVS while ``front`` in ``netlist/khurail.sp`` holds the estimated route capacitors, since signoff's LVS refuses a schematic with ideal elements, and deleting them strips the route loads from every row.

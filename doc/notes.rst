@@ -301,3 +301,18 @@ Drawn post-amplifier bandwidth
      - extracted, ``signoff run signoff/limamp.toml``
 
 Attempts 2 and 3 were runs of copies of ``netlist/limamp.sp`` with ``signoff sim`` of the ``limamp_drawn`` and ``limamp`` benches, and were not drawn. The schematic itself misses 700 MHz at ss_cold on this bench, where the MIM load is at its high corner. At ss_cold the output node holds about 115 fF of MIM at cap high, 35 fF of wiring and the drains of the pairs and keepers behind 1.3 kohm, and 700 MHz needs either about 175 fF in all or loads near 1.1 kohm, which cost 0.9 dB of a gain that is already under 12 dB at every corner. Halving the pairs took them out of weak inversion at the low end of the common-mode range and cost 3.4 dB. The drawn outputs carry about 30 fF more than the schematic's 5 fF estimate, half of it to ``tailp`` and ``tailn`` through the li1 strips of the pair and keeper fingers beside the tail strips. The way out is more gm for the same capacitance, that is current beyond the 0.6 mA budget of ``limamp_current``.
+
+Undecided trials of the 500 MHz offset search
+---------------------------------------------
+
+The first run of ``signoff/khurail.toml`` with the drawn cells stopped the model bench at ss_cold: "a trial left data undecided". The 500 MHz overdrive bench searches the comparator's offset by halving from +-40 mV, and at ss_cold its nominal offset was within 10 uV of 0 V. The trials at 0 V and at 19.5 uV left ``data`` and ``data_n`` near 1.0 V when they were read, 0.05 ns before the second rising edge, because the comparator had not resolved so small an input in the 1 ns that the 500 MHz clock gives it. The trial at 39 uV and all above it decided high. An input that leaves the comparator undecided lies at its flip point to within the comparator's resolution in that time, so ``flip_point`` now takes such trials as the flip point, the midpoint of their span, where every one of them lies between the decided trials. An undecided trial outside that bracket still fails the search. The offset at ss_cold is then 9.8 uV, and the model rows at ss_cold are met (``signoff sim signoff/khurail.toml model --corner ss_cold --samples 0``).
+
+Fingers merged for simulation
+-----------------------------
+
+With the TIA and post-amplifier drawn, the slice's benches took about four times as long: the post-amplifier's Magic extraction has 142 MOS instances against about 35 in the netlist, and the comparator's 124, one for each finger, and ``chain`` took 11.6 min over its three corners against 3.1 min with the schematic post-amplifier. ``layout/fingers.py`` merges the fingers of one model, width and length between the same nets into one device with nf set, keeping every drain and source area and perimeter on the net it sits on and every wiring capacitance, and ``make layout`` writes the comparator's and the post-amplifier's merged netlists, which ``signoff/khurail.toml`` lists as their extractions (34 and 33 instances). The chain at tt gave the same figures to five digits either way (TIA eye 275.443 mV, slicer eye 1052.2 against 1052.179 mV, power 4.0044 against 4.0045 mW) in 0.9 min against 3.9 min. The comparator's offset sigma over 30 samples at tt was 3.56 mV merged against 3.99 mV per finger, and its nominal offset 0.166 against 0.127 mV. The kit draws each device's mismatch with a sigma in 1/sqrt(W L), so a merged device and its fingers carry the same sigma in aggregate, and the two sigmas differ by about the spread of a 30-sample estimate. The TIA keeps Magic's own netlist (16 instances), so that a fault on its layout acts through the rebuilt GDS alone.
+
+Post-amplifier offset bench and its comparator load
+---------------------------------------------------
+
+``limamp_offset`` took 32.5 min over its 60 runs in a run of ``signoff/khurail.toml`` before the cells were drawn, about 32 s a run, against 0.8 s for the same DC sweep by hand without the comparator. The comparator sat on the outputs in evaluation, and its latch made each of the sweep's 201 points slow to converge. Its gates draw no DC current, so the bench now leaves it out: the offset at tt with no mismatch is unchanged at 0 mV to 1e-10, and a run takes about 12 s with signoff's settings. With the drawn post-amplifier the 60 runs took 7.8 to 13.1 min by their run folders.

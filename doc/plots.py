@@ -91,7 +91,7 @@ def tia_plot(run, output):
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("|Zt| (dBohm)")
     axis.set_title("Main TIA, clock high, tt / ss_cold / ff_hot\n"
-                   "schematic TIA, extracted comparator as load (solid); two-pole fit (dashed)", fontsize=10)
+                   "extracted TIA, extracted post-amplifier as load (solid); two-pole fit (dashed)", fontsize=10)
     axis.legend(fontsize=8, loc="lower left")
     fig.tight_layout()
     fig.savefig(output)
@@ -150,7 +150,7 @@ def eye_plot(run, output):
     for axis in axes[-1]:
         axis.set_xlabel("time from rising clock edge (ns)")
     handles = [
-        Line2D([], [], color=colours["sim"], lw=1.5, label="transistors, extracted comparator"),
+        Line2D([], [], color=colours["sim"], lw=1.5, label="transistors, extracted TIAs, post-amplifier and comparator"),
         Line2D([], [], color=colours["model"], lw=1.5, label="model: two-pole TIA, post-amplifier curve and pole"),
         Line2D([], [], color="k", lw=1.0, label="sampling instant"),
         Line2D([], [], color="k", lw=1.0, ls=":", label=f"early instant, {model_bench.EARLY_INTO_BIT * 1e9:.1f} ns into the bit"),
@@ -201,7 +201,7 @@ def limamp_plot(run, output):
     response_axis.set_ylabel("|lim / tia| (dB)")
     response_axis.set_title("Small-signal response at 25 uA (solid); one-pole fit (dashed)", fontsize=10)
     response_axis.legend(fontsize=8, loc="lower left")
-    fig.suptitle("Limiting post-amplifier on the slice's own TIAs, schematic, extracted comparator as load, "
+    fig.suptitle("Limiting post-amplifier on the slice's own TIAs, extracted, with the extracted comparator as load, "
                  "tt / ss_cold / ff_hot", fontsize=10)
     fig.tight_layout()
     fig.savefig(output)
@@ -239,7 +239,7 @@ def delay_plot(run, output):
     axis.set_xlabel("overdrive beyond the offset (mV)")
     axis.set_ylabel("clock to output delay (ns)")
     axis.set_title("Comparator delay, worse sign, tt / ss_cold / ff_hot, 250 and 500 MHz clock\n"
-                   "extracted comparator (points); t0 + tau ln(10 mV / Vod) (lines)", fontsize=10)
+                   "extracted comparator, fingers merged (points); t0 + tau ln(10 mV / Vod) (lines)", fontsize=10)
     axis.legend(handles=handles, fontsize=8, loc="upper right")
     fig.tight_layout()
     fig.savefig(output)
@@ -267,7 +267,7 @@ def spread_plot(run, output):
     histogram(left, offsets, "mV", 12)
     left.set_xlabel("comparator input offset (mV)")
     left.set_title(f"Comparator offset, {SAMPLES} mismatch samples, tt / ss_cold\n"
-                   "extracted comparator, common mode vdd/2", fontsize=10)
+                   "extracted comparator, fingers merged, common mode vdd/2", fontsize=10)
     histogram(right, errors, "uA", 12)
     right.set_xlabel("threshold error at DAC code 10 (uA)")
     right.set_title(f"Slice threshold error, {SAMPLES} mismatch samples, tt / ss_cold / ff_hot\n"
@@ -317,7 +317,7 @@ def wake_plot(run, output):
             axes[row][column].grid(True, lw=0.3, alpha=0.5)
             axes[row][column].legend(fontsize=7, loc="lower right" if row == 0 else "upper right", ncol=1)
     axes[1][0].set_xlim(WAKE_SPAN[0] * 1e9, WAKE_SPAN[1] * 1e9)
-    fig.suptitle("Slice on transistors (schematic, extracted comparator), PRBS7 at 50 uA pp and 250 Mb/s, "
+    fig.suptitle("Slice on transistors (extracted TIAs, post-amplifier and comparator), PRBS7 at 50 uA pp and 250 Mb/s, "
                  "code 10, tt / ss_cold / ff_hot; dotted: the wake time", fontsize=10)
     fig.tight_layout()
     fig.savefig(output)
