@@ -331,7 +331,7 @@ Run: ``signoff run signoff/khurail.toml``, verdict OPEN.
      - 16.39 uA pp
      - model
    * - ``prbs7_500``
-     - Whole slice on transistors with the extracted comparator, PRBS7 at 50 uA pp and 500 Mb/s, DAC code 10: bit errors
+     - Whole slice on transistors with the extracted TIAs, post-amplifier and comparator, PRBS7 at 50 uA pp and 500 Mb/s, DAC code 10: bit errors
      - at most 0 bits
      - 0
      - 0
@@ -355,7 +355,7 @@ Run: ``signoff run signoff/khurail.toml``, verdict OPEN.
      - 1.035 mW
      - transistors, extracted TIA, post-amplifier and comparator
    * - ``prbs7_small``
-     - Whole slice on transistors with the extracted comparator, PRBS7 at 10 uA pp and 250 Mb/s, DAC code 2: bit errors
+     - Whole slice on transistors with the extracted TIAs, post-amplifier and comparator, PRBS7 at 10 uA pp and 250 Mb/s, DAC code 2: bit errors
      - at most 0 bits
      - 0
      - 0
@@ -363,7 +363,7 @@ Run: ``signoff run signoff/khurail.toml``, verdict OPEN.
      - 0 bits
      - transistors, extracted TIA, post-amplifier and comparator
    * - ``prbs7_small_500``
-     - Whole slice on transistors with the extracted comparator, PRBS7 at 10 uA pp and 500 Mb/s, DAC code 2: bit errors
+     - Whole slice on transistors with the extracted TIAs, post-amplifier and comparator, PRBS7 at 10 uA pp and 500 Mb/s, DAC code 2: bit errors
      - at most 0 bits
      - 0
      - 0

@@ -23,6 +23,9 @@ NPC = (95, 20)
 LVTN = (125, 44)
 MET4 = (71, 20)
 VIA3 = (70, 44)
+POLY_RES = (66, 13)  # high-sheet poly resistor body
+RPM = (86, 20)
+CAPM = (89, 44)
 TEXT = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 
 # RULES
@@ -33,6 +36,7 @@ PITCH = 0.5  # metal2 track pitch
 IMPLANT = 0.125
 LVT_MARGIN = 0.18
 TAP_WIDTH = 0.41
+HEAD = 2.08  # high-sheet poly past a resistor body: a 2.0 um licon slot and 0.08 um of poly
 
 cell = None
 
@@ -236,7 +240,7 @@ def lef_text():
         f"MACRO {cell.name}",
         "  CLASS BLOCK ;",
         f"  ORIGIN {-x0:.3f} {-y0:.3f} ;",
-        f"  FOREIGN {cell.name} {x0:.3f} {y0:.3f} ;",
+        f"  FOREIGN {cell.name} ;",
         f"  SIZE {x1 - x0:.3f} BY {y1 - y0:.3f} ;",
     ]
     for name, parts in pins.items():

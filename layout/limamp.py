@@ -5,16 +5,11 @@ import sys
 import gdstk
 
 import draw
-from draw import (END, INNER, LI, LICON, LVT_MARGIN, LVTN, MCON, MET1, MET2, MET3, MET4, NPC, NSDM, NWELL, PITCH,
-                  POLY, PSDM, TAP_WIDTH, VIA3, Device, begin, column, implant, label, rect, square, strap, tap_strip,
-                  track, trunk, via, via2, write)
-
-POLY_RES = (66, 13)
-RPM = (86, 20)
-CAPM = (89, 44)
+from draw import (CAPM, END, HEAD, INNER, LI, LICON, LVT_MARGIN, LVTN, MCON, MET1, MET2, MET3, MET4, NPC, NSDM, NWELL,
+                  PITCH, POLY, POLY_RES, PSDM, RPM, TAP_WIDTH, VIA3, Device, begin, column, implant, label, rect, square,
+                  strap, tap_strip, track, trunk, via, via2, write)
 
 # RULES
-HEAD = 2.08  # high-sheet poly past the body: a 2.0 um licon slot and 0.08 of poly
 RES_PITCH = 0.85  # 0.35 um segments 0.5 apart, over poly.9's 0.48
 STRIP_REACH = 0.55  # first track from a strip end of the diffusion
 PAD_REACH = 0.9  # first track from a gate pad side of the diffusion

@@ -2,15 +2,12 @@
 
 import sys
 
-from draw import (IMPLANT, LI, LICON, LVT_MARGIN, LVTN, MCON, MET1, MET2, MET3, MET4, NPC, NSDM, NWELL, POLY, PSDM,
-                  VIA3, Device, begin, label, rect, square, strap, tap_strip, track, via, via2, write)
+from draw import (CAPM, HEAD, IMPLANT, LI, LICON, LVT_MARGIN, LVTN, MCON, MET1, MET2, MET3, MET4, NPC, NSDM, NWELL, POLY,
+                  POLY_RES, PSDM, RPM, VIA3, Device, begin, label, rect, square, strap, tap_strip, track, via, via2,
+                  write)
 
 RF_LENGTH = 26  # res_high_po body between the heads, um, as xrf's l
 RF_WIDTH = 1.41
-
-RPM = (86, 20)
-POLYRES = (66, 13)
-CAPM = (89, 44)
 
 begin("tia")
 
@@ -21,7 +18,6 @@ begin("tia")
 # and in comes down on metal3 to a port beside gate, so that the level above joins them in a short step.
 RF_X = 0.0
 RF_Y = -0.13  # bottom of the out head
-HEAD = 2.08  # poly past the body at each end
 LINE_X = 1.8  # out from the Rf head to the channel and on to the MIM
 IN_X, IN_Y = 2.6, 8.2  # in from the MIM's bottom plate down to its port beside gate
 VSS_Y = 0.0
@@ -42,7 +38,7 @@ def resistor(x, y, length, width):
     top = y + 2 * HEAD + length
     half = width / 2
     rect(POLY, x - half, y, x + half, top)
-    rect(POLYRES, x - half, y + HEAD, x + half, y + HEAD + length)
+    rect(POLY_RES, x - half, y + HEAD, x + half, y + HEAD + length)
     rect(RPM, x - half - 0.2, y - 0.2, x + half + 0.2, top + 0.2)
     rect(PSDM, x - half - 0.11, y - 0.11, x + half + 0.11, top + 0.11)
     rect(NPC, x - half - 0.095, y - 0.095, x + half + 0.095, top + 0.095)
