@@ -310,7 +310,7 @@ The first run of ``signoff/khurail.toml`` with the drawn cells stopped the model
 Fingers merged for simulation
 -----------------------------
 
-With the TIA and post-amplifier drawn, the slice's benches took about four times as long: the post-amplifier's Magic extraction has 142 MOS instances against about 35 in the netlist, and the comparator's 124, one for each finger, and ``chain`` took 11.6 min over its three corners against 3.1 min with the schematic post-amplifier. ``layout/fingers.py`` merges the fingers of one model, width and length between the same nets into one device with nf set, keeping every drain and source area and perimeter on the net it sits on and every wiring capacitance, and ``make layout`` writes the comparator's and the post-amplifier's merged netlists, which ``signoff/khurail.toml`` lists as their extractions (34 and 33 instances). The chain at tt gave the same figures to five digits either way (TIA eye 275.443 mV, slicer eye 1052.2 against 1052.179 mV, power 4.0044 against 4.0045 mW) in 0.9 min against 3.9 min. The comparator's offset sigma over 30 samples at tt was 3.56 mV merged against 3.99 mV per finger, and its nominal offset 0.166 against 0.127 mV. The kit draws each device's mismatch with a sigma in 1/sqrt(W L), so a merged device and its fingers carry the same sigma in aggregate, and the two sigmas differ by about the spread of a 30-sample estimate. The TIA keeps Magic's own netlist (16 instances), so that a fault on its layout acts through the rebuilt GDS alone.
+With the TIA and post-amplifier drawn, the slice's benches took about four times as long: the post-amplifier's Magic extraction has 142 MOS instances against about 35 in the netlist, and the comparator's 124, one for each finger, and ``chain`` took 11.6 min over its three corners against 3.1 min with the schematic post-amplifier. ``layout/fingers.py`` merges the fingers of one model, width and length between the same nets into one device with nf set, keeping every drain and source area and perimeter on the net it sits on and every wiring capacitance, and ``make layout`` writes the comparator's and the post-amplifier's merged netlists, which ``signoff/khurail.toml`` lists as their extractions (34 and 33 instances). The chain at tt gave the same figures to five digits either way (TIA eye 275.443 mV, slicer eye 1052.2 against 1052.179 mV, power 4.0044 against 4.0045 mW) in 0.9 min against 3.9 min: ``signoff sim`` of ``chain`` at tt on a scratch configuration that listed the merged netlists, against the ``chain`` run at tt of a ``signoff run signoff/khurail.toml`` on Magic's netlists, both on the same loaded machine. The comparator's offset sigma over 30 samples at tt was 3.56 mV merged against 3.99 mV per finger, and its nominal offset 0.166 against 0.127 mV (``signoff sim`` of ``offset`` at tt with ``--samples 30``, each way). The kit draws each device's mismatch with a sigma in 1/sqrt(W L), so a merged device and its fingers carry the same sigma in aggregate, and the two sigmas differ by about the spread of a 30-sample estimate. The TIA keeps Magic's own netlist (16 instances), so that a fault on its layout acts through the rebuilt GDS alone.
 
 Post-amplifier offset bench and its comparator load
 ---------------------------------------------------
