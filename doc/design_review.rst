@@ -161,7 +161,7 @@ The plan of the slice was read against the specification before design work, wit
      - minor
      - Thirty dies of the model at 500 Mb/s would add about 38 CPU-minutes.
      - The 500 Mb/s model rows run on the die with no mismatch. CI is held to 200 CPU-minutes, measured on a clean clone.
-     - ``.ci/run`` on a clean clone with an empty HOME, with power-down: 181.4 CPU-minutes of user and system time (177 min 58 s user, 3 min 25 s system) in 36 min 59 s of wall time; the run before it, of the same circuits, took 183.9 CPU-minutes with ``make crossings`` running beside it. The run before power-down took 111.1 CPU-minutes (18 min 33 s of wall time), with ``model`` 48.4 min over 93 dies and ``limamp_offset`` 24.7 min over 60 runs by the summed times of their run folders; power-down adds the ``wake`` bench at three corners, ``startup`` and the level-branch fault's ``wake`` run. An earlier clean-clone run with the post-amplifier took 374.7 CPU-minutes, before the model's post-amplifier deck was split (``doc/notes.rst``). With the TIA and post-amplifier drawn, the clean-clone ``.ci/run`` took 122.5 CPU-minutes (119 min 36 s user, 2 min 52 s system, 32 min 38 s of wall time, with ``make crossings`` beside it for its first 20 minutes), because the slice simulates the comparator's and post-amplifier's extractions with their fingers merged and ``bench/limamp_offset.sp`` leaves out the comparator (``doc/notes.rst``); the longest benches by their run folders were ``model`` (73.3 min), ``wake`` (18.9 min) and ``limamp_offset`` (13.1 min).
+     - ``.ci/run`` on a clean clone with an empty HOME, with power-down: 181.4 CPU-minutes of user and system time (177 min 58 s user, 3 min 25 s system) in 36 min 59 s of wall time; the run before it, of the same circuits, took 183.9 CPU-minutes with ``make crossings`` running beside it. The run before power-down took 111.1 CPU-minutes (18 min 33 s of wall time), with ``model`` 48.4 min over 93 dies and ``limamp_offset`` 24.7 min over 60 runs by the summed times of their run folders; power-down adds the ``wake`` bench at three corners, ``startup`` and the level-branch fault's ``wake`` run. An earlier clean-clone run with the post-amplifier took 374.7 CPU-minutes, before the model's post-amplifier deck was split (``doc/notes.rst``). With the TIA and post-amplifier drawn, the clean-clone ``.ci/run`` took 122.5 CPU-minutes (119 min 36 s user, 2 min 52 s system, 32 min 38 s of wall time, with ``make crossings`` beside it for its first 20 minutes), because the slice simulates the comparator's and post-amplifier's extractions with their fingers merged and ``bench/limamp_offset.sp`` leaves out the comparator (``doc/notes.rst``); the longest benches by their run folders were ``model`` (73.3 min), ``wake`` (18.9 min) and ``limamp_offset`` (13.1 min). The final clean-clone run, of the same circuits with its figures identical, took 111.9 CPU-minutes (109 min 13 s user, 2 min 41 s system, 25 min 35 s of wall time), with ``model`` 44.2 min, ``wake`` 18.8 min and ``limamp_offset`` 8.1 min.
    * - DR31
      - serious
      - Once a cell is drawn, signoff renumbers its devices, so a bench that reads a device by name stops with "no such vector": ``bench/tia_noise.sp`` read the Rf noise share from ``onoise_total_r.xlow.xmain.xrf.rbody``, which would void the locked ``tia_noise`` row, and ``bench/limamp.sp`` read the tails' VDS and VDSAT.

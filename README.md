@@ -133,7 +133,7 @@ Five planted faults guard the design. `tests/cases/fault_dac_cascode_gate.patch`
 
 `signoff/pending`, which CI prints, holds seven rows: the post-amplifier's `limamp_gain` and `limamp_bandwidth` in the slice and `limamp_drawn_bandwidth` on the cell alone, with their best figures and reasons; its misses at the crossings outside CI (`limamp_crossings`); the power-down current at ff_hot, which the stretch row `pd_current_corners` prints and no limit holds (`pd_current_hot`); the rest of the drawn front end (the DAC, bias, SR latch and power-down control, and the slice assembled), not built yet; and signoff's DRC, which leaves out the kit's front-end rules, so that `make frontend-drc` stands in.
 
-CI (`.ci/run`) on a clean clone of the drawn signal path, with an empty HOME, took 122.5 CPU-minutes of user and system time (119 min 36 s user, 2 min 52 s system) in 32 min 38 s of wall time, against the project's budget of 200 CPU-minutes, with `make crossings` running beside it for its first 20 minutes. It ended with `signoff/comparator.toml`, `signoff/tia.toml` and `signoff/schematic.toml` at SIGNOFF PASS, `signoff/khurail.toml` at SIGNOFF OPEN with 57 of 59 spec items and 3 of 3 planted faults, and `signoff/limamp.toml` at SIGNOFF OPEN on `limamp_drawn_bandwidth`; the figures above come from that run. By the summed times of their run folders the longest benches were `model` (73.3 min over 390 runs), `wake` (18.9 min over 3) and `limamp_offset` (13.1 min over 60). The run before the drawn cells took 181.4 CPU-minutes. Two changes more than paid for them: the slice simulates the comparator's and the post-amplifier's extractions with their fingers merged (a chain at tt in 0.9 min against 3.9 min with one device a finger), and `bench/limamp_offset.sp` leaves out the comparator, whose latch in evaluation made each point of its DC sweep far slower and draws no DC current (`doc/notes.rst`).
+CI (`.ci/run`) on a clean clone of the drawn signal path, with an empty HOME, took 111.9 CPU-minutes of user and system time (109 min 13 s user, 2 min 41 s system) in 25 min 35 s of wall time, against the project's budget of 200 CPU-minutes (`git clone . /tmp/x && cd /tmp/x && time bash .ci/run`, commit a4c2a8a). It ended with `signoff/comparator.toml`, `signoff/tia.toml` and `signoff/schematic.toml` at SIGNOFF PASS, `signoff/khurail.toml` at SIGNOFF OPEN with 57 of 59 spec items and 3 of 3 planted faults, and `signoff/limamp.toml` at SIGNOFF OPEN on `limamp_drawn_bandwidth`. The figures above come from the clean-clone run before it (commit d0ca2a5, 122.5 CPU-minutes with `make crossings` beside it), whose `values.csv` of every configuration is identical; the two differ in shared layer names of the layout scripts (the same GDS), the LEF's FOREIGN line, the fault patches' context and the chain rows' texts. By the summed times of their run folders the longest benches were `model` (44.2 min over 390 runs), `wake` (18.8 min over 3) and `limamp_offset` (8.1 min over 60). The run before the drawn cells took 181.4 CPU-minutes. Two changes more than paid for them: the slice simulates the comparator's and the post-amplifier's extractions with their fingers merged (a chain at tt in 0.9 min against 3.9 min with one device a finger), and `bench/limamp_offset.sp` leaves out the comparator, whose latch in evaluation made each point of its DC sweep far slower and draws no DC current (`doc/notes.rst`).
 
 ## Plots
 
