@@ -739,7 +739,7 @@ The power columns come from the ``chain``, ``chain500``, ``chain_small`` and ``c
 Power-down and start-up
 -----------------------
 
-``pdn`` low opens a footer under each TIA's nfet, the post-amplifier's bias branch and the bias's reference and level branches, and the common footer under the DAC's sinks; it parts ``iref`` from the ``nbias`` filter, pulls the level mirror's gate and the post-amplifier's bias nodes to their rails, and stops the comparator's clock inside the slice (``netlist/pdctl.sp``). The clock passes to the comparator through a transmission gate whose enable is set as soon as ``pdn`` rises and cleared only while the gated clock is low, so that by design a power-down does not cut an evaluation short and the SR latch holds the last whole decision; a wake-up may start the first evaluation late. No bench moves ``pdn`` against the clock edge to show it. The pass gate delays the clock by 9 ps rising and 27 ps falling at tt into 15 fF (an ngspice run of the ``pdctl`` schematic alone on the kit's models, outside CI). ``nbias`` and ``ncas`` float on ``xcnbias`` (0.5 pF) and ``xcncas`` (0.25 pF). For a restart from 0 V the level branch runs at 10 uA, four times the DAC unit's current.
+``pdn`` low opens a footer under each TIA's nfet, the post-amplifier's bias branch and the bias's reference and level branches, and the common footer under the DAC's sinks; it parts ``iref`` from the ``nbias`` filter, pulls the level mirror's gate and the post-amplifier's bias nodes to their rails, and stops the comparator's clock inside the slice (``netlist/pdctl.sp``). The clock passes to the comparator through a transmission gate whose enable is set as soon as ``pdn`` rises and cleared only while the gated clock is low; a wake-up may start the first evaluation late. The enable does not clear at once, and once its clear has begun nothing holds the clock off: a fall of ``pdn`` shortly before a rising clock edge can pass a shortened pulse to the comparator, and ``data`` then holds either the last whole decision or the bit of that shortened evaluation. The pass gate delays the clock by 9 ps rising and 27 ps falling at tt into 15 fF (an ngspice run of the ``pdctl`` schematic alone on the kit's models, outside CI). ``nbias`` and ``ncas`` float on ``xcnbias`` (0.5 pF) and ``xcncas`` (0.25 pF). For a restart from 0 V the level branch runs at 10 uA, four times the DAC unit's current.
 
 Two benches time the wake-up, both at code 10 with PRBS7 at 50 uA pp and 250 Mb/s, the reference current through 100 kohm from ``vdd`` and a clock that follows the supply. ``wake`` (``bench/wake.sp``) raises ``pdn`` with ``nbias`` and ``ncas`` at 0 V, runs 80 bits, powers down for 10 us and wakes again, with the light dark in power-down and a PRBS7 burst from each rising ``pdn``. ``startup`` (``bench/startup.sp``) ramps the supply from 0 V to vdd in 100 ns with every node at 0 V and ``pdn`` tied to the supply. Each times the first of 16 consecutive correct bits at ``data``, from the rising ``pdn`` or from the end of the ramp (99.9% of vdd), to the clock edge that samples it. Both benches also draw 2.5 uA from ``pd_in``, the sign of a lit bit (one LSB, about three sigma of the threshold error), as a die whose offset leans toward a one: until the DAC's current has risen, the TIA difference at a dark bit is near zero, and the slicer's offset would decide it. The threshold rows time the DAC itself: the clock edge of the first dark bit from which ``tia_out - ref_out`` is below zero at every dark bit to the end of the burst. The power-down current is the supply's charge over 1 us ending 10 ns before the second rising ``pdn``, which the bench integrates in the transient, divided by 1 us, with the reference resistor's current included.
 
@@ -803,7 +803,7 @@ Offset and threshold
 
 .. image:: offset_threshold.png
 
-The comparator's input offset is found by a binary search of the input at which ``data`` flips (``offset``, common mode vdd/2, extracted comparator with its fingers merged). Its sigma over 30 fixed-seed mismatch samples is 3.56 mV at tt and 3.88 mV at ss_cold, against the 8 mV of the specification, and 3.52 mV and 3.76 mV over 300 samples (``make crossings``). With no mismatch it is 0.17, 0.01 and 0.30 mV at tt, ss_cold and ff_hot. On Magic's netlist with one device a finger the same figures were 3.99 and 3.88 mV over 30 samples, 3.42 and 3.36 mV over 300, and 0.13, -0.01 and 0.30 mV (``doc/notes.rst``).
+The comparator's input offset is found by a binary search of the input at which ``data`` flips (``offset``, common mode vdd/2, extracted comparator with its fingers merged). Its sigma over 30 fixed-seed mismatch samples is 3.56 mV at tt and 3.88 mV at ss_cold, against the 8 mV of the specification, and 3.52 mV and 3.76 mV over 300 samples (``make crossings``). At common modes of 0.2 V and vdd-0.2 V, where one input pair alone conducts, the offset sigma is above 8 mV. With no mismatch it is 0.17, 0.01 and 0.30 mV at tt, ss_cold and ff_hot. On Magic's netlist with one device a finger the same figures were 3.99 and 3.88 mV over 30 samples, 3.42 and 3.36 mV over 300, and 0.13, -0.01 and 0.30 mV (``doc/notes.rst``).
 
 The whole threshold of the slice is found by the same kind of search on the photocurrent, with the front end at code 10 and the decision read at ``data`` (``bench/threshold.sp``, run by the model bench on each die). Its error from 25 uA has a sigma over 30 samples of 0.84, 0.83 and 0.96 uA at tt, ss_cold and ff_hot, against the project's 2.5 uA, with means of -0.15, -0.20 and -0.24 uA (read from each die's ``command.log``). The worst sample lies at -2.47 uA (ss_cold). With no mismatch it is -0.09, -0.13 and -0.11 uA. With the schematic TIAs and post-amplifier the sigma was 0.67, 0.70 and 0.77 uA. Before the post-amplifier the sigma was 1.10, 0.96 and 1.48 uA: the comparator's offset now counts divided by the post-amplifier's gain, and the post-amplifier's own offset sigma is 1.89 and 2.79 mV at tt and ss_cold (``limamp_offset``, extracted). The DAC's own spread at code 10 is 0.18 uA sigma (``signoff sim signoff/khurail.toml dac --corner tt --samples 30``, code 10 read from each sample's table).
 

@@ -10,13 +10,14 @@ xenn en pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 xenp en pd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the nfet for equal edges
 
 * CLOCK GATE
-* m, the gate's enable, is set as soon as pd falls, and cleared only while clk_g is low, so that pdn
-* falling during an evaluation does not cut it short: the SR latch is left holding the last whole
-* decision. A wake-up may start the first evaluation late, inside a clock-high phase; the wake rows
-* count bits from there. Set without waiting for clk, m is 1 in an operating point with the clock held
-* high, so that the benches' AC and noise runs see the comparator in evaluation. No node that vdd
-* drives follows clk in power-down: clk reaches gates and the pass gate's open diffusions only, so a
-* running clock draws no supply current then.
+* m, the gate's enable, is set as soon as pd falls, and cleared only while clk_g is low. It does not
+* clear at once, and once its clear has begun nothing holds clk off: pdn falling shortly before a
+* rising clk edge can pass a shortened pulse to clk_g, and the SR latch then holds either the last
+* whole decision or the bit of that shortened evaluation. A wake-up may start the first evaluation
+* late, inside a clock-high phase; the wake rows count bits from there. Set without waiting for clk, m
+* is 1 in an operating point with the clock held high, so that the benches' AC and noise runs see the
+* comparator in evaluation. No node that vdd drives follows clk in power-down: clk reaches gates and
+* the pass gate's open diffusions only, so a running clock draws no supply current then.
 xup m pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets m while not powered down; nothing pulls m down then
 xdn1 m gn md vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clears m only while clk_g is low
 xdn2 md pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ and powered down

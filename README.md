@@ -70,7 +70,7 @@ The blocks. Each delay is read on the output that the input's sign calls for, an
 | delay at 10 mV, CM vdd/2 (ns) | 2.0 max | 0.600 | 0.925 | 0.490 | extracted | `comparator` |
 | delay at 10 mV, CM vdd-0.2 V (ns) | 2.0 max | 0.602 | 0.887 | 0.514 | extracted | `comparator` |
 | worst delay, CM 0.2 V to vdd-0.2 V in 50 mV steps (ns) | own: 2.0 max | 0.673 | 1.173 | 0.604 | extracted | `comparator_sweep` |
-| comparator offset sigma, 30 samples (mV) | 8 max | 3.56 | 3.88 | not required | extracted | `offset` |
+| comparator offset sigma at common mode vdd/2, 30 samples (mV) | 8 max | 3.56 | 3.88 | not required | extracted | `offset` |
 | comparator offset with no mismatch (mV) | own: -2 to 2 | 0.17 | 0.01 | 0.30 | extracted | `offset` |
 | `iref` headroom (V) | own: 0.3 min | 0.997 | 0.777 | 1.217 | schematic | `bias` |
 | smallest saturation margin, codes 0, 10, 15 (mV) | own: 0 min | 80.1 | 71.5 | 79.3 | schematic | `bias` |
@@ -216,4 +216,4 @@ The PRBS7 photocurrents in `bench/` (`prbs7_50ua.inc` and `prbs7_10ua.inc` at 25
 
 ## Logic
 
-The slice has no digital logic. The DAC code and `pdn` come from static pins, the clock and the reference current come from the bench, and the sequential elements are the transistor-level SR latch and the clock gate's enable. The check's logic rows (reset test, flow, slack and a logic fault) therefore have nothing to judge. The power-down control (`netlist/pdctl.sp`) is transistors in the analog slice, not a logic block: a buffer of `pdn` and a pass gate on the clock whose enable is set as soon as `pdn` rises and cleared only while the gated clock is low, so that by design a power-down does not cut an evaluation short (a wake-up may start the first one late, which the wake rows count); no bench moves `pdn` against the clock edge to show it. Start-up is shown by the rows `startup_ns` and `startup_threshold_ns` (a 0 to vdd supply ramp of 100 ns, with every node at 0 V) and the wake-up from power-down by `wake_ns`, `wake_held_ns` and their threshold rows (Results).
+The slice has no digital logic. The DAC code and `pdn` come from static pins, the clock and the reference current come from the bench, and the sequential elements are the transistor-level SR latch and the clock gate's enable. The check's logic rows (reset test, flow, slack and a logic fault) therefore have nothing to judge. The power-down control (`netlist/pdctl.sp`) is transistors in the analog slice, not a logic block: a buffer of `pdn` and a pass gate on the clock whose enable is set as soon as `pdn` rises and cleared only while the gated clock is low. A wake-up may start the first evaluation late, which the wake rows count. The enable does not clear at once, and once its clear has begun nothing holds the clock off: a fall of `pdn` shortly before a rising clock edge can pass a shortened pulse to the comparator, and `data` then holds either the last whole decision or the bit of that shortened evaluation. Start-up is shown by the rows `startup_ns` and `startup_threshold_ns` (a 0 to vdd supply ramp of 100 ns, with every node at 0 V) and the wake-up from power-down by `wake_ns`, `wake_held_ns` and their threshold rows (Results).
