@@ -193,7 +193,7 @@ In the next clock gate, the enable ``m`` was set through a pfet stack that condu
 Clock gate that held the comparator in reset
 --------------------------------------------
 
-That gate passed the clock through a NAND and an inverter, and its enable could rise only while ``clk`` was low. In the first clean-clone ``.ci/run`` with it, ``model_early_eye`` missed at every corner (27.7% at tt, 37.9% at ff_hot), ``model_early_eye_500`` at tt and ff_hot, and ``limamp_tail_margin`` at ss_cold by 2.5 uV. The model's early eye at tt had moved from -454 to -355 mV, with the transistors' from -468 to -492 mV. The AC and noise runs hold the clock high in an operating point, where an enable that waits for a low clock took its low state, so the comparator sat in reset as the post-amplifier's load: the post-amplifier's fitted pole read 1004 MHz at tt against 709 MHz before, in a ``model`` run with the same enable and the pass gate below. The gate also delayed the comparator's clock by 78 ps rising and 99 ps falling at tt into 15 fF (an ngspice run of that gate's schematic alone on the kit's models). The enable is now set as soon as ``pd`` falls, and cleared only while the gated clock is low, and the clock passes a transmission gate (9 and 27 ps). A wake-up may now start the first evaluation late. The enable does not clear at once, and once its clear has begun nothing holds the clock off, so a fall of ``pdn`` shortly before a rising clock edge can pass a shortened pulse to the comparator; ``data`` then holds either the last whole decision or the bit of that shortened evaluation. The tail margin came from the post-amplifier's new vref header: at W = 2 it took about 1 mV off vref, and at W = 8 the margin at ss_cold is +0.041 mV (``signoff sim signoff/khurail.toml limamp --corner ss_cold``).
+That gate passed the clock through a NAND and an inverter, and its enable could rise only while ``clk`` was low. In the first clean-clone ``.ci/run`` with it, ``model_early_eye`` missed at every corner (27.7% at tt, 37.9% at ff_hot), ``model_early_eye_500`` at tt and ff_hot, and ``limamp_tail_margin`` at ss_cold by 2.5 uV. The model's early eye at tt had moved from -454 to -355 mV, with the transistors' from -468 to -492 mV. The AC and noise runs hold the clock high in an operating point, where an enable that waits for a low clock took its low state, so the comparator sat in reset as the post-amplifier's load: the post-amplifier's fitted pole read 1004 MHz at tt against 709 MHz before, in a ``model`` run with the same enable and the pass gate below. The gate also delayed the comparator's clock by 78 ps rising and 99 ps falling at tt into 15 fF (an ngspice run of that gate's schematic alone on the kit's models). The enable is now set as soon as ``pd`` falls, and cleared only while the gated clock is low, and the clock passes a transmission gate (9 and 27 ps). A wake-up may now start the first evaluation late. A power-down can still cut the last one short: the enable does not clear at once, and once its clear has begun nothing holds the clock off, so a fall of ``pdn`` shortly before a rising clock edge can pass a shortened pulse to the comparator, and ``data`` then holds either the last whole decision or the bit of that shortened evaluation. The gate is not changed for this. The tail margin came from the post-amplifier's new vref header: at W = 2 it took about 1 mV off vref, and at W = 8 the margin at ss_cold is +0.041 mV (``signoff sim signoff/khurail.toml limamp --corner ss_cold``).
 
 Wake-up figure that rested on the offset's sign
 -----------------------------------------------
